@@ -1,0 +1,57 @@
+* ------------------------------------------------------------------------------
+*  kaimir_bias.sp  Bias currents, VPIX regulator and test-pixel DCOM
+* ------------------------------------------------------------------------------
+
+* ---- VPIX buffer ---------------------------------------------------------------
+* Kept as its own subcircuit so that the bias bench can open its loop.
+.subckt kaimir_bias_buf REF FB OUT NB VDD VSS
+
+* Input pair, FB on the diode side
+XMA  DA   FB   TAIL VSS sg13_hv_nmos w=4u  l=2u
+XMB  GATE REF  TAIL VSS sg13_hv_nmos w=4u  l=2u
+XML1 DA   DA   VDD  VDD sg13_hv_pmos w=2u  l=4u
+XML2 GATE DA   VDD  VDD sg13_hv_pmos w=2u  l=4u
+
+* Tail, 200 nA
+XMT  TAIL NB   VSS  VSS sg13_hv_nmos w=2u  l=10u
+
+* Pass device and 2 uA bleeder
+XMP  OUT  GATE VDD  VDD sg13_hv_pmos w=10u l=1u
+XMBL OUT  NB   VSS  VSS sg13_hv_nmos w=20u l=10u ng=10
+
+* Miller capacitor 1 pF, decoupling 2 pF
+XCC  GATE OUT cap_cmim w=25.8u l=25.8u
+XCD  OUT  VSS cap_cmim w=36.5u l=36.5u
+.ends kaimir_bias_buf
+
+* ---- Bias cell -----------------------------------------------------------------
+.subckt kaimir_bias IBIAS VBUS VPIX VTC IBAMP IBINJ VDD VSS
+
+* Input diode, 200 nA a finger
+XMN0 IBIAS IBIAS VSS VSS sg13_hv_nmos w=50u l=10u ng=25
+
+* NMOS outputs
+XMN1 PA    IBIAS VSS VSS sg13_hv_nmos w=50u l=10u ng=25
+XMN2 PC    IBIAS VSS VSS sg13_hv_nmos w=2u  l=10u
+
+* PMOS diode at 5 uA, outputs to the amplifier and VTC
+XMPA PA    PA    VDD VDD sg13_hv_pmos w=10u l=8u ng=5
+XMPB IBAMP PA    VDD VDD sg13_hv_pmos w=10u l=8u ng=5
+XMPH VTC   PA    VDD VDD sg13_hv_pmos w=4u  l=8u ng=2
+
+* PMOS diode at 200 nA, 2 nA a finger
+* IBINJ takes 18 fingers, not 20, because the injector units run at a higher
+* drain voltage than their diode and gain about 9%.
+XMPC PC    PC    VDD VDD sg13_hv_pmos w=100u l=10u ng=100
+XMPD IBINJ PC    VDD VDD sg13_hv_pmos w=18u  l=10u ng=18
+XMPE VREF  PC    VDD VDD sg13_hv_pmos w=1u   l=10u
+
+* Pixel-size PMOS diode at 2 nA sets VREF
+XMPR VBUS  VBUS  VREF VREF sg13_hv_pmos w=5u l=10u
+
+* Test-pixel DCOM diode at 2 uA
+XMNT VTC   VTC   VSS VSS sg13_hv_nmos w=4u l=2u
+
+* VPIX buffer
+XBUF VREF VPIX VPIX IBIAS VDD VSS kaimir_bias_buf
+.ends kaimir_bias
