@@ -3,14 +3,36 @@
 # ------------------------------------------------------------------------------
 CONFIGS := $(wildcard signoff/*.toml)
 RUNS    := $(filter-out %.limits.toml,$(CONFIGS))
+PYTHON  ?= python3
 
-.PHONY: all test signoff pending clean
+.PHONY: all rtl frame logic test pytest signoff pending clean
 
-all:
-	@echo "Kaimir: the channel netlist and its frame bench are not built yet (signoff/pending)."
+all: frame
+
+# Sequencer for d_cosim
+rtl: build/kaimir_seq_cosim.vvp
+
+build/kaimir_seq_cosim.vvp: rtl/kaimir_seq.sv rtl/kaimir_seq_cosim.sv
+	@mkdir -p build
+	iverilog -g2012 -o $@ rtl/kaimir_seq.sv rtl/kaimir_seq_cosim.sv
+
+# Channel at typical
+frame: rtl
+	signoff sim signoff/kaimir.toml frame --corner tt
+
+# Sequencer bench in Icarus
+build/kaimir_seq_tb.vvp: rtl/kaimir_seq.sv tests/logic/kaimir_seq_tb.sv
+	@mkdir -p build
+	iverilog -g2012 -o $@ rtl/kaimir_seq.sv tests/logic/kaimir_seq_tb.sv
+
+logic: build/kaimir_seq_tb.vvp
+	vvp -n build/kaimir_seq_tb.vvp
 
 # Tests and sign-off
-test: signoff
+test: rtl pytest signoff
+
+pytest:
+	$(PYTHON) -m pytest -q tests
 
 signoff: pending
 	@status=0; for config in $(RUNS); do \

@@ -1,0 +1,105 @@
+# ------------------------------------------------------------------------------
+#  test_trim.py  Trim fit and code choice on tester files
+# ------------------------------------------------------------------------------
+import pathlib
+import subprocess
+import sys
+
+import pytest
+
+from trim import C0, C_LSB, TrimFileError, capacitance, fit_file, verify_step
+
+CASES = pathlib.Path(__file__).parent / "cases"
+ROOT = CASES.parent.parent
+
+
+def ideal_code(factor):
+    return (1e-12 / factor - C0) / C_LSB
+
+
+# Known answer
+def test_known_answer():
+    code, c_measured = fit_file(CASES / "trim_known.csv")
+    assert code == 22
+    assert c_measured == pytest.approx(0.95 * capacitance(16), rel=1e-3)
+
+
+# Cap corners
+# A pick from the nominal absolute step lands on the second code given, which
+# is over 0.6% off at either corner.
+@pytest.mark.parametrize("name, factor, expected, absolute", [("trim_high.csv", 0.9, 30, 28),
+                                                              ("trim_low.csv", 1.1, 4, 3)])
+def test_cap_corners(name, factor, expected, absolute):
+    code, c_measured = fit_file(CASES / name)
+    assert c_measured == pytest.approx(factor * capacitance(16), rel=1e-3)
+    assert abs(code - ideal_code(factor)) <= 1
+    assert code == expected
+    assert abs(factor * capacitance(code) / 1e-12 - 1) < 0.005
+    assert 16 + round((1e-12 - c_measured) / C_LSB) == absolute
+    assert abs(factor * capacitance(absolute) / 1e-12 - 1) > 0.006
+
+
+# Verification step
+# trim_verify.csv was taken at code 5 on a part at cap factor 1.1, one above
+# the pick, so its code must be given.
+def test_verify_steps_down():
+    code, _ = fit_file(CASES / "trim_low.csv", verify=CASES / "trim_verify.csv", verify_code=5)
+    assert code == 4
+    assert verify_step(5, 1.1 * capacitance(5)) == 4
+
+
+def test_verify_code_out_of_range():
+    with pytest.raises(TrimFileError):
+        fit_file(CASES / "trim_low.csv", verify=CASES / "trim_verify.csv", verify_code=32)
+    with pytest.raises(TrimFileError):
+        fit_file(CASES / "trim_low.csv", trim_code=-1)
+
+
+def test_verify_keeps_code():
+    code, _ = fit_file(CASES / "trim_low.csv", verify=CASES / "trim_verify_code4.csv")
+    assert code == 4
+
+
+def test_verify_steps_up():
+    assert verify_step(29, 0.9 * capacitance(29)) == 30
+    assert verify_step(30, 0.9 * capacitance(30)) == 30
+
+
+# Not-VALID rows
+def test_invalid_rows_ignored():
+    code, c_measured = fit_file(CASES / "trim_invalid.csv")
+    assert c_measured == pytest.approx(capacitance(16), rel=1e-3)
+    assert code == 16
+
+
+# Code groups that disagree
+# trim_spread.csv is trim_known.csv with the code-12 swings 5% low.
+def test_spread_fails():
+    with pytest.raises(TrimFileError, match="disagree"):
+        fit_file(CASES / "trim_spread.csv")
+
+
+# Bad files
+@pytest.mark.parametrize("name", ["trim_garbled.csv", "trim_header.csv", "trim_empty.csv",
+                                  "trim_missing.csv"])
+def test_bad_file_fails(name):
+    with pytest.raises(TrimFileError):
+        fit_file(CASES / name)
+
+
+def test_command_line():
+    good = subprocess.run([sys.executable, "-m", "trim", "fit", str(CASES / "trim_known.csv")],
+                          cwd=ROOT, capture_output=True, text=True)
+    assert good.returncode == 0
+    assert "code = 22" in good.stdout
+    assert "cfb_pf = 0.953" in good.stdout
+
+    verified = subprocess.run([sys.executable, "-m", "trim", "fit", str(CASES / "trim_low.csv"),
+                               "--verify", str(CASES / "trim_verify.csv"), "--verify-code", "5"],
+                              cwd=ROOT, capture_output=True, text=True)
+    assert verified.returncode == 0
+    assert "code = 4" in verified.stdout
+
+    bad = subprocess.run([sys.executable, "-m", "trim", "fit", str(CASES / "trim_garbled.csv")],
+                         cwd=ROOT, capture_output=True, text=True)
+    assert bad.returncode != 0

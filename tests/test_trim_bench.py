@@ -1,0 +1,169 @@
+# ------------------------------------------------------------------------------
+#  test_trim_bench.py  Trim bench schedule and ngspice output parsing
+# ------------------------------------------------------------------------------
+import importlib.util
+import pathlib
+
+import pytest
+
+from trim import capacitance, fit_gain, pick_code, read_samples
+
+ROOT = pathlib.Path(__file__).resolve().parent.parent
+SPEC = importlib.util.spec_from_file_location("trim_bench", ROOT / "benches" / "trim_bench.py")
+bench = importlib.util.module_from_spec(SPEC)
+SPEC.loader.exec_module(bench)
+
+VBUS = 1.65
+
+
+def log_text(schedule, cfb, valid_frames=None, skip=(), override=None):
+    """ngspice batch output for a part with the given C_FB, in meas's own format."""
+    valid_frames = schedule.valid_frames if valid_frames is None else valid_frames
+    currents = {code: 4.1e-9 * code for code, _, _ in schedule.windows}
+    values = {}
+    for frame in schedule.samples():
+        _, _, code = schedule.setting(frame)
+        swing = currents[code] * 20e-6 / cfb if frame in valid_frames else 0.5
+        values[f"out_f{frame}"] = VBUS + swing
+        values[f"bus_f{frame}"] = VBUS
+        values[f"valid_f{frame}"] = 1.2 if frame in valid_frames else 0.0
+        for bit in range(4):
+            values[f"pix{bit}_f{frame}"] = 1.2 * ((8 >> bit) & 1)
+    for code, start, end in schedule.windows:
+        values[f"itest_c{code}"] = -currents[code]
+        values[f"measen_c{code}"] = 1.2
+        values[f"injen_c{code}"] = 1.2
+    values.update(override or {})
+    lines = ["Circuit: kaimir trim", "Doing analysis at TEMP = 27.000000", ""]
+    for name, value in values.items():
+        if name in skip:
+            continue
+        if name.startswith("itest"):
+            lines.append(f"{name:<20}=  {value:.6e} from=  3.800000e-05 to=  5.200000e-05")
+        elif isinstance(value, str):
+            lines.append(f"{name:<20}=  {value}")
+        else:
+            lines.append(f"{name:<20}=  {value:.6e}")
+    return "\n".join(lines) + "\n"
+
+
+def measures(schedule, text):
+    return bench.parse_measures(text, bench.expected_names(schedule))
+
+
+# Schedule
+def test_fit_schedule_timing():
+    schedule = bench.fit_schedule((4, 8, 12))
+    assert bench.latch_time(1) == pytest.approx(34.0)
+    assert schedule.valid_frames == [7, 10, 13]
+    assert schedule.setting(7) == (1, 0, 12)
+    assert schedule.setting(10) == (1, 0, 8)
+    assert schedule.setting(13) == (1, 0, 4)
+    assert [code for code, _, _ in schedule.windows] == [4, 8, 12]
+
+
+def test_input_pwl_changes_mid_frame():
+    schedule = bench.hold_schedule(12)
+    assert bench.input_pwl(schedule, lambda s: s[1]) == \
+        "pwl(0 0 10.0u 0 10.002u {vddd} 39.0u {vddd} 39.002u 0)"
+
+
+# Known answer
+def test_known_answer(tmp_path):
+    schedule = bench.fit_schedule()
+    cfb = 0.95 * capacitance(16)
+    currents, rows = bench.readings(measures(schedule, log_text(schedule, cfb)), schedule)
+    assert currents[12] == pytest.approx(49.2)
+    assert [row[5] for row in rows] == [0, 0, 1, 0, 0, 1, 0, 0, 1]
+    path = tmp_path / "fit.csv"
+    bench.write_samples(path, rows)
+    c_measured, _ = fit_gain(read_samples(path), bench.mean_bus(rows))
+    assert c_measured == pytest.approx(cfb, rel=1e-5)
+    assert pick_code(c_measured, 16) == 22
+
+
+def test_gain_error_sign():
+    assert bench.gain_error_pct(0.99, 49.5) == pytest.approx(0.0)
+    assert bench.gain_error_pct(1.0, 49.5) == pytest.approx(1.0101, abs=1e-4)
+    assert bench.gain_error_pct(0.5, 50.0) == pytest.approx(-50.0)
+
+
+# Missing and garbled output
+def test_missing_measure_fails():
+    schedule = bench.hold_schedule()
+    with pytest.raises(bench.BenchError, match="did not run"):
+        measures(schedule, log_text(schedule, 1e-12, skip={"out_f7"}))
+
+
+def test_empty_output_fails():
+    with pytest.raises(bench.BenchError):
+        measures(bench.hold_schedule(), "")
+
+
+def test_garbled_value_fails():
+    schedule = bench.hold_schedule()
+    with pytest.raises(bench.BenchError, match="not a number"):
+        measures(schedule, log_text(schedule, 1e-12, override={"out_f7": "2.6x"}))
+    with pytest.raises(bench.BenchError, match="not finite"):
+        measures(schedule, log_text(schedule, 1e-12, override={"out_f7": "nan"}))
+
+
+def test_repeated_measure_fails():
+    schedule = bench.hold_schedule()
+    text = log_text(schedule, 1e-12)
+    with pytest.raises(bench.BenchError, match="twice"):
+        measures(schedule, text + "out_f7 = 1.0\n")
+
+
+# Sequencer checks
+def test_valid_against_plan_fails():
+    schedule = bench.hold_schedule()
+    text = log_text(schedule, 1e-12, valid_frames=[6, 7])
+    with pytest.raises(bench.BenchError, match="VALID"):
+        bench.readings(measures(schedule, text), schedule)
+
+
+def test_wrong_slot_fails():
+    schedule = bench.hold_schedule()
+    text = log_text(schedule, 1e-12, override={"pix0_f7": 1.2})
+    with pytest.raises(bench.BenchError, match="PIX is 9"):
+        bench.readings(measures(schedule, text), schedule)
+
+
+def test_itest_sign_fails():
+    schedule = bench.hold_schedule()
+    text = log_text(schedule, 1e-12, override={"itest_c12": 4.9e-8})
+    with pytest.raises(bench.BenchError, match="no current"):
+        bench.readings(measures(schedule, text), schedule)
+
+
+def test_header_rewrite():
+    header = ".lib models mos_ss\n.temp 0\n.param vdd=3.0\n.param vddd=1.08\n"
+    text = bench.header_at(header, 3.3, 27)
+    assert ".temp 27\n" in text and ".param vdd=3.3\n" in text
+    assert ".param vddd=1.08" in text and "mos_ss" in text
+    with pytest.raises(bench.BenchError):
+        bench.header_at(".lib models mos_ss\n", 3.3, 27)
+
+
+# Sequencer netlist
+def test_sequencer_pruned():
+    text = (ROOT / "netlists" / "kaimir_seq.sp").read_text()
+    pruned = bench.sequencer_text(text, ROOT, "/kit")
+    assert "XSB_selen8" in pruned and "XSB_valid" in pruned
+    assert "XSB_selen0" not in pruned and "ASO_hold7" not in pruned and "XSB_frame" not in pruned
+    assert "$ROOT" not in pruned and str(ROOT / "build") in pruned
+    with pytest.raises(bench.BenchError, match="used output buffers"):
+        bench.sequencer_text(text.replace("XSB_valid", "* XSB_valid"), ROOT, "/kit")
+
+
+# Hold and verify sample
+def test_single_sample():
+    rows = [(5, 12, 48.0, 3.0, 1.65, 0), (6, 12, 48.0, 2.3, 1.65, 0),
+            (7, 12, 48.0, 2.61, 1.65, 1)]
+    current, swing = bench.single_sample(rows)
+    assert current == 48.0 and swing == pytest.approx(0.96)
+    with pytest.raises(bench.BenchError, match="0 VALID"):
+        bench.single_sample(rows[:2])
+    with pytest.raises(bench.BenchError, match="2 VALID"):
+        bench.single_sample(rows + [(8, 12, 48.0, 2.6, 1.65, 1)])

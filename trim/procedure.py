@@ -1,0 +1,131 @@
+# ------------------------------------------------------------------------------
+#  procedure.py  Feedback-capacitor trim fit and code choice
+# ------------------------------------------------------------------------------
+import csv
+
+import numpy as np
+
+# Bank and timing
+C0       = 0.88e-12
+C_LSB    = 7.74e-15
+C_TARGET = 1.000e-12
+T_INT    = 20e-6
+CODES    = range(32)
+SPREAD   = 0.02
+COLUMNS  = ["frame", "code", "itest_na", "sample_v", "valid"]
+
+
+class TrimFileError(ValueError):
+    pass
+
+
+def capacitance(code, c0=C0, c_lsb=C_LSB):
+    return c0 + code * c_lsb
+
+
+# Sample file
+def read_samples(path):
+    try:
+        with open(path, newline="") as handle:
+            rows = list(csv.reader(handle))
+    except OSError as error:
+        raise TrimFileError(f"{path}: cannot read ({error.strerror})") from error
+    if not rows:
+        raise TrimFileError(f"{path}: empty file")
+    header = [name.strip() for name in rows[0]]
+    if header != COLUMNS:
+        raise TrimFileError(f"{path}: header {header}, expected {COLUMNS}")
+
+    table = []
+    for number, row in enumerate(rows[1:], start=2):
+        if not row:
+            continue
+        if len(row) != len(COLUMNS):
+            raise TrimFileError(f"{path}:{number}: {len(row)} fields, expected {len(COLUMNS)}")
+        try:
+            values = [float(field) for field in row]
+        except ValueError as error:
+            raise TrimFileError(f"{path}:{number}: non-numeric field") from error
+        if not np.all(np.isfinite(values)):
+            raise TrimFileError(f"{path}:{number}: non-finite field")
+        if values[4] not in (0.0, 1.0):
+            raise TrimFileError(f"{path}:{number}: valid must be 0 or 1")
+        table.append(values)
+    if not table:
+        raise TrimFileError(f"{path}: no samples")
+    return np.array(table)
+
+
+# Gain fit
+def fit_gain(table, vbus):
+    """Return (C_FB from all valid rows, {injector code: C_FB of its group})."""
+    valid = table[table[:, 4] == 1.0]
+    if len(valid) == 0:
+        raise TrimFileError("no valid samples")
+    charge = valid[:, 2] * 1e-9 * T_INT
+    swing = valid[:, 3] - vbus
+
+    # Through-origin least squares, volts a coulomb
+    groups = {}
+    for code in np.unique(valid[:, 1]):
+        member = valid[:, 1] == code
+        energy = np.sum(charge[member] ** 2)
+        if energy > 0.0:
+            groups[int(code)] = energy / np.sum(charge[member] * swing[member])
+    if not groups:
+        raise TrimFileError("no injected charge in the valid samples")
+
+    # Groups that disagree by more than twice the trim tolerance mean a test
+    # pixel still recovering or out of range, and no code could be trusted.
+    values = np.array(list(groups.values()))
+    if np.any(values <= 0.0):
+        raise TrimFileError("output falls with injected charge at some code")
+    if (values.max() - values.min()) / np.median(values) > SPREAD:
+        raise TrimFileError(f"injector codes disagree on C_FB "
+                            f"({values.min() * 1e12:.4f} to {values.max() * 1e12:.4f} pF)")
+    gain = np.sum(charge * swing) / np.sum(charge * charge)
+    if gain <= 0.0:
+        raise TrimFileError("output falls with injected charge")
+    return 1.0 / gain, groups
+
+
+# Code choice
+def pick_code(c_measured, code_measured, target=C_TARGET):
+    """Ratiometric code from C_FB measured at code_measured."""
+    ratio = target / c_measured
+    wanted = (ratio * capacitance(code_measured) - C0) / C_LSB
+    return int(min(max(round(wanted), CODES[0]), CODES[-1]))
+
+
+def verify_step(code, c_at_code, target=C_TARGET):
+    """Step by one where the nominal ratio says that lands closer."""
+    best = code
+    best_error = abs(c_at_code / target - 1)
+    for neighbour in (code - 1, code + 1):
+        if neighbour not in CODES:
+            continue
+        estimate = c_at_code * capacitance(neighbour) / capacitance(code)
+        error = abs(estimate / target - 1)
+        if error < best_error:
+            best, best_error = neighbour, error
+    return best
+
+
+def fit_file(path, trim_code=16, vbus=1.65, verify=None, verify_code=None):
+    """Return (chosen code, C_FB measured at trim_code).
+
+    The sample file holds no trim code, so the verify samples are taken to be
+    at the picked code unless verify_code says otherwise.
+    """
+    if trim_code not in CODES:
+        raise TrimFileError(f"trim code {trim_code} outside 0..{CODES[-1]}")
+    c_measured, _ = fit_gain(read_samples(path), vbus)
+    code = pick_code(c_measured, trim_code)
+    if verify is not None:
+        if verify_code is None:
+            verify_code = code
+        if verify_code not in CODES:
+            raise TrimFileError(f"verify code {verify_code} outside 0..{CODES[-1]}")
+        c_verified, _ = fit_gain(read_samples(verify), vbus)
+        code = verify_step(verify_code, c_verified)
+    return code, c_measured
