@@ -45,23 +45,24 @@ XWHLD  hold   0      cparasitic c=40f
 .control
 set num_threads=1
 save v(in)
-tran 10n 112.1u
+tran 10n 72.1u
 
-* ---- Frame 5 -------------------------------------------------------------------
-* Integration part, from the close of S_P to the next HOLD
+* ---- Frame 3 -------------------------------------------------------------------
+* Integration part, from the close of S_P to the next HOLD. Frame 3 already
+* reads within 20 uV of frame 5 at 10 nA.
 let vdet  = -1
-let vin4  = -1
-let vin5  = -1
-meas tran vdet avg v(in) from=94u to=110u
-meas tran vin4 find v(in) at=92u
-meas tran vin5 find v(in) at=112u
-if vdet = -1 or vin4 = -1 or vin5 = -1
-  echo "error: a measure of frame 5 did not run"
+let vin2  = -1
+let vin3  = -1
+meas tran vdet avg v(in) from=54u to=70u
+meas tran vin2 find v(in) at=52u
+meas tran vin3 find v(in) at=72u
+if vdet = -1 or vin2 = -1 or vin3 = -1
+  echo "error: a measure of frame 3 did not run"
   quit 1
 end
 
 let vdet_mv  = vdet * 1e3
-let drift_mv = (vin5 - vin4) * 1e3
+let drift_mv = (vin3 - vin2) * 1e3
 echo "vdet_mv = $&vdet_mv"
 echo "vin_drift_mv = $&drift_mv"
 .endc

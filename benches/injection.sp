@@ -47,7 +47,7 @@ XWHLD  hold   0      cparasitic c=40f
 
 .control
 set num_threads=1
-save v(in) i(vsns) v(out) v(vbus)
+save v(in) i(vsns) v(out) v(vbus) v(xpix.h) v(xpix.p)
 tran 10n 192.1u
 
 * ---- Judged frame --------------------------------------------------------------
@@ -66,6 +66,40 @@ if iin < 0 or vopen < 0 or vend < 0
   echo "error: a measure of the judged frame did not run"
   quit 1
 end
+
+* ---- Select opening and S_P reclose, frame 8 ------------------------------------
+* Island step across the select opening, then the largest excursion of IN
+* from its level before S_P recloses, signed by whichever side is larger.
+let hsel  = -1
+let hopen = -1
+let vinsp = -1
+let ppre  = -1
+let vinhi = 1e3
+let vinlo = 1e3
+let plo   = 1e3
+meas tran hsel  find v(xpix.h) at=171.99u
+meas tran hopen find v(xpix.h) at=172.1u
+meas tran ppre  find v(xpix.p) at=173.99u
+meas tran vinsp find v(in)     at=173.99u
+meas tran vinhi max  v(in)     from=174u to=190u
+meas tran vinlo min  v(in)     from=174u to=190u
+meas tran plo   min  v(xpix.p) from=174u to=176u
+if hsel < 0 or hopen < 0 or ppre < 0 or vinhi = 1e3 or vinlo = 1e3 or plo = 1e3
+  echo "error: a measure of the S_P reclose did not run"
+  quit 1
+end
+
+let island_step_mv = (hopen - hsel) * 1e3
+let p_drop_mv      = (plo - ppre) * 1e3
+let push_hi        = vinhi - vinsp
+let push_lo        = vinlo - vinsp
+let vin_push_mv    = push_hi * 1e3
+if push_hi < -push_lo
+  let vin_push_mv = push_lo * 1e3
+end
+echo "island_step_mv = $&island_step_mv"
+echo "p_drop_mv = $&p_drop_mv"
+echo "vin_push_mv = $&vin_push_mv"
 
 let eta      = 100 * (1 - abs(iin - 10e-9) / 10e-9)
 let iin_na   = iin * 1e9

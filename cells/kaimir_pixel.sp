@@ -18,7 +18,9 @@ XSP  P HOLD H VPIX sg13_hv_pmos w=0.6u l=0.6u
 * Integration capacitor, 2 pF
 XCINT H L cap_cmim w=36.5u l=36.5u
 
-* Select switches, under 5 kOhm at ss_cold
-XSH  H SEL VBUS VSS sg13_hv_nmos w=8u l=0.45u ng=2
-XSL  L SEL BUS  VSS sg13_hv_nmos w=8u l=0.45u ng=2
+* Select switches
+* Narrow, because every femtocoulomb they inject on opening must come back
+* through M_P2 when S_P closes (pushing IN positive) or is lost to the bus.
+XSH  H SEL VBUS VSS sg13_hv_nmos w=2u l=0.45u
+XSL  L SEL BUS  VSS sg13_hv_nmos w=2u l=0.45u
 .ends kaimir_pixel

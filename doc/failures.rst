@@ -5,5 +5,116 @@ Kaimir design failures
 1. Design failures
 ==================
 
-No circuit has been simulated yet, so no design failure has been met. Each failure found later gets a
-short note here with its cause and its fix.
+Each design failure met on the way is noted below with its cause and its fix, block by block. The runs
+named are `signoff sim` runs of the bench at the corner given.
+
+1.1 Charge amplifier, reset switch and C_FB
+-------------------------------------------
+
+A_OL of 45.8 dB at VDD - 0.35 V (loop bench, tt).
+  Cause: the output PMOS cascode sat in triode with 50 mV across it. The mirror and the cascode needed
+  0.21 V each, and the bias put 0.30 V on the mirror.
+  Fix: the mirror runs 8 uA on 96/1 (0.12 V to saturate), and VCP comes from a triode top device over a
+  replica cascode. A_OL at the top of the swing is now 75.5 to 82.6 dB over the three corners.
+
+A_OL of 74.4 dB at mid-swing (loop bench, tt).
+  Cause: the folding sinks sat at 0.26 V against 0.22 V to saturate, so their output conductance set
+  the output resistance.
+  Fix: VCN from a 1/6 diode puts the sinks near 0.6 V, and a wider input pair adds gm. A_OL is now
+  about 85 dB.
+
+A_OL of 13 and 35 dB at ff_hot (loop bench).
+  Cause: the operating point failed and fell back to a transient one, in which the fixture's 1 F servo
+  capacitor never charged.
+  Fix: the servo drives INN directly, and A_OL is V(OUT) / (V(INP) - V(INN)) with the AC source on INP.
+
+No loop crossing found at ss_cold once the C_FB fixture was added (loop bench).
+  Cause: eight high-gain loops in one matrix defeated gmin and source stepping.
+  Fix: .nodeset on every amplifier output and summing node.
+
+A 6 mV output step in place of about 1.1 V (settle bench, tt).
+  Cause: RST started low, which left the summing node with no DC path, so the .ic on C_INT was lost.
+  The pixel's gate node P also floated low and turned the mirror on.
+  Fix: RST starts high (reset phase at t = 0), and P gets an .ic at VPIX.
+
+C_FB step of 0.917% at code 0 (loop bench, tt).
+  Cause: the unit was sized for area alone, but the capacitor adds about 40 aF/um of perimeter, so the
+  unit came out at 8.11 fF.
+  Fix: unit plate 2.22 um (7.75 fF) and fixed plate 24.18 um (0.881 pF), both sized with the perimeter
+  term.
+
+1.2 Sequencer in d_cosim
+------------------------
+
+The whole-channel transient stopped advancing at the first sequencer output event and ran at full CPU
+(frame bench, tt).
+  Cause: ngspice's Icarus shim spins in its step routine when one output port of the Verilog module
+  is wider than 32 bits. The wrapper had a single 36-bit output port. A 32-bit counter ran, and a
+  33-bit one hung.
+  Fix: the wrapper has two 18-bit output ports, the select and hold enables in one and the status
+  and settings in the other. The XSPICE instance keeps one 36-bit output vector, since a second
+  vector there is taken as the inout port.
+
+1.3 Level shifters, phase gating and sequencer
+----------------------------------------------
+
+A select enable raced the end of the select phase (drivers bench, tt, race margin -0.06 ns).
+  Cause: the enable's shifter rose in 1.1 ns, as fast as the clock's path to the gate, so at each
+  CLK rise the next pixel's SEL could pulse.
+  Fix: the shifter's latch PMOS is 0.3/6, which gives a slow rise and a fast fall. The clock shifter
+  has a 3 um pull-down. The margin is 1.7 to 2.3 ns over the three corners.
+
+RST opened in the select phase of the blank slot (first cut read against the frame timing).
+  Cause: RST followed the clock in every slot, and only the clamp state held it.
+  Fix: the sequencer also sets CLAMP in slot 9, and the phase gating treats CLAMP as a reset request
+  behind the same break-before-make delay.
+
+Every HOLD would have been set in the blank slot that follows the clamp.
+  Cause: HOLD[k] follows SELEN[k] by one slot, and SELEN is all ones in the clamp.
+  Fix: HOLD ignores SELEN while the clamp state is left, and the logic bench checks that slot.
+
+The drivers took 20 ms a time point, and the drivers bench did not finish 61 us in 11 min.
+  Cause: 663 MOSFETs (a power-up detector with a MIM capacitor in every shifter, nine starved delays
+  with MIM loads) and XSPICE cutting trtol to 1.
+  Fix: one shared power-up detector (kaimir_por), 9-device shifters whose latch makes the enable
+  delay, and two delays in place of eleven, 370 MOSFETs in all. `set xtrtol=7` restores the default
+  truncation tolerance.
+
+1.4 Pixel
+---------
+
+The select switches pushed IN positive and lost charge from every packet (injection bench, tt).
+  Cause: 8 um select switches put about 28 fC on the H and L island when SEL opened, a 0.96 V step on
+  about 30 fF. The reclose of S_P drew it back through M_P2, so the mirror pushed IN up by 9 mV, and
+  the bus-side share (about 16 fC, 1.6% of full scale) was lost to the reset.
+  Fix: both switches 2/0.45 um (2.2 kOhm at ss_cold and 3.0 V). The loss is 2 fC (0.2% of full scale)
+  and the push is +5 mV at 10 nA. A push of the right sign needs an edge that the sequencer does not
+  make, so the remaining push stands in signoff/pending.
+
+The detector-bias bench simulated five frames for a figure that is steady after three.
+  Fix: three frames, with the same sigma on three samples.
+
+1.5 Bias and start-up
+---------------------
+
+The VPIX loop read 2.6 degrees of phase margin (bias bench, every corner).
+  Cause: the bench's open-loop copies took their reference as `XB.VREF`, which ngspice reads as a new
+  node shared by every copy, so the copies formed a loop of their own.
+  Fix: each copy has its own 2 nA reference diode. The margin reads 67.6 degrees or more.
+
+The 2 nA pixel settled 137 us after the supply ramp (startup bench, tt).
+  Cause: VREF is charged by the 2 nA reference current and reaches its level 35 us after the ramp,
+  so VPIX and the mirrors stay off through the clamp. The node G of a 2 nA pixel then charges at the
+  pixel current, and only while HOLD holds P, because H rises whenever M_N2 carries nothing.
+  Tried: twenty reference diodes at the same density, which moved nothing, because the charge to move
+  scales with the current. The row stands in signoff/pending.
+
+1.6 Trim
+--------
+
+The test pixel gave no charge for three frames after MEAS was released (trim bench, tt, fit run).
+  Cause, from the samples and not yet probed: with MEAS on, the test pixel's mirror carries nothing,
+  so after the release the loop starts at almost zero gain and IN8 falls below the sink's compliance.
+  The code-4 samples also settle 22% low, which points to a loss of its own.
+  Not fixed yet. The fit now rejects code groups whose C_FB differ by more than 2%, so the bench fails
+  plainly rather than picking code 0.
