@@ -22,58 +22,63 @@ following table. A test named here that is not built yet stands in signoff/pendi
      - Trim codes 14 and 15 and an untrimmed 50 nA pixel at bcs drive VOUT past V_BUS + 1.1 V at 3.0 V,
        where the amplifier's gain collapses.
      - A_OL of at least 70 dB up to VDD - 0.35 V at every corner; trim fits and holds use codes up to 12.
-     - loop bench (aol_top_db), trim bench (largest sample); not built yet
+     - loop bench (aol_top_db, 75.5 dB at ff_hot, 82.6 dB at ss_cold); the trim bench's largest
+       sample is not measured yet (signoff/pending)
    * - DR2 Slow 2 nA loop and start-up
      - high
      - The 2 nA detector node rings with a 35 us envelope at 70 C and a positive push drains at
        2 mV/us, so power-up with P, H and G at 0 V pushes IN up by about 100 mV.
      - VPIX at the 2 nA point, a reset clamp state, frames judged only in periodic steady state.
-     - frame bench (vin_drift_mv), startup row; not built yet
+     - frame bench (vin_drift_mv, row frame_drift), startup row; the startup row is not met yet
+       (signoff/pending)
    * - DR3 Test settings latched at frame start
      - high
      - The first slot-8 sample after a code change holds 10% of the old state and enters the trim fit.
      - TEST, MEAS, TCODE and TRIM latched at the end of slot 8's select; slot 8 not valid for two frames.
-     - logic bench, trim tests with a not-valid row; not built yet
+     - logic bench (latch instant, slot 8 not valid for two frames), trim tests with a not-valid row
    * - DR4 Half-slot phases from single-edge logic
      - high
      - Rising-edge outputs cannot open reset and close select at the CLK fall.
      - Slot-level registers on the CLK rise; phase gating from CLK with break-before-make of 5 ns.
-     - logic bench, control bench (bbm_ns), frame bench; not built yet
+     - logic bench (slot order and widths), drivers bench (gap_ns, 14.2 ns or more), frame bench
+       (row rst_sel_gap)
    * - DR5 Reset-loop phase margin
      - medium
      - A 10 kOhm reset switch with the 5.4 to 5.9 pF bus puts a pole near the crossover.
      - Reset switch at most 3 kOhm at ss_cold and 3.0 V.
-     - loop bench, reset loop; not built yet
+     - loop bench, reset loop (pm_reset_deg 68.3 degrees or more), settle bench (rst_ron_kohm)
    * - DR6 Settling and select switches
      - medium
      - 6.9 time constants at a 1.5 MHz crossover plus slewing and the select switches' pole take about
        1 us at ss_cold.
      - Crossover of at least 2.2 MHz at trim code 0; select switches under 5 kOhm.
-     - settle bench at codes 0 and 31; not built yet
+     - settle bench at codes 0 and 31 (row settling), pixel bench (ron_selh_kohm, 2.2 kOhm at ss_cold)
    * - DR7 CI time of the trim runs
      - medium
      - Twelve refits on the whole channel take about 200 of CI's 240 core-minutes.
      - The trim bench runs a reduced deck with at most three codes.
-     - README table of bench times; not built yet
+     - README table of bench times; the trim bench is not run yet and its time estimate is over
+       budget (signoff/pending)
    * - DR8 Trim code from the nominal step
      - high
      - At the cap corners the nominal absolute step picks a code 1.3 to 1.5% off.
      - Ratiometric pick from the measured C_FB, verified and stepped by one.
-     - trim tests at cap factors 0.9 and 1.1, trim row; not built yet
+     - trim tests at cap factors 0.9 and 1.1 (tests/test_trim.py); the trim row is not measured yet
    * - DR9 Bus reset noise
      - low
      - Opening RST freezes about 930 e- on the bus, so the total is about 1640 e- against 1500 e-.
      - Both terms in the budget; the stretch row may print unmet.
-     - noise bench, term by term; not built yet
-   * - VALID before a 2 nA pixel settles
+     - noise bench, term by term; not built yet (signoff/pending)
+   * - DR10 VALID before a 2 nA pixel settles
      - high
      - A 2 nA pixel at 70 C with VPIX 20 mV high still moves IN by about 10 mV in the second frame,
        which would be marked valid.
      - VALID low for the first six frames after RST_N; the frame bench judges the first valid frame.
-     - logic bench, frame bench; not built yet
-   * - Positive detector bias read as efficiency
+     - logic bench (VALID count), frame bench (judges the first frame marked VALID)
+   * - DR11 Positive detector bias read as efficiency
      - high
      - A PMOS mirror drawn 2:1 holds IN near +25 mV, and the shunt current makes eta read 102.5%.
      - Excess current counts as loss, eta = 100 (1 - abs(I_IN - 10 nA) / 10 nA); detbias fails on a mean
        bias above 5 mV.
-     - injection and detbias benches; not built yet
+     - injection bench (eta_pct with excess counted as loss), row detector_bias_mean on the detbias
+       bench, rows detector_bias_2na and detector_bias_50na on the pixel bench
