@@ -30,14 +30,13 @@ IREF  VDDL  VR    2n
 XMR   VBUS  VBUS  VR VR sg13_hv_pmos w=5u l=10u
 
 * ---- VPIX loop gain ------------------------------------------------------------
-* Middlebrook double injection between a copy of the buffer's output and its
-* feedback input, one copy for each injection and load, on the tail bias of
-* the cell. Each copy has its own 2 nA reference diode, because REF is a high
+* Middlebrook double injection between a copy of the regulator's output and
+* its feedback input, one copy for each injection and load, on the tail bias of
+* the cell. Each copy has its own 8 nA reference current, because REF is a high
 * impedance that the tail couples into, and a shared one would join the loops.
 .subckt vpixloop VBUS NB VDD va=0 ia=0 iload=0
-IRF   VDD   REF   2n
-XRD   VBUS  VBUS  REF   REF sg13_hv_pmos w=5u l=10u
-XBF   REF   FB    OUT   NB VDD 0 kaimir_bias_buf
+IRF   VDD   REF   8n
+XRG   REF   VBUS  FB    OUT   NB VDD 0 kaimir_bias_vpix
 VINJ  FB    OUT   dc 0 ac {va}
 IINJ  0     FB    dc 0 ac {ia}
 ILD   OUT   0     {iload}

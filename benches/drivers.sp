@@ -12,7 +12,8 @@ RBUS  VBUSS VBUS  50
 
 * ---- Logic inputs --------------------------------------------------------------
 * The clock runs through the ramp. RST_N is released in the select phase at
-* 17.5 us, so the clamp ends at the rise at 18 us and pixel 0 starts at 20 us.
+* 17.5 us. The sequencer holds the clamp for two more frames, to the rise at
+* 58 us, so the blank slot follows and pixel 0 starts at 60 us.
 VCK   CKS   0     PULSE(0 {vddd} 0 2n 2n 998n 2u)
 RCK   CKS   clk   50
 VRS   RSS   0     PWL(0 0 17.5u 0 17.502u {vddd})
@@ -131,8 +132,8 @@ save VDD vddd clk POR RST SEL0 SEL1 SEL2 SEL3 SEL4 SEL5 SEL6 SEL7 SEL8
 +    xnov.clkh xnov.psx d_clamp d_valid d_selen0 d_selen1 d_selen2 d_selen3 d_selen4
 +    d_selen5 d_selen6 d_selen7 d_selen8 d_hold0 d_hold8 i(VDD) i(VDDD)
 
-* The frame bench's step, so that the time points per slot carry over
-tran 5n 61u
+* The frame bench's steps, so that the time points per slot carry over
+tran 5n 101u 0 20n
 
 * ---- Thresholds ----------------------------------------------------------------
 meas tran vfinal find v(VDD) at=15u
@@ -142,7 +143,7 @@ let vmid = 0.5 * vfinal
 let vin  = 0.5 * vdddf
 
 * ---- Time points ---------------------------------------------------------------
-let window = (time ge 20u) and (time lt 60u)
+let window = (time ge 60u) and (time lt 100u)
 let points_per_slot = mean(window) * length(window) / 20
 
 * ---- Power-up ------------------------------------------------------------------
@@ -161,14 +162,14 @@ foreach n RST SEL0 SEL1 SEL2 SEL3 SEL4 SEL5 SEL6 SEL7 SEL8 HOLD0 HOLD1 HOLD2 HOL
 end
 let clamp_low = 99
 foreach n RST SEL0 SEL1 SEL2 SEL3 SEL4 SEL5 SEL6 SEL7 SEL8
-  meas tran omin min v($n) from=12u to=17.9u
+  meas tran omin min v($n) from=12u to=57.9u
   if omin < clamp_low
     let clamp_low = omin
   end
 end
 let clamp_hold = 0
 foreach n HOLD0 HOLD1 HOLD2 HOLD3 HOLD4 HOLD5 HOLD6 HOLD7 HOLD8 INJENH MEASENH
-  meas tran omax max v($n) from=0 to=19.9u
+  meas tran omax max v($n) from=0 to=59.9u
   if omax > clamp_hold
     let clamp_hold = omax
   end
@@ -183,49 +184,49 @@ meas tran sel_on_vddd find v(vddd) at=$&sel_on
 let seq_ok = 1
 let t = -1
 meas tran t when v(d_clamp)=$&vin fall=1
-if abs(t - 20u) > 20n
+if abs(t - 60u) > 20n
   let seq_ok = 0
 end
 foreach k 0 1 2 3 4 5 6 7 8
-  let ts = 20u + 2u * $k
+  let ts = 60u + 2u * $k
   let t = -1
-  meas tran t when v(d_selen$k)=$&vin rise=1 from=19u
+  meas tran t when v(d_selen$k)=$&vin rise=1 from=59u
   if abs(t - ts) > 20n
     let seq_ok = 0
   end
   let t = -1
-  meas tran t when v(d_selen$k)=$&vin fall=1 from=19u
+  meas tran t when v(d_selen$k)=$&vin fall=1 from=59u
   if abs(t - ts - 2u) > 20n
     let seq_ok = 0
   end
 end
 let t = -1
-meas tran t when v(d_hold0)=$&vin fall=1 from=19u
-if abs(t - 24u) > 20n
+meas tran t when v(d_hold0)=$&vin fall=1 from=59u
+if abs(t - 64u) > 20n
   let seq_ok = 0
 end
 let t = -1
-meas tran t when v(d_hold8)=$&vin fall=1 from=19u
-if abs(t - 40u) > 20n
+meas tran t when v(d_hold8)=$&vin fall=1 from=59u
+if abs(t - 80u) > 20n
   let seq_ok = 0
 end
-meas tran vmax max v(d_valid) from=18u to=60u
+meas tran vmax max v(d_valid) from=58u to=100u
 if vmax > vin
   let seq_ok = 0
 end
 
 * ---- Level shifter delay -------------------------------------------------------
 * SELEN of slot 1, from the 1.2 V input to the VDD output, both at half swing
-meas tran ta when v(d_selen1)=$&vin rise=1 from=21u
-meas tran tb when v(SELENH1)=$&vmid rise=1 from=21u
-meas tran tc when v(d_selen1)=$&vin fall=1 from=23u
-meas tran td when v(SELENH1)=$&vmid fall=1 from=23u
+meas tran ta when v(d_selen1)=$&vin rise=1 from=61u
+meas tran tb when v(SELENH1)=$&vmid rise=1 from=61u
+meas tran tc when v(d_selen1)=$&vin fall=1 from=63u
+meas tran td when v(SELENH1)=$&vmid fall=1 from=63u
 let ls_rise_ns = (tb - ta) * 1e9
 let ls_fall_ns = (td - tc) * 1e9
-meas tran ta when v(clk)=$&vin rise=1 from=21u
-meas tran tb when v(xnov.clkh)=$&vmid rise=1 from=21u
-meas tran tc when v(clk)=$&vin fall=1 from=21u
-meas tran td when v(xnov.clkh)=$&vmid fall=1 from=21u
+meas tran ta when v(clk)=$&vin rise=1 from=61u
+meas tran tb when v(xnov.clkh)=$&vmid rise=1 from=61u
+meas tran tc when v(clk)=$&vin fall=1 from=61u
+meas tran td when v(xnov.clkh)=$&vmid fall=1 from=61u
 let clk_rise_ns = (tb - ta) * 1e9
 let clk_fall_ns = (td - tc) * 1e9
 
@@ -236,7 +237,7 @@ let gap = 1
 let margin = 1
 foreach f 0 1
   foreach k 0 1 2 3 4 5 6 7 8
-    let ts = 20u + 20u * $f + 2u * $k
+    let ts = 60u + 20u * $f + 2u * $k
     let a = ts + 0.5u
     let b = ts + 1.5u
     let ta = -1
@@ -265,12 +266,12 @@ foreach f 0 1
 end
 
 * ---- Glitches ------------------------------------------------------------------
-* Each SEL outside its own select phase, from the clamp's end to 61 us, and RST
+* Each SEL outside its own select phase, from the clamp's end to 101 us, and RST
 * inside every select phase
 let sel_glitch = 0
 foreach k 0 1 2 3 4 5 6 7 8
-  let ts = 20u + 2u * $k
-  let a = 18.05u
+  let ts = 60u + 2u * $k
+  let a = 58.05u
   let b = ts + 0.99u
   meas tran gmax max v(SEL$k) from=$&a to=$&b
   if gmax > sel_glitch
@@ -278,8 +279,8 @@ foreach k 0 1 2 3 4 5 6 7 8
   end
   let a = ts + 2.01u
   let b = ts + 20.99u
-  if b > 60.9u
-    let b = 60.9u
+  if b > 100.9u
+    let b = 100.9u
   end
   meas tran gmax max v(SEL$k) from=$&a to=$&b
   if gmax > sel_glitch
@@ -289,7 +290,7 @@ end
 let rst_glitch = 0
 foreach f 0 1
   foreach k 0 1 2 3 4 5 6 7 8
-    let a = 20u + 20u * $f + 2u * $k + 1.1u
+    let a = 60u + 20u * $f + 2u * $k + 1.1u
     let b = a + 0.89u
     meas tran gmax max v(RST) from=$&a to=$&b
     if gmax > rst_glitch
@@ -299,8 +300,8 @@ foreach f 0 1
 end
 
 * ---- Power ---------------------------------------------------------------------
-meas tran ivdd  avg i(VDD)  from=40u to=60u
-meas tran ivddd avg i(VDDD) from=40u to=60u
+meas tran ivdd  avg i(VDD)  from=80u to=100u
+meas tran ivddd avg i(VDDD) from=80u to=100u
 
 let gap_ns          = gap * 1e9
 let race_margin_ns  = margin * 1e9

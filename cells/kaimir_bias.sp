@@ -2,9 +2,17 @@
 *  kaimir_bias.sp  Bias currents, VPIX regulator and test-pixel DCOM
 * ------------------------------------------------------------------------------
 
-* ---- VPIX buffer ---------------------------------------------------------------
-* Kept as its own subcircuit so that the bias bench can open its loop.
-.subckt kaimir_bias_buf REF FB OUT NB VDD VSS
+* ---- VPIX regulator ------------------------------------------------------------
+* Kept as its own subcircuit so that the bias bench can open its loop at FB.
+.subckt kaimir_bias_vpix REF VBUS FB OUT NB VDD VSS
+
+* Pixel-size PMOS diodes, 2 nA each from REF
+* Their well is on VPIX, not on REF, so that the gate-to-well capacitance does
+* not load REF. Otherwise the 8 nA takes about 40 us to lift REF at power-up.
+XMR1 VBUS VBUS REF  FB  sg13_hv_pmos w=5u  l=10u
+XMR2 VBUS VBUS REF  FB  sg13_hv_pmos w=5u  l=10u
+XMR3 VBUS VBUS REF  FB  sg13_hv_pmos w=5u  l=10u
+XMR4 VBUS VBUS REF  FB  sg13_hv_pmos w=5u  l=10u
 
 * Input pair, FB on the diode side
 XMA  DA   FB   TAIL VSS sg13_hv_nmos w=4u  l=2u
@@ -19,10 +27,12 @@ XMT  TAIL NB   VSS  VSS sg13_hv_nmos w=2u  l=10u
 XMP  OUT  GATE VDD  VDD sg13_hv_pmos w=10u l=1u
 XMBL OUT  NB   VSS  VSS sg13_hv_nmos w=20u l=10u ng=10
 
-* Miller capacitor 1 pF, decoupling 2 pF
-XCC  GATE OUT cap_cmim w=25.8u l=25.8u
+* Miller capacitor 4 pF, decoupling 2 pF
+* The Miller capacitor is four times what the buffer alone needs, because
+* REF, light without the well, couples back from GATE through XMB.
+XCC  GATE OUT cap_cmim w=51.6u l=51.6u
 XCD  OUT  VSS cap_cmim w=36.5u l=36.5u
-.ends kaimir_bias_buf
+.ends kaimir_bias_vpix
 
 * ---- Bias cell -----------------------------------------------------------------
 .subckt kaimir_bias IBIAS VBUS VPIX VTC IBAMP IBINJ VDD VSS
@@ -44,14 +54,11 @@ XMPH VTC   PA    VDD VDD sg13_hv_pmos w=4u  l=8u ng=2
 * drain voltage than their diode and gain about 9%.
 XMPC PC    PC    VDD VDD sg13_hv_pmos w=100u l=10u ng=100
 XMPD IBINJ PC    VDD VDD sg13_hv_pmos w=18u  l=10u ng=18
-XMPE VREF  PC    VDD VDD sg13_hv_pmos w=1u   l=10u
-
-* Pixel-size PMOS diode at 2 nA sets VREF
-XMPR VBUS  VBUS  VREF VREF sg13_hv_pmos w=5u l=10u
+XMPE VREF  PC    VDD VDD sg13_hv_pmos w=4u   l=10u ng=4
 
 * Test-pixel DCOM diode at 2 uA
 XMNT VTC   VTC   VSS VSS sg13_hv_nmos w=4u l=2u
 
-* VPIX buffer
-XBUF VREF VPIX VPIX IBIAS VDD VSS kaimir_bias_buf
+* VPIX regulator
+XREG VREF VBUS VPIX VPIX IBIAS VDD VSS kaimir_bias_vpix
 .ends kaimir_bias

@@ -102,12 +102,28 @@ The VPIX loop read 2.6 degrees of phase margin (bias bench, every corner).
   node shared by every copy, so the copies formed a loop of their own.
   Fix: each copy has its own 2 nA reference diode. The margin reads 67.6 degrees or more.
 
-The 2 nA pixel settled 137 us after the supply ramp (startup bench, tt).
-  Cause: VREF is charged by the 2 nA reference current and reaches its level 35 us after the ramp,
-  so VPIX and the mirrors stay off through the clamp. The node G of a 2 nA pixel then charges at the
-  pixel current, and only while HOLD holds P, because H rises whenever M_N2 carries nothing.
+The 2 nA pixel settled 137 us after the supply ramp, and not at all once the select switches were
+narrowed (startup bench, tt).
+  Cause: the reference PMOS diode's well sat on its own source, and 2 nA charged its 100 fF of
+  gate-to-well capacitance at 20 mV/us, so VPIX came up 36 us after the ramp. A pixel whose mirror
+  carries nothing then stays dead after RST_N, because H rises through M_P2 whenever S_P is closed and
+  P turns M_P1 off. Only the clamp state (P = H = V_BUS) charges G, at the 2 nA point.
   Tried: twenty reference diodes at the same density, which moved nothing, because the charge to move
-  scales with the current. The row stands in signoff/pending.
+  scales with the current.
+  Fix: four pixel-size reference diodes with their well on the low-impedance VPIX, which settles 9 us
+  after the ramp, and a clamp state that the sequencer holds for two frames after RST_N. Three clamp
+  frames were tried first and gave 101 us, because the 5 nA pixel rings for 27 us after the release.
+  The row is met at tt (81 us) and stands in signoff/pending at ss_cold and ff_hot.
+
+The VPIX loop lost its margin once the reference node was light (bias bench, 45 degrees).
+  Cause: the high-impedance reference node couples back from the pass gate through the input pair.
+  Fix: a 4 pF Miller capacitor, 65.6 degrees or more over the corners.
+
+VPIX overshoots by about 0.5 V during the supply ramp at ff_hot (startup bench, 103 us, and 115 us at
+ss_cold).
+  Cause: the 200 nA tail cannot slew the pass gate against the 4 pF Miller capacitor while VDD ramps,
+  so every detector node is pushed about 100 mV positive and drains at 2 mV/us.
+  Not fixed yet. A tail of 0.6 to 1 uA removed the overshoot but left 43 to 57 degrees of margin.
 
 1.6 Trim
 --------

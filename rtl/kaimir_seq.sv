@@ -26,6 +26,7 @@ module kaimir_seq (
   localparam int TEST_SLOT     = 8;
   localparam int START_FRAMES  = 6;
   localparam int CHANGE_FRAMES = 2;
+  localparam int CLAMP_FRAMES  = 2;
 
   // State
   logic       clamp;
@@ -35,6 +36,8 @@ module kaimir_seq (
 
   // Next state
   logic       clamp_next;
+  logic       holding;
+  logic       holding_next;
   logic [3:0] slot_next;
   logic [2:0] frames_next;
   logic [1:0] settle_next;
@@ -49,8 +52,8 @@ module kaimir_seq (
     latch_now   = !clamp && slot == TEST_SLOT;
     changed     = latch_now && {TEST, MEAS, TCODE} != {INJ_EN, MEAS_EN, INJ_CODE};
 
-    // The first edge after reset leaves the clamp into a blank slot, so the
-    // amplifier resets once before pixel 0.
+    // The first edge after reset starts the count at a blank slot, so the
+    // frames line up with the release of RST_N.
     if (clamp)
       slot_next = 4'(BLANK);
     else if (slot == BLANK)
@@ -68,11 +71,20 @@ module kaimir_seq (
     else if (latch_now && settle != 2'd0)
       settle_next = settle - 2'd1;
 
+    // The clamp state outlasts reset by the first frames, so that a 2 nA loop
+    // can charge its gate from the 2 nA point before any pixel is held. It
+    // ends into the blank slot of the last of them.
+    holding      = frames < 3'(CLAMP_FRAMES)
+                   || (frames == 3'(CLAMP_FRAMES) && slot != BLANK);
+    holding_next = frames_next < 3'(CLAMP_FRAMES)
+                   || (frames_next == 3'(CLAMP_FRAMES) && slot_next != BLANK);
+
     // HOLD[k] covers slots k and k+1. It follows SELEN[k] by one slot, except
     // out of the clamp, where every SELEN is set and no pixel is held.
     for (int k = 0; k < 9; k++) begin
-      selen_next[k] = slot_next == 4'(k);
-      hold_next[k]  = selen_next[k] || (SELEN[k] && !clamp);
+      selen_next[k] = holding_next || slot_next == 4'(k);
+      hold_next[k]  = !holding_next
+                      && (slot_next == 4'(k) || (SELEN[k] && !holding));
     end
 
     valid_next = slot_next != BLANK && frames_next > 3'(START_FRAMES)
@@ -103,7 +115,7 @@ module kaimir_seq (
       slot   <= slot_next;
       frames <= frames_next;
       settle <= settle_next;
-      CLAMP  <= slot_next == 4'(BLANK);
+      CLAMP  <= holding_next || slot_next == 4'(BLANK);
       SELEN  <= selen_next;
       HOLD   <= hold_next;
       FRAME  <= slot_next == 4'd0;

@@ -5,7 +5,8 @@
 
 module kaimir_seq_tb;
 
-  localparam real HALF = 1000.0;
+  localparam real HALF        = 1000.0;
+  localparam int  CLAMP_EDGES = 20;
 
   logic       clk = 1'b0, rst_n = 1'b1, test = 1'b0, meas = 1'b0;
   logic [3:0] tcode = '0;
@@ -32,9 +33,11 @@ module kaimir_seq_tb;
   logic [10:0] model_set;
   logic [35:0] at_rise;
 
-  // Start count, independent of the model
+  // Start counts, independent of the model
   int  invalid_frames;
   int  first_valid_edge;
+  int  clamp_slots;
+  int  first_hold_edge;
 
   function automatic int model_slot(int e);
     return (e + 8) % 10;
@@ -42,6 +45,11 @@ module kaimir_seq_tb;
 
   function automatic int model_frame(int e);
     return e < 2 ? 0 : (e - 2) / 10 + 1;
+  endfunction
+
+  // Clamp state through two frames, up to their last blank slot
+  function automatic logic model_clamp(int e);
+    return e <= CLAMP_EDGES;
   endfunction
 
   task automatic check(string what, logic ok);
@@ -70,15 +78,18 @@ module kaimir_seq_tb;
     logic       want_valid;
     s = model_slot(edges);
     f = model_frame(edges);
-    want_sel  = s < 9 ? 9'(1) << s : '0;
+    want_sel  = model_clamp(edges) ? '1 : s < 9 ? 9'(1) << s : '0;
     want_hold = '0;
     for (int k = 0; k < 9; k++)
-      if (s == k || (s == k + 1 && edges > 1)) want_hold[k] = 1'b1;
+      if (!model_clamp(edges)
+          && (s == k || (s == k + 1 && !model_clamp(edges - 1))))
+        want_hold[k] = 1'b1;
     want_valid = s != 9 && f > 6 && !(s == 8 && f <= change_frame + 2);
 
-    check("reset held in blank", clamp === (s == 9));
+    check("reset held in blank and clamp", clamp === (s == 9 || model_clamp(edges)));
     check("slot order",     pix === 4'(s));
-    check("one-hot SELEN",  $countones(selen) == (s < 9 ? 1 : 0));
+    if (!model_clamp(edges))
+      check("one-hot SELEN", $countones(selen) == (s < 9 ? 1 : 0));
     check("SELEN",          selen === want_sel);
     check("HOLD window",    hold === want_hold);
     check("FRAME",          frame === (s == 0));
@@ -116,6 +127,10 @@ module kaimir_seq_tb;
         first_valid_edge = edges;
       if (pix === 4'd9 && edges > 1 && first_valid_edge < 0)
         invalid_frames++;
+      if (clamp === 1'b1 && selen === '1 && hold === '0 && first_hold_edge < 0)
+        clamp_slots++;
+      if (hold !== '0 && first_hold_edge < 0)
+        first_hold_edge = edges;
       if (model_slot(edges) == 9 && edges > 1)
         check("latch instant", {inj_en, meas_en, inj_code, trim_q} === model_set);
     end
@@ -137,11 +152,16 @@ module kaimir_seq_tb;
     model_set        = '0;
     invalid_frames   = 0;
     first_valid_edge = -1;
+    clamp_slots      = 0;
+    first_hold_edge  = -1;
     rst_n            = 1'b1;
   endtask
 
-  // Six whole frames without VALID, then pixel 0 of the seventh
+  // Clamp through two frames, six whole frames without VALID, then pixel 0
+  // of the seventh
   task automatic check_start();
+    check("clamp slots",        clamp_slots == CLAMP_EDGES);
+    check("first held slot",    first_hold_edge == CLAMP_EDGES + 2);
     check("six invalid frames", invalid_frames == 6);
     check("first valid slot",   first_valid_edge == 2 + 6 * 10);
   endtask
