@@ -134,3 +134,19 @@ The test pixel gave no charge for three frames after MEAS was released (trim ben
   The code-4 samples also settle 22% low, which points to a loss of its own.
   Not fixed yet. The fit now rejects code groups whose C_FB differ by more than 2%, so the bench fails
   plainly rather than picking code 0.
+
+1.7 Whole channel
+-----------------
+
+The frame bench stopped with 'timestep too small' at 43 us, 63 us or 78 us (frame bench, tt).
+  Cause: with the truncation tolerance at 7 and a 20 ns step limit, Newton failed at the edges of
+  the phase gating's RST delay, where a slow ramp on the delay capacitor flips an inverter. gmin,
+  rshunt, a larger iteration limit, trapezoidal integration and 1 ns or 100 ps bridge delays each
+  failed in the same way.
+  Fix: the frame deck sets xtrtol to 3 with a 10 ns step limit. It ran through in 17 min at tt and
+  read within 0.2 mV of a run at trtol 1 with a 5 ns step limit (23 min).
+
+The 2 nA pixel read 0.22 V for 0.04 V, and its detector node moved 197 mV over the judged frame
+(frame bench, tt, before the start-up fixes of 1.5).
+  Cause: the pixel's loop had not started by the first frame marked VALID (see 1.5).
+  Fix: the fast VPIX reference and the two-frame clamp. The same frame then read 0.0389 V.

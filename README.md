@@ -13,24 +13,96 @@ a ninth pixel for production trim, and a SystemVerilog sequencer times select, r
 The channel is arranged as in the following diagram.
 
 ```
- det0..det7 -> [pixel 0..7] --SEL--> BUS (5 pF) --> (-)[folded-cascode amp]--+-- VOUT
- injector   -> [test pixel]                 V_BUS --> (+)     |  C_FB, reset  |
- [bias: IBIAS, VPIX, VTC]     [sequencer 1.2 V] -> [level shifters, phase gating] -> SEL, HOLD, RST
+ det0..det7 -> IN0..IN7 [pixel 0..7] --SEL_L--> BUS (5 pF) --> (-)[folded-cascode amp]--+-- VOUT (2 pF)
+                           |  SEL_H --> V_BUS line              V_BUS --> (+)   | C_FB 5-bit, reset |
+ injector -> IN8 [test pixel, DCOM = VTC]            [bias: IBIAS, VPIX, VTC, amplifier current]
+ [sequencer, 1.2 V, d_cosim] -> [kit buffers] -> [level shifters, power-up detector, phase gating, 3.3 V]
+                                                   -> SEL0..8, HOLD0..8, RST, TRIM, INJ
 ```
 
-## 2. Status
+The blocks are one subcircuit each under cells/, and netlists/kaimir_channel.sp connects them with the
+bus and the estimated wire loads (the kit's cparasitic).
 
-The design is at its first cut. The CMDI pixel subcircuit (cells/kaimir_pixel.sp) is written and not
-yet simulated. Every other block, the channel netlist, the benches, the trim procedure, the model and the
-core layout are not built yet. Each of them, and every row of the specification not met, stands in
-signoff/pending, which CI prints. No figure has been measured, so no results table is given yet.
+| Cell | Function |
+|---|---|
+| kaimir_pixel | CMDI pixel: NMOS pair 100 um2, PMOS mirror 50 um2, hold switch S_P, 2 pF C_INT, select switches |
+| kaimir_amp | folded-cascode charge amplifier with its cascode bias |
+| kaimir_rst | reset switch |
+| kaimir_cfb | C_FB = 0.88 pF + code x 7.74 fF, binary cap_cmim bank |
+| kaimir_inj | 4-bit binary test-current sink, 4 nA LSB, with the MEAS route to ITEST |
+| kaimir_bias | IBIAS mirrors, VPIX regulator at the 2 nA point, VTC |
+| kaimir_ls, kaimir_por | 1.2 V to 3.3 V level shifter and the shared VDDD power-up detector |
+| kaimir_nov | reset and select phases with break-before-make |
+| rtl/kaimir_seq.sv | slot sequencer, clamp state, test latch and VALID |
+
+## 2. Results
+
+Every figure below comes from one run of `bash .ci/run` on a clean clone (`signoff run
+signoff/kaimir.toml`, 2026-12-22, 31 min on 8 cores), simulated from the schematics in ngspice. No
+figure comes from an extracted layout or from the model yet, because neither exists. Bench times are the
+wall time of each run in that CI run, one ngspice thread a run.
+
+The judged frame is the first one marked VALID, which starts 136 us after the start of the supply ramp.
+Its eight readings at tt (VOUT minus V_BUS at the end of each select, trim code 16) are given in the
+following table, with the ideal I x T_INT / 1 pF.
+
+| Pixel | Detector current (nA) | Reading (V) | Ideal (V) |
+|---|---|---|---|
+| 0 | 2  | 0.038943 | 0.04 |
+| 1 | 5  | 0.097542 | 0.10 |
+| 2 | 10 | 0.196633 | 0.20 |
+| 3 | 17 | 0.335529 | 0.34 |
+| 4 | 25 | 0.494298 | 0.50 |
+| 5 | 33 | 0.653091 | 0.66 |
+| 6 | 42 | 0.831738 | 0.84 |
+| 7 | 50 | 0.990556 | 1.00 |
+
+The worst error is 0.94% of full scale (pixel 7), about half of it from the untrimmed C_FB of 1.005 pF at code 16,
+and the readings lie within 0.070% of full scale of a straight line. The largest change of any detector
+node between the frame's two select ends (vin_drift_mv) is 0.48 mV at tt, on the 2 nA pixel, so that
+pixel is still settling slightly against the 0.3 mV target of the project's frame_drift row. That row
+stands in signoff/pending.
+
+The rows of the specification and of the project's own configuration are listed in the following
+table, with the worst corner.
+
+| Row | Limit | Worst | Where | Status | Bench time per run |
+|---|---|---|---|---|---|
+| frame_typical, error_pct | at most 2% FS | 0.944 | tt | met | frame 12 min |
+| inl, inl_pct | at most 0.5% FS | 0.087 | ff_hot | met at tt and ff_hot, ss_cold over the 30-min limit | frame 12 min (ss_cold over 30) |
+| power, power_mw | at most 1.3 mW | 0.452 | tt | met | frame |
+| injection_efficiency, eta_pct | at least 95% | 99.938 | ff_hot | met | injection 27 s |
+| detector_bias_sigma, vdet_mv | at most 2 mV | 0.796 | 30 samples, tt | met | detbias 13 s a sample |
+| detector_bias_mean (own) | within 5 mV | 0.850 | 30 samples, tt | met | detbias |
+| settling, error_pct | at most 0.1% | 0.00195 | ff_hot | met | settle 3 s |
+| phase_margin, pm_deg | at least 60 deg | 68.3 | ff_hot | met | loop 18 s |
+| startup, time_us | at most 100 us | 115 | ss_cold | met at tt (81), missed at ss_cold and ff_hot (103) | startup 28 s |
+| logic_bench, failures | 0 | 0 | Icarus | met | logic, under 1 s |
+| logic_reset, unknown_outputs | 0 | 0 | Icarus | met | logic |
+| injector_dnl, dnl_lsb (stretch) | at most 0.5 LSB | 0.401 | 30 samples, tt | met | injector 7 s a sample |
+| vpix_phase_margin (own) | at least 60 deg | 65.6 | ff_hot | met | bias 2 s |
+| vpix_error (own) | at most 20 mV | 4.29 | ff_hot | met | bias |
+| vtc_level (own) | 0.6 to 0.8 V | 0.794 | ss_cold | met | bias |
+| detector_bias_2na, detector_bias_50na (own) | within 5 mV | 3.66, 0.61 | ff_hot | met | pixel 38 s |
+| cint_leakage_h, cint_leakage_l (own) | at most 10 pA | 0.35, 4.53 | ff_hot | met | pixel |
+| drivers_gap (own) | at least 5 ns | 14.1 | ff_hot | met | drivers 4.3 min |
+| rst_sel_gap (own) | at least 5 ns | 14.2 | ff_hot | met at tt and ff_hot, ss_cold over the 30-min limit | frame |
+| frame_drift (own) | at most 0.3 mV | 0.50 | ff_hot | missed | frame |
+| gain_error_trimmed | within 1% | none | | not measured, trim bench not in sign-off | |
+| input_noise (stretch), model_agreement, flow rows | | none | | not built | |
+
+The supply power of 0.45 mW is the mean of every supply source over the judged frame, with IBIAS
+counted at VDD.
 
 ## 3. Sign-off
 
 The project needs the tool `signoff` (installed on the project's machines), which judges every row of
-the specification's locked limits (signoff/kaimir.limits.toml, an unchanged copy) against the project's
-benches. Only its last line SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed
-is listed in signoff/pending.
+the specification's locked limits (signoff/kaimir.limits.toml, an unchanged copy) and the project's own
+rows in signoff/kaimir.toml against the benches. Only its last line SIGNOFF PASS is signed off.
+SIGNOFF OPEN means that everything that failed is listed in signoff/pending, which CI prints. The
+trim bench (benches/trim_bench.py), the noise bench, the behavioural model, the sequencer's flow, the
+core layout, the planted faults and the datasheet are not in sign-off yet, and each stands in
+signoff/pending with its reason.
 
 ## 4. Use
 
@@ -38,6 +110,11 @@ The following commands do all the set-up and checking on a fresh machine.
 
 | Command | Effect |
 |---|---|
-| `make` | runs the channel at typical (not built yet, so it says so) |
-| `make test` | prints signoff/pending and runs `signoff run` on each configuration in signoff/ |
-| `bash .ci/run` | the CI entry point, which calls `make test` |
+| `make` | compiles the sequencer and runs the whole channel at typical, printing the eight readings (signal0_v to signal7_v) |
+| `make test` | runs the trim procedure's tests and `signoff run` on each configuration in signoff/, after printing signoff/pending |
+| `make logic` | runs the sequencer's self-checking bench in Icarus |
+| `bash .ci/run` | the CI entry point, which installs what it needs and calls `make test` |
+
+The sequencer runs in ngspice's d_cosim under Icarus Verilog and reaches the level shifters through
+the kit's sg13g2_buf_1 cells at VDDD. Failures met in design are noted in doc/failures.rst, and the
+design review's findings with the runs that cover them are in doc/design_review.rst.
