@@ -40,7 +40,7 @@ following table. A test named here that is not built yet stands in signoff/pendi
      - high
      - Rising-edge outputs cannot open reset and close select at the CLK fall.
      - Slot-level registers on the CLK rise; phase gating from CLK with break-before-make of 5 ns.
-     - logic bench (slot order and widths), drivers bench (gap_ns, 14.2 ns or more), frame bench
+     - logic bench (slot order and widths), drivers bench (gap_ns, 14.1 ns or more), frame bench
        (row rst_sel_gap)
    * - DR5 Reset-loop phase margin
      - medium
