@@ -4,6 +4,10 @@ Kaimir channel: one frame of eight detector currents from power-up
 * ------------------------------------------------------------------------------
 .include $ROOT/benches/channel_fixture.inc
 
+* KLU in place of Sparse 1.3. At ss_cold Sparse keeps the pivots chosen at the
+* 0 V start, which fill the matrix twelvefold and make the run six times slower.
+.options klu
+
 .control
 set num_threads=1
 save v(vout) v(vbus) v(vdd) v(vddd) v(vbss) v(in0) v(in1) v(in2) v(in3) v(in4) v(in5) v(in6) v(in7)
@@ -44,6 +48,14 @@ while k < 8
   let tfall = tk - 1.5e-6
   let tend = tk - 0.5e-6
   let vo = -99
+  let vb = -99
+  let vdk = -99
+  let vdddk = -99
+  let p0 = -99
+  let p1 = -99
+  let p2 = -99
+  let p3 = -99
+  let va = -99
   let vi0 = -99
   let vi1 = -99
   let ga = -99
@@ -110,7 +122,10 @@ while k < 8
     meas tran ga trig v(xch.rst) val=$&thr fall=1 td=$&tfall targ v(xch.sel7) val=$&thr rise=1 td=$&tfall
     meas tran gb trig v(xch.sel7) val=$&thr fall=1 td=$&tend targ v(xch.rst) val=$&thr rise=1 td=$&tend
   end
-  if vo = -99 | vi0 = -99 | vi1 = -99 | ga = -99 | gb = -99
+  let missing = (vo eq -99) | (vb eq -99) | (vdk eq -99) | (vdddk eq -99) | (va eq -99)
+  let missing = missing | (p0 eq -99) | (p1 eq -99) | (p2 eq -99) | (p3 eq -99)
+  let missing = missing | (vi0 eq -99) | (vi1 eq -99) | (ga eq -99) | (gb eq -99)
+  if missing
     echo "error: a slot measure did not run"
     quit 1
   end
@@ -167,7 +182,12 @@ let gapmin = vecmin(gap)
 let tp0 = tstart
 let tp1 = tstart + 20e-6
 let psup = -v(vdd) * i(vdd) - v(vddd) * i(vddd) - v(vbss) * i(vbs)
+let pavg = -99
 meas tran pavg avg psup from=$&tp0 to=$&tp1
+if pavg = -99
+  echo "error: the power measure did not run"
+  quit 1
+end
 let pmw = pavg * 1e3
 
 let r0 = signal[0]

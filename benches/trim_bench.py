@@ -14,19 +14,24 @@ import time
 ROOT = pathlib.Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
-from trim import (T_INT, TrimFileError, capacitance, fit_gain, pick_code,  # noqa: E402
-                  read_samples, verify_step)
+from trim import (T_INT, TrimFileError, fit_gain, pick_code, read_samples,  # noqa: E402
+                  verify_step)
 
 # ---- Plan ------------------------------------------------------------------------
 FIT_VDD     = 3.3
+FIT_VDDD    = 1.2
 FIT_TEMP    = 27
 FIT_TRIM    = 16
-FIT_CODES   = (4, 8, 12)
+FIT_CODES   = (4, 12)
 HOLD_CODE   = 12
 C_NOMINAL   = 1e-12
 VALID_FRAME = 7
 STEP        = "5n"
-MAX_STEP    = "20n"
+
+# Step limit and truncation tolerance, tried in turn. SG13G2's MOS can stop a
+# run with 'timestep too small' at a phase edge, and another setting gets
+# through. XSPICE's own truncation tolerance of 1 costs 8% over 3 here.
+NUMERICS = (("20n", 1), ("10n", 2), ("10n", 1))
 
 # Sequencer outputs that the reduced deck uses or the bench measures
 USED = {"selen8", "hold8", "clamp", "injen", "injcode0", "injcode1", "injcode2", "injcode3",
@@ -43,29 +48,43 @@ INPUTS_UP   = 10.0
 EDGE        = 0.002
 THRESHOLD   = 0.6
 
+# Samples are taken 50 ns before select ends. The fit run pauses 10 ns later,
+# so the new TRIM pins are up a step or more ahead of the latching CLK edge.
+SAMPLE_LEAD = 0.05
+PAUSE_LEAD  = 0.04
+
 
 class BenchError(RuntimeError):
     pass
 
 
+class TimestepError(BenchError):
+    pass
+
+
 def latch_time(frame):
-    """End of slot 8's select in a frame, where TEST, MEAS and TCODE are taken."""
+    """End of slot 8's select in a frame, where TEST, MEAS, TCODE and TRIM are taken."""
     return FIRST_FRAME + (frame - 1) * FRAME + (TEST_SLOT + 1) * SLOT
 
 
 def sample_time(frame):
-    return latch_time(frame) - 0.01
+    return latch_time(frame) - SAMPLE_LEAD
 
 
 # ---- Schedules -------------------------------------------------------------------
 class Schedule:
-    """Test settings by latch frame, the ITEST windows and the slot-8 samples."""
+    """Test settings by latch frame, the ITEST windows and the slot-8 samples.
+
+    A schedule with a pause frame gets its trim code changed at that frame's
+    latch, so the one frame after it is read at the new code.
+    """
 
     def __init__(self):
         self.latches = {}
         self.windows = []
         self.valid_frames = []
         self.last_frame = 0
+        self.pause_frame = None
 
     def latch(self, frame, test, meas, code):
         self.latches[frame] = (test, meas, code)
@@ -78,9 +97,23 @@ class Schedule:
     def samples(self):
         return range(VALID_FRAME - 2, self.last_frame + 1)
 
+    def before_pause(self):
+        if self.pause_frame is None:
+            return list(self.samples())
+        return [frame for frame in self.samples() if frame <= self.pause_frame]
+
+    def after_pause(self):
+        return [frame for frame in self.samples() if frame not in self.before_pause()]
+
+    def pause_time(self):
+        return latch_time(self.pause_frame) - PAUSE_LEAD
+
 
 def fit_schedule(codes=FIT_CODES):
-    """ITEST at every code with MEAS first, then the pixel at each code, highest first."""
+    """ITEST at every code with MEAS, then the pixel at each code, lowest first.
+
+    The last code is read once more after the pause, at the picked trim code.
+    """
     schedule = Schedule()
     for index, code in enumerate(codes):
         frame = index + 1
@@ -89,13 +122,15 @@ def fit_schedule(codes=FIT_CODES):
 
     frame = len(codes) + 1
     valid = max(frame + 3, VALID_FRAME)
-    schedule.latch(frame, 1, 0, codes[-1])
+    schedule.latch(frame, 1, 0, codes[0])
     schedule.valid_frames.append(valid)
-    for code in reversed(codes[:-1]):
+    for code in codes[1:]:
         schedule.latch(valid, 1, 0, code)
         valid += 3
         schedule.valid_frames.append(valid)
-    schedule.last_frame = valid
+    schedule.pause_frame = valid
+    schedule.valid_frames.append(valid + 1)
+    schedule.last_frame = valid + 1
     return schedule
 
 
@@ -126,10 +161,18 @@ def input_pwl(schedule, bit):
     return "pwl(" + " ".join(points) + ")"
 
 
+def trim_levels(code, vddd):
+    """alter lines that put a trim code on the TRIM pins."""
+    return [f"alter vtr{bit} dc = {vddd if (code >> bit) & 1 else 0}" for bit in range(5)]
+
+
 def deck(title, header, netlist, sequencer, schedule, trim_code):
-    stop = sample_time(schedule.last_frame) + 0.1
+    """The reduced deck with its tester sources, and no control section."""
     lines = [title,
              f".include {header}",
+             "",
+             "* Sparse 1.3 keeps the pivots of the 0 V start, which can fill the matrix",
+             ".options klu",
              f".include {netlist}",
              f".include {ROOT / 'netlists' / 'kaimir_trimdeck.sp'}",
              f".include {sequencer}",
@@ -154,10 +197,9 @@ def deck(title, header, netlist, sequencer, schedule, trim_code):
         lines.append(f"V{name} {name}s 0 {input_pwl(schedule, bit)}")
         lines.append(f"R{name} {name}s {name} 50")
     for b in range(5):
-        if (trim_code >> b) & 1:
-            lines.append(f"RT{b} vddd trim{b} 50")
-        else:
-            lines.append(f"RT{b} trim{b} 0 50")
+        level = "{vddd}" if (trim_code >> b) & 1 else "0"
+        lines.append(f"VTR{b} trim{b}s 0 dc {level}")
+        lines.append(f"RTR{b} trim{b}s trim{b} 50")
 
     lines += ["",
               "* ---- Reduced deck and tester ----",
@@ -166,37 +208,49 @@ def deck(title, header, netlist, sequencer, schedule, trim_code):
               "+     d_injcode0 d_injcode1 d_injcode2 d_injcode3 d_trim0 d_trim1 d_trim2 d_trim3",
               "+     d_trim4 vdd vddd 0 kaimir_trimdeck",
               "XCL   vout   0      cparasitic c=2p",
-              "",
-              ".control",
-              "set num_threads=1",
-              "save v(vout) v(vbus) i(vit) v(d_valid) v(d_pix0) v(d_pix1) v(d_pix2) v(d_pix3)"
-              " v(d_measen) v(d_injen)",
-              f"tran {STEP} {stop:.3f}u 0 {MAX_STEP}"]
-    for frame in schedule.samples():
+              ".end", ""]
+    return "\n".join(lines)
+
+
+def sample_measures(frames):
+    lines = []
+    for frame in frames:
         at = f"{sample_time(frame):.3f}u"
         lines.append(f"meas tran out_f{frame} find v(vout) at={at}")
         lines.append(f"meas tran bus_f{frame} find v(vbus) at={at}")
         lines.append(f"meas tran valid_f{frame} find v(d_valid) at={at}")
         for b in range(4):
             lines.append(f"meas tran pix{b}_f{frame} find v(d_pix{b}) at={at}")
+    return lines
+
+
+def window_measures(schedule):
+    lines = []
     for code, start, end in schedule.windows:
         middle = f"{(start + end) / 2:.3f}u"
         lines.append(f"meas tran itest_c{code} avg i(vit) from={start:.3f}u to={end:.3f}u")
         lines.append(f"meas tran measen_c{code} find v(d_measen) at={middle}")
         lines.append(f"meas tran injen_c{code} find v(d_injen) at={middle}")
-    lines += ["quit", ".endc", ".end", ""]
-    return "\n".join(lines)
+    return lines
 
 
-def expected_names(schedule):
+def sample_names(frames):
     names = []
-    for frame in schedule.samples():
+    for frame in frames:
         names += [f"out_f{frame}", f"bus_f{frame}", f"valid_f{frame}"]
         names += [f"pix{b}_f{frame}" for b in range(4)]
+    return names
+
+
+def window_names(schedule):
+    names = []
     for code, _, _ in schedule.windows:
         names += [f"itest_c{code}", f"measen_c{code}", f"injen_c{code}"]
     return names
 
+
+def expected_names(schedule):
+    return sample_names(schedule.samples()) + window_names(schedule)
 
 # ---- ngspice output --------------------------------------------------------------
 MEASURE = re.compile(r"^\s*([a-z_][a-z0-9_]*)\s*=\s*(\S+)", re.IGNORECASE)
@@ -225,8 +279,8 @@ def parse_measures(text, names):
     return found
 
 
-def readings(measures, schedule):
-    """Slot-8 rows and ITEST currents, checked against the sequencer plan."""
+def itest_currents(measures, schedule):
+    """ITEST current in nA at each code, read while MEAS_EN and INJ_EN are set."""
     currents = {}
     for code, _, _ in schedule.windows:
         if measures[f"measen_c{code}"] < THRESHOLD or measures[f"injen_c{code}"] < THRESHOLD:
@@ -234,9 +288,13 @@ def readings(measures, schedule):
         currents[code] = -measures[f"itest_c{code}"] * 1e9
         if currents[code] <= 0.0:
             raise BenchError(f"no current out of ITEST at code {code}")
+    return currents
 
+
+def sample_rows(measures, schedule, currents, frames):
+    """Slot-8 rows, checked against the sequencer plan."""
     rows = []
-    for frame in schedule.samples():
+    for frame in frames:
         pix = sum(1 << b for b in range(4) if measures[f"pix{b}_f{frame}"] > THRESHOLD)
         if pix != TEST_SLOT:
             raise BenchError(f"frame {frame}: PIX is {pix} at the slot-8 sample")
@@ -246,7 +304,12 @@ def readings(measures, schedule):
         _, _, code = schedule.setting(frame)
         rows.append((frame, code, currents[code], measures[f"out_f{frame}"],
                      measures[f"bus_f{frame}"], int(valid)))
-    return currents, rows
+    return rows
+
+
+def readings(measures, schedule):
+    currents = itest_currents(measures, schedule)
+    return currents, sample_rows(measures, schedule, currents, schedule.samples())
 
 
 def write_samples(path, rows):
@@ -264,6 +327,15 @@ def gain_error_pct(sample_v, itest_na):
 def mean_bus(rows):
     buses = [row[4] for row in rows if row[5]]
     return sum(buses) / len(buses)
+
+
+def single_sample(rows):
+    """The one VALID slot-8 row of a hold or verify step, as (current, swing)."""
+    valid = [row for row in rows if row[5]]
+    if len(valid) != 1:
+        raise BenchError(f"{len(valid)} VALID slot-8 samples, expected 1")
+    _, _, current, vout, vbus, _ = valid[0]
+    return current, vout - vbus
 
 
 # ---- Runs ------------------------------------------------------------------------
@@ -286,42 +358,159 @@ def sequencer_text(text, root, pdk_root):
     return "\n".join(lines) + "\n"
 
 
-def header_at(text, vdd, temp):
+def header_at(text, vdd, temp, vddd=None):
     """The corner's header with its supply and temperature replaced."""
-    text, temps = re.subn(r"(?m)^\.temp\s+\S+\s*$", f".temp {temp}", text)
-    text, vdds = re.subn(r"(?m)^\.param\s+vdd\s*=\s*\S+\s*$", f".param vdd={vdd}", text)
+    text, temps = re.subn(r"(?m)^\.temp\s+\S+[ \t]*$", f".temp {temp}", text)
+    text, vdds = re.subn(r"(?m)^\.param\s+vdd\s*=\s*\S+[ \t]*$", f".param vdd={vdd}", text)
     if temps != 1 or vdds != 1:
         raise BenchError("header has no single .temp and .param vdd to replace")
+    if vddd is not None:
+        text, logic = re.subn(r"(?m)^\.param\s+vddd\s*=\s*\S+[ \t]*$", f".param vddd={vddd}", text)
+        if logic != 1:
+            raise BenchError("header has no single .param vddd to replace")
     return text
 
 
-def simulate(name, text, schedule, folder):
-    """One ngspice run on one thread, its measures and its CPU time in seconds."""
-    path = folder / f"{name}.sp"
-    log = folder / f"{name}.log"
-    path.write_text(text)
-    before = resource.getrusage(resource.RUSAGE_CHILDREN)
-    start = time.time()
-    with open(log, "w") as handle:
-        result = subprocess.run(["ngspice", "-b", str(path)], cwd=folder, stdout=handle,
-                                stderr=subprocess.STDOUT)
-    after = resource.getrusage(resource.RUSAGE_CHILDREN)
-    cpu = after.ru_utime + after.ru_stime - before.ru_utime - before.ru_stime
-    print(f"{name}_cpu_s = {cpu:.0f}")
-    print(f"{name}_wall_s = {time.time() - start:.0f}", flush=True)
-    output = log.read_text(errors="replace")
-    if result.returncode != 0:
-        raise BenchError(f"{name}: ngspice exited with {result.returncode}")
-    return parse_measures(output, expected_names(schedule))
+# ngspice's own failure lines; a paused analysis prints none of them
+FAILURE = re.compile(r"timestep too small|simulation\(s\) aborted|interrupted due to error|"
+                     r"^\s*error\b(?!: measure)|^\s*fatal", re.IGNORECASE | re.MULTILINE)
 
 
-def single_sample(rows):
-    """The one VALID slot-8 row of a hold or verify run, as (current, swing)."""
-    valid = [row for row in rows if row[5]]
-    if len(valid) != 1:
-        raise BenchError(f"{len(valid)} VALID slot-8 samples, expected 1")
-    _, _, current, vout, vbus, _ = valid[0]
-    return current, vout - vbus
+class Session:
+    """One ngspice in pipe mode, on one thread, driven step by step."""
+
+    def __init__(self, name, folder):
+        self.name = name
+        self.steps = 0
+        self.log = open(folder / f"{name}.log", "w")
+        self.started = time.time()
+        self.process = subprocess.Popen(["stdbuf", "-oL", "ngspice", "-p"], cwd=folder,
+                                        stdin=subprocess.PIPE, stdout=subprocess.PIPE,
+                                        stderr=subprocess.STDOUT, text=True)
+
+    def run(self, commands):
+        """Send commands and return what ngspice printed for them."""
+        self.steps += 1
+        marker = f"kaimir_step_{self.steps}_done"
+        try:
+            self.process.stdin.write("\n".join(commands + [f"echo {marker}"]) + "\n")
+            self.process.stdin.flush()
+        except BrokenPipeError:
+            raise BenchError(f"{self.name}: ngspice ended before step {self.steps}") from None
+        lines = []
+        for line in self.process.stdout:
+            self.log.write(line)
+            if line.strip() == marker:
+                text = "".join(lines)
+                failure = FAILURE.search(text)
+                if failure:
+                    message = f"{self.name}: ngspice printed '{failure.group(0).strip()}'"
+                    if "too small" in failure.group(0).lower():
+                        raise TimestepError(message)
+                    raise BenchError(message)
+                return text
+            lines.append(line)
+        raise BenchError(f"{self.name}: ngspice ended in step {self.steps}")
+
+    def close(self):
+        """Quit ngspice and print its CPU time."""
+        before = resource.getrusage(resource.RUSAGE_CHILDREN)
+        try:
+            self.process.stdin.write("quit\n")
+            self.process.stdin.flush()
+        except BrokenPipeError:
+            pass
+        for line in self.process.stdout:
+            self.log.write(line)
+        code = self.process.wait()
+        after = resource.getrusage(resource.RUSAGE_CHILDREN)
+        self.log.close()
+        cpu = after.ru_utime + after.ru_stime - before.ru_utime - before.ru_stime
+        print(f"{self.name}_cpu_s = {cpu:.0f}")
+        print(f"{self.name}_wall_s = {time.time() - self.started:.0f}", flush=True)
+        if code != 0:
+            raise BenchError(f"{self.name}: ngspice exited with {code}")
+
+
+def start(session, deck_name, schedule, numerics):
+    """Load a deck and simulate it to the pause, or to the end."""
+    max_step, xtrtol = numerics
+    stop = sample_time(schedule.last_frame) + 0.1
+    commands = [f"source {deck_name}",
+                f"set xtrtol={xtrtol}",
+                "save v(vout) v(vbus) i(vit) v(d_valid) v(d_pix0) v(d_pix1) v(d_pix2)"
+                " v(d_pix3) v(d_measen) v(d_injen)"]
+    if schedule.pause_frame is not None:
+        commands.append(f"stop when time > {schedule.pause_time():.3f}u")
+    commands.append(f"tran {STEP} {stop:.3f}u 0 {max_step}")
+    session.run(commands)
+
+
+def measure(session, schedule, frames, windows):
+    commands = sample_measures(frames) + (window_measures(schedule) if windows else [])
+    names = sample_names(frames) + (window_names(schedule) if windows else [])
+    return parse_measures(session.run(commands), names)
+
+
+def attempts(name, simulation):
+    """Run a simulation under each setting of NUMERICS until one gets through.
+
+    Returns its result and the number of the setting used.
+    """
+    for number, numerics in enumerate(NUMERICS, start=1):
+        try:
+            return simulation(f"{name}{number}", numerics), number
+        except TimestepError as error:
+            failed = error
+    raise failed
+
+
+def fit_and_verify(folder, header, netlist, sequencer, place, name, numerics):
+    """Fit at trim code 16, pick the code, and verify it in the same power-up.
+
+    Returns the code held, C_FB fitted and verified, and the largest swing.
+    """
+    schedule = fit_schedule()
+    (folder / "fit.sp").write_text(deck(f"Kaimir trim fit and verify at {place}", header,
+                                        netlist, sequencer, schedule, FIT_TRIM))
+    session = Session(name, folder)
+    try:
+        # Fit
+        start(session, "fit.sp", schedule, numerics)
+        measures = measure(session, schedule, schedule.before_pause(), True)
+        currents = itest_currents(measures, schedule)
+        rows = sample_rows(measures, schedule, currents, schedule.before_pause())
+        write_samples(folder / "trim_fit.csv", rows)
+        c_fitted, _ = fit_gain(read_samples(folder / "trim_fit.csv"), mean_bus(rows))
+        picked = pick_code(c_fitted, FIT_TRIM)
+
+        # Verify at the picked code
+        session.run(trim_levels(picked, FIT_VDDD) + ["delete all", "resume"])
+        measures = measure(session, schedule, schedule.after_pause(), False)
+        verify = sample_rows(measures, schedule, currents, schedule.after_pause())
+        write_samples(folder / "trim_verify.csv", verify)
+        c_verified, _ = fit_gain(read_samples(folder / "trim_verify.csv"), mean_bus(verify))
+        code = verify_step(picked, c_verified)
+    finally:
+        session.close()
+    largest = max(row[3] - row[4] for row in rows + verify if row[5])
+    return picked, code, c_fitted, c_verified, largest
+
+
+def hold(folder, header, netlist, sequencer, place, code, name, numerics):
+    """One power-up at the row's supply and temperature; (ITEST, swing)."""
+    schedule = hold_schedule()
+    (folder / "hold.sp").write_text(deck(f"Kaimir trim hold at {place}", header, netlist,
+                                         sequencer, schedule, code))
+    session = Session(name, folder)
+    try:
+        start(session, "hold.sp", schedule, numerics)
+        measures = measure(session, schedule, schedule.samples(), True)
+    finally:
+        session.close()
+    _, rows = readings(measures, schedule)
+    write_samples(folder / "trim_hold.csv", rows)
+    return single_sample(rows)
 
 
 def main():
@@ -338,51 +527,33 @@ def main():
         return 1
 
     try:
-        # Sequencer
         if not (ROOT / "build" / "kaimir_seq_cosim.vvp").is_file():
             raise BenchError("build/kaimir_seq_cosim.vvp missing (make rtl)")
         sequencer = folder / "kaimir_seq.sp"
         sequencer.write_text(sequencer_text((ROOT / "netlists" / "kaimir_seq.sp").read_text(),
                                             ROOT, pdk_root))
         fit_header = folder / "header_fit.spice"
-        fit_header.write_text(header_at(header.read_text(), FIT_VDD, FIT_TEMP))
+        fit_header.write_text(header_at(header.read_text(), FIT_VDD, FIT_TEMP, FIT_VDDD))
+
         fit_place = f"{corner}, {FIT_VDD} V, {FIT_TEMP} C"
-
-        # Fit at trim code 16
-        schedule = fit_schedule()
-        text = deck(f"Kaimir trim fit at {fit_place}", fit_header, netlist, sequencer,
-                    schedule, FIT_TRIM)
-        _, rows = readings(simulate("fit", text, schedule, folder), schedule)
-        write_samples(folder / "trim_fit.csv", rows)
-        c_measured, _ = fit_gain(read_samples(folder / "trim_fit.csv"), mean_bus(rows))
-        picked = pick_code(c_measured, FIT_TRIM)
-        largest = max(row[3] - row[4] for row in rows if row[5])
-
-        # Verify at the picked code
-        schedule = hold_schedule()
-        text = deck(f"Kaimir trim verify at {fit_place}", fit_header, netlist, sequencer,
-                    schedule, picked)
-        _, rows = readings(simulate("verify", text, schedule, folder), schedule)
-        write_samples(folder / "trim_verify.csv", rows)
-        c_verified, _ = fit_gain(read_samples(folder / "trim_verify.csv"), mean_bus(rows))
-        code = verify_step(picked, c_verified)
-        largest = max(largest, single_sample(rows)[1])
-
-        # Hold at the row's supply and temperature
-        text = deck(f"Kaimir trim hold at {corner}, {vdd} V, {temp} C", header, netlist,
-                    sequencer, schedule, code)
-        _, rows = readings(simulate("hold", text, schedule, folder), schedule)
-        write_samples(folder / "trim_hold.csv", rows)
-        current, sample = single_sample(rows)
+        (picked, code, c_fitted, c_verified, largest), fit_setting = attempts(
+            "fit", lambda name, numerics: fit_and_verify(folder, fit_header, netlist, sequencer,
+                                                         fit_place, name, numerics))
+        hold_place = f"{corner}, {vdd} V, {temp} C"
+        (current, sample), hold_setting = attempts(
+            "hold", lambda name, numerics: hold(folder, header, netlist, sequencer, hold_place,
+                                                code, name, numerics))
         largest = max(largest, sample)
         error_pct = gain_error_pct(sample, current)
     except (BenchError, TrimFileError, OSError) as error:
         print(f"trim_bench: {error}", file=sys.stderr)
         return 1
 
+    print(f"fit_setting = {fit_setting}")
+    print(f"hold_setting = {hold_setting}")
     print(f"trim_code_picked = {picked}")
     print(f"trim_code = {code}")
-    print(f"cfb_fit_pf = {c_measured * 1e12:.5f}")
+    print(f"cfb_fit_pf = {c_fitted * 1e12:.5f}")
     print(f"cfb_verify_pf = {c_verified * 1e12:.5f}")
     print(f"itest_hold_na = {current:.4f}")
     print(f"largest_sample_v = {largest:.5f}")

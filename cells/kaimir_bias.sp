@@ -27,6 +27,18 @@ XMT  TAIL NB   VSS  VSS sg13_hv_nmos w=2u  l=10u
 XMP  OUT  GATE VDD  VDD sg13_hv_pmos w=10u l=1u
 XMBL OUT  NB   VSS  VSS sg13_hv_nmos w=20u l=10u ng=10
 
+* Overshoot clamp
+* Off in regulation, where the pixel-size sense device carries 2 nA against a
+* 20 nA sink. About 70 mV above the VPIX level its surplus lifts the diode on X
+* and is mirrored ten to one into GATE. It has its own mirror, because pulling
+* DA instead collapses TAIL and drags REF down through XMB.
+XMS  X    VBUS OUT  OUT sg13_hv_pmos w=5u  l=10u
+XMQ  X    NB   VSS  VSS sg13_hv_nmos w=1u  l=50u
+XMX  X    X    VSS  VSS sg13_hv_nmos w=1u  l=1u
+XMK  DK   X    VSS  VSS sg13_hv_nmos w=10u l=1u ng=10
+XMKD DK   DK   VDD  VDD sg13_hv_pmos w=2u  l=1u
+XMKM GATE DK   VDD  VDD sg13_hv_pmos w=2u  l=1u
+
 * Miller capacitor 4 pF, decoupling 2 pF
 * The Miller capacitor is four times what the buffer alone needs, because
 * REF, light without the well, couples back from GATE through XMB.

@@ -68,7 +68,8 @@ following table. A test named here that is not built yet stands in signoff/pendi
      - low
      - Opening RST freezes about 930 e- on the bus, so the total is about 1640 e- against 1500 e-.
      - Both terms in the budget; the stretch row may print unmet.
-     - noise bench, term by term; not built yet (signoff/pending)
+     - noise bench, term by term (electrons_rms 2505 e- at tt, the bus term 1591 e-); the stretch row
+       is missed and listed in signoff/pending
    * - DR10 VALID before a 2 nA pixel settles
      - high
      - A 2 nA pixel at 70 C with VPIX 20 mV high still moves IN by about 10 mV in the second frame,

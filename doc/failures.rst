@@ -119,21 +119,60 @@ The VPIX loop lost its margin once the reference node was light (bias bench, 45 
   Cause: the high-impedance reference node couples back from the pass gate through the input pair.
   Fix: a 4 pF Miller capacitor, 65.6 degrees or more over the corners.
 
-VPIX overshoots by about 0.5 V during the supply ramp at ff_hot (startup bench, 103 us, and 115 us at
-ss_cold).
+VPIX overshoots by about 0.5 V during the supply ramp at ff_hot (startup bench, 103 us).
   Cause: the 200 nA tail cannot slew the pass gate against the 4 pF Miller capacitor while VDD ramps,
   so every detector node is pushed about 100 mV positive and drains at 2 mV/us.
-  Not fixed yet. A tail of 0.6 to 1 uA removed the overshoot but left 43 to 57 degrees of margin.
+  Tried: a tail of 0.6 to 1 uA, which removed the overshoot but left 43 to 57 degrees of margin. A
+  boost that pulled the load diode DA collapsed the tail and dragged REF down through the input pair
+  (113 us). With its own mirror but a slow sense node, the boost held GATE at VDD 1.5 us too long and
+  VPIX undershot to 1.51 V (87 us). A catch-up diode from VPIX to REF cost 21 dB of loop gain at ff_hot
+  through its leakage and was removed.
+  Fix: an overshoot clamp. A pixel-size PMOS from VPIX with its gate on V_BUS carries 2 nA against a
+  20 nA sink in regulation. About 70 mV above the VPIX level its surplus enters a diode and is
+  mirrored ten to one into GATE through a mirror of its own. The row then reads 83 us at ff_hot and
+  81 us at tt. The sense conductance lowers the loop's crossover from 44 to 31 kHz, and the margin
+  reads 62.0 degrees or more (bias bench).
+
+The 2 nA pixel settles 115 us after the supply ramp at ss_cold, with no VPIX overshoot (startup
+bench).
+  Cause: at 3.0 V VPIX comes out of the ramp 0.11 V low, so the detector nodes start near -0.4 V. In
+  the clamp state G is charged only at M_P1's 2 nA point, so the 2 nA node is still at -111 mV when
+  the clamp ends and rings out past 100 us. An ideal VPIX from the start of the ramp, in a scratch
+  deck, still gave 113 us.
+  Tried: a 50 fF capacitor from REF to VDD with a 1 uA tail in place of the clamp. It met the row at
+  every corner with the 5 us ramp (81 us at ss_cold), because the VPIX excess left at the end of the
+  ramp charges G in the clamp state. It read 103 us at ff_hot with a 1 us ramp, and it couples VDD into
+  the reference, so it was not kept.
+  Not fixed. The clamp state has to charge G faster, which is a change to the pixel or the sequencer.
 
 1.6 Trim
 --------
 
 The test pixel gave no charge for three frames after MEAS was released (trim bench, tt, fit run).
-  Cause, from the samples and not yet probed: with MEAS on, the test pixel's mirror carries nothing,
-  so after the release the loop starts at almost zero gain and IN8 falls below the sink's compliance.
-  The code-4 samples also settle 22% low, which points to a loss of its own.
-  Not fixed yet. The fit now rejects code groups whose C_FB differ by more than 2%, so the bench fails
-  plainly rather than picking code 0.
+  Cause: the loop of a pixel whose mirror carries nothing could start only in the clamp state (see
+  1.5), and the fit released MEAS after the clamp had ended.
+  Fix: the fast VPIX reference and the two-frame clamp of 1.5. A fit run with MEAS at codes 4, 8 and 12
+  in frames 1 to 3 then read the pixel at code 12 within 3 uV in the second and third frames after the
+  release, and the code-4 samples no longer read low (C_FB 1.0140 pF at code 4 against 1.0096 pF at
+  code 12, tt, 3.3 V, 27 C).
+
+One trim supply and temperature point cost about 45 CPU minutes in three power-ups, and the fit run
+stopped with 'timestep too small' at 181 us (trim bench, tt).
+  Cause: the truncation tolerance of 7 from the sign-off configuration, as in the frame bench, and a
+  separate power-up for the verify step.
+  Fix: xtrtol 3. The verify step now continues the fit's own power-up: ngspice runs in pipe mode,
+  pauses after the last fit sample, takes the picked code on its TRIM pins and reads one more frame.
+  The fit uses codes 4 and 12, so one point costs a fit and verify run of 234 us and a hold run of
+  154 us.
+
+The hold run at 3.0 V and 0 C stopped with 'timestep too small' 15 ns after a slot edge at 78 us, and
+again at 150 us with a 10 ns step limit (trim bench, tt).
+  Cause: Newton failed at a phase edge with xtrtol 3. With a 5 ns step limit it failed at 70 us, and
+  with Sparse 1.3 at 74 us.
+  Fix: the bench keeps XSPICE's truncation tolerance of 1 with a 20 ns step limit, which ran that hold
+  through in 7.1 min against about 6.6 min for a hold at xtrtol 3. A run that still stops this way is
+  run again with 10 ns and xtrtol 2, then 10 ns and xtrtol 1, and the setting used is printed
+  (fit_setting, hold_setting).
 
 1.7 Whole channel
 -----------------
@@ -150,3 +189,20 @@ The 2 nA pixel read 0.22 V for 0.04 V, and its detector node moved 197 mV over t
 (frame bench, tt, before the start-up fixes of 1.5).
   Cause: the pixel's loop had not started by the first frame marked VALID (see 1.5).
   Fix: the fast VPIX reference and the two-frame clamp. The same frame then read 0.0389 V.
+
+The frame bench ran over its 30-minute limit at ss_cold, against 12 min at tt (frame bench, ss_cold).
+  Cause: every run used Sparse 1.3, which keeps the pivot order chosen at the 0 V start of the supply
+  ramp. At ss_cold that order filled the matrix with 47494 entries against 3930 at tt, and each
+  factorization took 21 ms against 0.4 ms, with the same number of Newton iterations.
+  Fix: the frame deck selects KLU. The first 14 us at ss_cold then took 40 s against 254 s, the whole
+  run took 14 min, and the eight readings at tt moved by at most 0.03 mV.
+
+1.8 Noise
+---------
+
+The input noise estimate read 2505 e- rms against the 1500 e- stretch row (noise bench, tt).
+  Cause: the reset loop's noise frozen on the bus reads 1590 e-, 1.7 times the bus's plain kT/C,
+  because the amplifier's own noise dominates it. The amplifier over the sample band adds 1190 e-, and
+  the pixel mirror's noise on C_INT at 10 nA adds 1150 e-, a term that the plan's budget left out.
+  Not fixed. A reset-level sample would remove only the C_FB and bus terms and still leave about
+  1900 e- at 10 nA, so the stretch row stands in signoff/pending.

@@ -2,6 +2,7 @@
 #  test_trim_bench.py  Trim bench schedule and ngspice output parsing
 # ------------------------------------------------------------------------------
 import importlib.util
+import math
 import pathlib
 
 import pytest
@@ -9,6 +10,7 @@ import pytest
 from trim import capacitance, fit_gain, pick_code, read_samples
 
 ROOT = pathlib.Path(__file__).resolve().parent.parent
+CASES = ROOT / "tests" / "cases"
 SPEC = importlib.util.spec_from_file_location("trim_bench", ROOT / "benches" / "trim_bench.py")
 bench = importlib.util.module_from_spec(SPEC)
 SPEC.loader.exec_module(bench)
@@ -55,11 +57,28 @@ def measures(schedule, text):
 def test_fit_schedule_timing():
     schedule = bench.fit_schedule((4, 8, 12))
     assert bench.latch_time(1) == pytest.approx(34.0)
-    assert schedule.valid_frames == [7, 10, 13]
-    assert schedule.setting(7) == (1, 0, 12)
+    assert schedule.valid_frames == [7, 10, 13, 14]
+    assert schedule.setting(7) == (1, 0, 4)
     assert schedule.setting(10) == (1, 0, 8)
-    assert schedule.setting(13) == (1, 0, 4)
+    assert schedule.setting(13) == (1, 0, 12)
+    assert schedule.setting(14) == (1, 0, 12)
     assert [code for code, _, _ in schedule.windows] == [4, 8, 12]
+    assert schedule.pause_frame == 13 and schedule.after_pause() == [14]
+
+
+def test_fit_pause_ahead_of_latch():
+    schedule = bench.fit_schedule()
+    assert schedule.valid_frames == [7, 10, 11]
+    assert schedule.before_pause() == [5, 6, 7, 8, 9, 10]
+    assert schedule.after_pause() == [11]
+    assert bench.sample_time(10) < schedule.pause_time() < bench.latch_time(10)
+    assert bench.hold_schedule().after_pause() == []
+
+
+def test_trim_levels():
+    assert bench.trim_levels(22, 1.2) == ["alter vtr0 dc = 0", "alter vtr1 dc = 1.2",
+                                          "alter vtr2 dc = 1.2", "alter vtr3 dc = 0",
+                                          "alter vtr4 dc = 1.2"]
 
 
 def test_input_pwl_changes_mid_frame():
@@ -72,9 +91,11 @@ def test_input_pwl_changes_mid_frame():
 def test_known_answer(tmp_path):
     schedule = bench.fit_schedule()
     cfb = 0.95 * capacitance(16)
-    currents, rows = bench.readings(measures(schedule, log_text(schedule, cfb)), schedule)
+    values = measures(schedule, log_text(schedule, cfb))
+    currents = bench.itest_currents(values, schedule)
+    rows = bench.sample_rows(values, schedule, currents, schedule.before_pause())
     assert currents[12] == pytest.approx(49.2)
-    assert [row[5] for row in rows] == [0, 0, 1, 0, 0, 1, 0, 0, 1]
+    assert [row[5] for row in rows] == [0, 0, 1, 0, 0, 1]
     path = tmp_path / "fit.csv"
     bench.write_samples(path, rows)
     c_measured, _ = fit_gain(read_samples(path), bench.mean_bus(rows))
@@ -142,8 +163,11 @@ def test_header_rewrite():
     text = bench.header_at(header, 3.3, 27)
     assert ".temp 27\n" in text and ".param vdd=3.3\n" in text
     assert ".param vddd=1.08" in text and "mos_ss" in text
+    assert ".param vddd=1.2\n" in bench.header_at(header, 3.3, 27, 1.2)
     with pytest.raises(bench.BenchError):
         bench.header_at(".lib models mos_ss\n", 3.3, 27)
+    with pytest.raises(bench.BenchError):
+        bench.header_at(".temp 0\n.param vdd=3.0\n", 3.3, 27, 1.2)
 
 
 # Sequencer netlist
@@ -167,3 +191,60 @@ def test_single_sample():
         bench.single_sample(rows[:2])
     with pytest.raises(bench.BenchError, match="2 VALID"):
         bench.single_sample(rows + [(8, 12, 48.0, 2.6, 1.65, 1)])
+
+
+# ngspice session
+# An RC whose source is switched off at the pause: the known answer after
+# resuming is 1 V times exp(-1) one time constant later.
+def test_session_pause_and_resume(tmp_path):
+    (tmp_path / "rc.sp").write_text((CASES / "trim_session_rc.sp").read_text())
+    session = bench.Session("rc", tmp_path)
+    try:
+        session.run(["source rc.sp", "stop when time > 5u", "tran 10n 20u"])
+        first = bench.parse_measures(session.run(["meas tran before find v(b) at=4.9u"]),
+                                     ["before"])
+        session.run(["alter vin dc = 0", "delete all", "resume"])
+        second = bench.parse_measures(session.run(["meas tran later find v(b) at=15u"]),
+                                      ["later"])
+    finally:
+        session.close()
+    assert first["before"] == pytest.approx(1.0, abs=1e-3)
+    assert second["later"] == pytest.approx(math.exp(-1.0), rel=0.02)
+
+
+def test_session_error_fails(tmp_path):
+    (tmp_path / "rc.sp").write_text((CASES / "trim_session_rc.sp").read_text())
+    session = bench.Session("rc", tmp_path)
+    with pytest.raises(bench.BenchError, match="printed"):
+        try:
+            session.run(["source rc.sp", "tran 10n 20u", "meas tran x find v(nowhere) at=1u"])
+        finally:
+            session.close()
+
+
+def test_attempts_tighten_on_timestep():
+    tried = []
+
+    def simulation(name, numerics):
+        tried.append((name, numerics))
+        if len(tried) < 3:
+            raise bench.TimestepError("timestep too small")
+        return "done"
+
+    assert bench.attempts("hold", simulation) == ("done", 3)
+    assert [name for name, _ in tried] == ["hold1", "hold2", "hold3"]
+    assert [numerics for _, numerics in tried] == list(bench.NUMERICS)
+
+
+def test_attempts_give_up():
+    def simulation(name, numerics):
+        raise bench.TimestepError("timestep too small")
+
+    with pytest.raises(bench.TimestepError):
+        bench.attempts("fit", simulation)
+
+    def broken(name, numerics):
+        raise bench.BenchError("measure missing")
+
+    with pytest.raises(bench.BenchError, match="missing"):
+        bench.attempts("fit", broken)
