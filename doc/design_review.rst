@@ -22,20 +22,21 @@ following table. A test named here that is not built yet stands in signoff/pendi
      - Trim codes 14 and 15 and an untrimmed 50 nA pixel at bcs drive VOUT past V_BUS + 1.1 V at 3.0 V,
        where the amplifier's gain collapses.
      - A_OL of at least 70 dB up to VDD - 0.35 V at every corner; trim fits and holds use codes up to 12.
-     - loop bench (aol_top_db, 75.5 dB at ff_hot, 82.6 dB at ss_cold); the trim bench's largest
-       sample is not measured yet (signoff/pending)
+     - loop bench (aol_top_db, 75.5 dB at ff_hot, 82.6 dB at ss_cold); trim bench (largest_sample_v,
+       1.027 V at ff_hot, at code 12 before trim)
    * - DR2 Slow 2 nA loop and start-up
      - high
      - The 2 nA detector node rings with a 35 us envelope at 70 C and a positive push drains at
        2 mV/us, so power-up with P, H and G at 0 V pushes IN up by about 100 mV.
      - VPIX at the 2 nA point, a reset clamp state, frames judged only in periodic steady state.
-     - frame bench (vin_drift_mv, row frame_drift), startup row; the startup row is not met yet
-       (signoff/pending)
+     - frame bench (vin_drift_mv, row frame_drift), startup row; the startup row is met at tt and
+       ff_hot and missed at ss_cold (115 us), and frame_drift is missed (signoff/pending)
    * - DR3 Test settings latched at frame start
      - high
      - The first slot-8 sample after a code change holds 10% of the old state and enters the trim fit.
      - TEST, MEAS, TCODE and TRIM latched at the end of slot 8's select; slot 8 not valid for two frames.
-     - logic bench (latch instant, slot 8 not valid for two frames), trim tests with a not-valid row
+     - logic bench (latch instant, slot 8 not valid for two frames), trim tests with a not-valid row,
+       trim bench (every slot-8 sample's VALID checked against the plan)
    * - DR4 Half-slot phases from single-edge logic
      - high
      - Rising-edge outputs cannot open reset and close select at the CLK fall.
@@ -57,13 +58,14 @@ following table. A test named here that is not built yet stands in signoff/pendi
      - medium
      - Twelve refits on the whole channel take about 200 of CI's 240 core-minutes.
      - The trim bench runs a reduced deck with at most three codes.
-     - README table of bench times; the trim bench is not run yet and its time estimate is over
-       budget (signoff/pending)
+     - README table of bench times: 16 to 19 min a point, so the CI run took 37 min and 273 core-minutes
+       on 8 cores against the planned 30 min (signoff/pending)
    * - DR8 Trim code from the nominal step
      - high
      - At the cap corners the nominal absolute step picks a code 1.3 to 1.5% off.
      - Ratiometric pick from the measured C_FB, verified and stepped by one.
-     - trim tests at cap factors 0.9 and 1.1 (tests/test_trim.py); the trim row is not measured yet
+     - trim tests at cap factors 0.9 and 1.1 (tests/test_trim.py); trim row, met at all twelve points
+       (codes 3 and 28 at ss_cold and ff_hot, worst error 0.46% at tt, 0 C and 3.0 V)
    * - DR9 Bus reset noise
      - low
      - Opening RST freezes about 930 e- on the bus, so the total is about 1640 e- against 1500 e-.

@@ -37,10 +37,10 @@ bus and the estimated wire loads (the kit's cparasitic).
 
 ## 2. Results
 
-Every figure below comes from one run of `bash .ci/run` on a clean clone (`signoff run
-signoff/kaimir.toml`, 2026-12-22, 31 min on 8 cores), simulated from the schematics in ngspice. No
+Every figure below comes from one run of `bash .ci/run` on a clean clone of commit ebe09e5 (`signoff
+run signoff/kaimir.toml`, 2026-12-23, 37 min on 8 cores), simulated from the schematics in ngspice. No
 figure comes from an extracted layout or from the model yet, because neither exists. Bench times are the
-wall time of each run in that CI run, one ngspice thread a run.
+wall time of each run in that CI run, one ngspice thread a run, with every core busy.
 
 The judged frame is the first one marked VALID, which starts 136 us after the start of the supply ramp.
 Its eight readings at tt (VOUT minus V_BUS at the end of each select, trim code 16) are given in the
@@ -48,51 +48,78 @@ following table, with the ideal I x T_INT / 1 pF.
 
 | Pixel | Detector current (nA) | Reading (V) | Ideal (V) |
 |---|---|---|---|
-| 0 | 2  | 0.038943 | 0.04 |
-| 1 | 5  | 0.097542 | 0.10 |
-| 2 | 10 | 0.196633 | 0.20 |
+| 0 | 2  | 0.039012 | 0.04 |
+| 1 | 5  | 0.097541 | 0.10 |
+| 2 | 10 | 0.196641 | 0.20 |
 | 3 | 17 | 0.335529 | 0.34 |
-| 4 | 25 | 0.494298 | 0.50 |
+| 4 | 25 | 0.494306 | 0.50 |
 | 5 | 33 | 0.653091 | 0.66 |
-| 6 | 42 | 0.831738 | 0.84 |
-| 7 | 50 | 0.990556 | 1.00 |
+| 6 | 42 | 0.831735 | 0.84 |
+| 7 | 50 | 0.990552 | 1.00 |
 
-The worst error is 0.94% of full scale (pixel 7), about half of it from the untrimmed C_FB of 1.005 pF at code 16,
-and the readings lie within 0.070% of full scale of a straight line. The largest change of any detector
-node between the frame's two select ends (vin_drift_mv) is 0.48 mV at tt, on the 2 nA pixel, so that
-pixel is still settling slightly against the 0.3 mV target of the project's frame_drift row. That row
-stands in signoff/pending.
+The worst error is 0.94% of full scale (pixel 7), about half of it from the untrimmed C_FB of 1.005 pF
+at code 16, and the readings lie within 0.075% of full scale of a straight line. The largest change of
+any detector node between the frame's two select ends (vin_drift_mv) is 0.56 mV at tt, on the 2 nA
+pixel, so the frame is periodic to within 0.56 fC on that pixel's 1 pF detector, against its 40 fC
+packet. The project's frame_drift row asks for 0.3 mV and stands in signoff/pending, with 2.72 mV at
+ss_cold, where the 2 nA loop is still settling from its slow start-up.
 
 The rows of the specification and of the project's own configuration are listed in the following
 table, with the worst corner.
 
 | Row | Limit | Worst | Where | Status | Bench time per run |
 |---|---|---|---|---|---|
-| frame_typical, error_pct | at most 2% FS | 0.944 | tt | met | frame 12 min |
-| inl, inl_pct | at most 0.5% FS | 0.087 | ff_hot | met at tt and ff_hot, ss_cold over the 30-min limit | frame 12 min (ss_cold over 30) |
+| frame_typical, error_pct | at most 2% FS | 0.945 | tt | met | frame 12 to 13 min |
+| inl, inl_pct | at most 0.5% FS | 0.231 | ss_cold | met | frame |
 | power, power_mw | at most 1.3 mW | 0.452 | tt | met | frame |
-| injection_efficiency, eta_pct | at least 95% | 99.938 | ff_hot | met | injection 27 s |
-| detector_bias_sigma, vdet_mv | at most 2 mV | 0.796 | 30 samples, tt | met | detbias 13 s a sample |
-| detector_bias_mean (own) | within 5 mV | 0.850 | 30 samples, tt | met | detbias |
-| settling, error_pct | at most 0.1% | 0.00195 | ff_hot | met | settle 3 s |
-| phase_margin, pm_deg | at least 60 deg | 68.3 | ff_hot | met | loop 18 s |
-| startup, time_us | at most 100 us | 115 | ss_cold | met at tt (81), missed at ss_cold and ff_hot (103) | startup 28 s |
+| gain_error_trimmed, gain_error_pct | within 1% | 0.463 | tt, 0 C, 3.0 V | met at all 12 points | trim 16 to 19 min |
+| injection_efficiency, eta_pct | at least 95% | 99.942 | ff_hot | met | injection 34 to 39 s |
+| detector_bias_sigma, vdet_mv | at most 2 mV | 1.032 | 30 samples, tt | met | detbias 12 to 21 s a sample |
+| detector_bias_mean (own) | within 5 mV | 0.746 | 30 samples, tt | met | detbias |
+| settling, error_pct | at most 0.1% | 0.00195 | ff_hot | met | settle 2 s |
+| phase_margin, pm_deg | at least 60 deg | 68.3 | ff_hot | met | loop 16 to 20 s |
+| startup, time_us | at most 100 us | 115 | ss_cold | met at tt (81) and ff_hot (83), missed at ss_cold | startup 31 s |
 | logic_bench, failures | 0 | 0 | Icarus | met | logic, under 1 s |
 | logic_reset, unknown_outputs | 0 | 0 | Icarus | met | logic |
-| injector_dnl, dnl_lsb (stretch) | at most 0.5 LSB | 0.401 | 30 samples, tt | met | injector 7 s a sample |
-| vpix_phase_margin (own) | at least 60 deg | 65.6 | ff_hot | met | bias 2 s |
-| vpix_error (own) | at most 20 mV | 4.29 | ff_hot | met | bias |
+| input_noise, electrons_rms (stretch) | at most 1500 e- | 2529 | ss_cold | missed | noise 5 to 7 s |
+| injector_dnl, dnl_lsb (stretch) | at most 0.5 LSB | 0.279 | 30 samples, tt | met | injector 4 to 9 s a sample |
+| vpix_phase_margin (own) | at least 60 deg | 62.0 | ff_hot | met | bias 1 to 2 s |
+| vpix_error (own) | at most 20 mV | 4.28 | ff_hot | met | bias |
 | vtc_level (own) | 0.6 to 0.8 V | 0.794 | ss_cold | met | bias |
-| detector_bias_2na, detector_bias_50na (own) | within 5 mV | 3.66, 0.61 | ff_hot | met | pixel 38 s |
+| detector_bias_2na, detector_bias_50na (own) | within 5 mV | 3.71, 0.61 | ff_hot | met | pixel 41 to 50 s |
 | cint_leakage_h, cint_leakage_l (own) | at most 10 pA | 0.35, 4.53 | ff_hot | met | pixel |
-| drivers_gap (own) | at least 5 ns | 14.1 | ff_hot | met | drivers 4.3 min |
-| rst_sel_gap (own) | at least 5 ns | 14.2 | ff_hot | met at tt and ff_hot, ss_cold over the 30-min limit | frame |
-| frame_drift (own) | at most 0.3 mV | 0.50 | ff_hot | missed | frame |
-| gain_error_trimmed | within 1% | none | | not measured, trim bench not in sign-off | |
-| input_noise (stretch), model_agreement, flow rows | | none | | not built | |
+| drivers_gap (own) | at least 5 ns | 14.1 | ff_hot | met | drivers 3.6 to 5.0 min |
+| rst_sel_gap (own) | at least 5 ns | 14.2 | ff_hot | met | frame |
+| frame_drift (own) | at most 0.3 mV | 2.72 | ss_cold | missed | frame |
+| model_agreement, flow rows | | none | | not built | |
 
 The supply power of 0.45 mW is the mean of every supply source over the judged frame, with IBIAS
-counted at VDD.
+counted at VDD. The noise figure is an estimate from .noise of the readout, the reset loop and an
+integrating pixel, with the C_FB and C_INT reset terms added. Its largest terms are the bus reset
+through the amplifier (1591 e- at tt), the amplifier over the sample band (1194 e-) and the pixel
+mirror on C_INT at 10 nA (1153 e-).
+
+### 2.1 Trim
+
+The trim bench runs the production test on a reduced deck (amplifier, reset switch, C_FB, test pixel,
+injector, bias, level shifters, phase gating and the sequencer, with no imaging pixels). At 27 C and
+3.3 V the injector's current is read at the ITEST pad at codes 4 and 12 with MEAS set, and the test
+pixel's slot-8 samples at both codes are fitted by trim/. The code is picked ratiometrically, and the
+same power-up continues at that code for one more frame, from which the code is kept or stepped by one.
+At each of the row's four supply and temperature points a new power-up reads ITEST and the slot-8
+sample at code 12, and gain_error_pct compares that sample with the injected charge on 1 pF. The
+results of the CI run are given in the following table.
+
+| Corner | C_FB fitted at code 16 (pF) | Code held | C_FB verified (pF) | Gain error at 0 C, 3.0 V / 0 C, 3.6 V / 70 C, 3.0 V / 70 C, 3.6 V (%) |
+|---|---|---|---|---|
+| tt | 1.01223 | 14 | 0.99620 | 0.463 / 0.381 / 0.307 / 0.233 |
+| ss_cold | 1.11167 | 3 | 1.00053 | 0.044 / -0.030 / -0.135 / -0.203 |
+| ff_hot | 0.91271 | 28 | 0.99682 | 0.394 / 0.307 / 0.257 / 0.180 |
+
+The largest slot-8 swing in any run is 1.027 V (ff_hot, code 12 before trim). One point costs a fit and
+verify run of 234 us and a hold run of 154 us, about 16 to 19 min on one core. The first time-step
+setting (20 ns, xtrtol 1) stopped with 'timestep too small' in 17 of the 24 runs, 15 s to 2.3 min into
+the run, and the second (10 ns, xtrtol 2) ran every one of those through.
 
 ## 3. Sign-off
 
@@ -100,9 +127,8 @@ The project needs the tool `signoff` (installed on the project's machines), whic
 the specification's locked limits (signoff/kaimir.limits.toml, an unchanged copy) and the project's own
 rows in signoff/kaimir.toml against the benches. Only its last line SIGNOFF PASS is signed off.
 SIGNOFF OPEN means that everything that failed is listed in signoff/pending, which CI prints. The
-trim bench (benches/trim_bench.py), the noise bench, the behavioural model, the sequencer's flow, the
-core layout, the planted faults and the datasheet are not in sign-off yet, and each stands in
-signoff/pending with its reason.
+behavioural model, the sequencer's flow, the core layout, the planted faults and the datasheet are not
+built yet, and each stands in signoff/pending with its reason.
 
 ## 4. Use
 
