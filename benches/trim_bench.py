@@ -30,8 +30,9 @@ STEP        = "5n"
 
 # Step limit and truncation tolerance, tried in turn. SG13G2's MOS can stop a
 # run with 'timestep too small' at a phase edge, and another setting gets
-# through. XSPICE's own truncation tolerance of 1 costs 8% over 3 here.
-NUMERICS = (("20n", 1), ("10n", 2), ("10n", 1))
+# through. 20 ns with xtrtol 1 stopped in 17 of 24 runs, and 10 ns with
+# xtrtol 2 ran each of them through.
+NUMERICS = (("10n", 2), ("10n", 1), ("20n", 1))
 
 # Sequencer outputs that the reduced deck uses or the bench measures
 USED = {"selen8", "hold8", "clamp", "injen", "injcode0", "injcode1", "injcode2", "injcode3",
@@ -221,6 +222,8 @@ def sample_measures(frames):
         lines.append(f"meas tran valid_f{frame} find v(d_valid) at={at}")
         for b in range(4):
             lines.append(f"meas tran pix{b}_f{frame} find v(d_pix{b}) at={at}")
+        for b in range(5):
+            lines.append(f"meas tran trim{b}_f{frame} find v(d_trim{b}) at={at}")
     return lines
 
 
@@ -239,6 +242,7 @@ def sample_names(frames):
     for frame in frames:
         names += [f"out_f{frame}", f"bus_f{frame}", f"valid_f{frame}"]
         names += [f"pix{b}_f{frame}" for b in range(4)]
+        names += [f"trim{b}_f{frame}" for b in range(5)]
     return names
 
 
@@ -291,13 +295,17 @@ def itest_currents(measures, schedule):
     return currents
 
 
-def sample_rows(measures, schedule, currents, frames):
-    """Slot-8 rows, checked against the sequencer plan."""
+def sample_rows(measures, schedule, currents, frames, trim_code):
+    """Slot-8 rows, checked against the sequencer plan and the trim code in force."""
     rows = []
     for frame in frames:
         pix = sum(1 << b for b in range(4) if measures[f"pix{b}_f{frame}"] > THRESHOLD)
         if pix != TEST_SLOT:
             raise BenchError(f"frame {frame}: PIX is {pix} at the slot-8 sample")
+        trim = sum(1 << b for b in range(5) if measures[f"trim{b}_f{frame}"] > THRESHOLD)
+        if trim != trim_code:
+            raise BenchError(f"frame {frame}: TRIM_Q is {trim} at the slot-8 sample, "
+                             f"expected {trim_code}")
         valid = measures[f"valid_f{frame}"] > THRESHOLD
         if valid != (frame in schedule.valid_frames):
             raise BenchError(f"frame {frame}: VALID is {int(valid)}, against the plan")
@@ -307,9 +315,9 @@ def sample_rows(measures, schedule, currents, frames):
     return rows
 
 
-def readings(measures, schedule):
+def readings(measures, schedule, trim_code):
     currents = itest_currents(measures, schedule)
-    return currents, sample_rows(measures, schedule, currents, schedule.samples())
+    return currents, sample_rows(measures, schedule, currents, schedule.samples(), trim_code)
 
 
 def write_samples(path, rows):
@@ -439,7 +447,8 @@ def start(session, deck_name, schedule, numerics):
     commands = [f"source {deck_name}",
                 f"set xtrtol={xtrtol}",
                 "save v(vout) v(vbus) i(vit) v(d_valid) v(d_pix0) v(d_pix1) v(d_pix2)"
-                " v(d_pix3) v(d_measen) v(d_injen)"]
+                " v(d_pix3) v(d_measen) v(d_injen) v(d_trim0) v(d_trim1) v(d_trim2)"
+                " v(d_trim3) v(d_trim4)"]
     if schedule.pause_frame is not None:
         commands.append(f"stop when time > {schedule.pause_time():.3f}u")
     commands.append(f"tran {STEP} {stop:.3f}u 0 {max_step}")
@@ -479,7 +488,7 @@ def fit_and_verify(folder, header, netlist, sequencer, place, name, numerics):
         start(session, "fit.sp", schedule, numerics)
         measures = measure(session, schedule, schedule.before_pause(), True)
         currents = itest_currents(measures, schedule)
-        rows = sample_rows(measures, schedule, currents, schedule.before_pause())
+        rows = sample_rows(measures, schedule, currents, schedule.before_pause(), FIT_TRIM)
         write_samples(folder / "trim_fit.csv", rows)
         c_fitted, _ = fit_gain(read_samples(folder / "trim_fit.csv"), mean_bus(rows))
         picked = pick_code(c_fitted, FIT_TRIM)
@@ -487,7 +496,7 @@ def fit_and_verify(folder, header, netlist, sequencer, place, name, numerics):
         # Verify at the picked code
         session.run(trim_levels(picked, FIT_VDDD) + ["delete all", "resume"])
         measures = measure(session, schedule, schedule.after_pause(), False)
-        verify = sample_rows(measures, schedule, currents, schedule.after_pause())
+        verify = sample_rows(measures, schedule, currents, schedule.after_pause(), picked)
         write_samples(folder / "trim_verify.csv", verify)
         c_verified, _ = fit_gain(read_samples(folder / "trim_verify.csv"), mean_bus(verify))
         code = verify_step(picked, c_verified)
@@ -508,7 +517,7 @@ def hold(folder, header, netlist, sequencer, place, code, name, numerics):
         measures = measure(session, schedule, schedule.samples(), True)
     finally:
         session.close()
-    _, rows = readings(measures, schedule)
+    _, rows = readings(measures, schedule, code)
     write_samples(folder / "trim_hold.csv", rows)
     return single_sample(rows)
 

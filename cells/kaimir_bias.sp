@@ -36,6 +36,7 @@ XMS  X    VBUS OUT  OUT sg13_hv_pmos w=5u  l=10u
 XMQ  X    NB   VSS  VSS sg13_hv_nmos w=1u  l=50u
 XMX  X    X    VSS  VSS sg13_hv_nmos w=1u  l=1u
 XMK  DK   X    VSS  VSS sg13_hv_nmos w=10u l=1u ng=10
+* One to one into GATE
 XMKD DK   DK   VDD  VDD sg13_hv_pmos w=2u  l=1u
 XMKM GATE DK   VDD  VDD sg13_hv_pmos w=2u  l=1u
 

@@ -169,10 +169,10 @@ The hold run at 3.0 V and 0 C stopped with 'timestep too small' 15 ns after a sl
 again at 150 us with a 10 ns step limit (trim bench, tt).
   Cause: Newton failed at a phase edge with xtrtol 3. With a 5 ns step limit it failed at 70 us, and
   with Sparse 1.3 at 74 us.
-  Fix: the bench keeps XSPICE's truncation tolerance of 1 with a 20 ns step limit, which ran that hold
-  through in 7.1 min against about 6.6 min for a hold at xtrtol 3. A run that still stops this way is
-  run again with 10 ns and xtrtol 2, then 10 ns and xtrtol 1, and the setting used is printed
-  (fit_setting, hold_setting).
+  Fix: the bench runs again with another setting when a run stops this way, and prints the setting
+  used (fit_setting, hold_setting). In the CI run on ebe09e5 the first setting, 20 ns with xtrtol 1,
+  stopped in 17 of 24 runs, and 10 ns with xtrtol 2 ran each of them through, so 10 ns with xtrtol 2
+  is now tried first, then 10 ns with xtrtol 1, then 20 ns with xtrtol 1.
 
 1.7 Whole channel
 -----------------

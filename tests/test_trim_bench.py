@@ -18,7 +18,7 @@ SPEC.loader.exec_module(bench)
 VBUS = 1.65
 
 
-def log_text(schedule, cfb, valid_frames=None, skip=(), override=None):
+def log_text(schedule, cfb, valid_frames=None, skip=(), override=None, trim_code=16):
     """ngspice batch output for a part with the given C_FB, in meas's own format."""
     valid_frames = schedule.valid_frames if valid_frames is None else valid_frames
     currents = {code: 4.1e-9 * code for code, _, _ in schedule.windows}
@@ -31,6 +31,8 @@ def log_text(schedule, cfb, valid_frames=None, skip=(), override=None):
         values[f"valid_f{frame}"] = 1.2 if frame in valid_frames else 0.0
         for bit in range(4):
             values[f"pix{bit}_f{frame}"] = 1.2 * ((8 >> bit) & 1)
+        for bit in range(5):
+            values[f"trim{bit}_f{frame}"] = 1.2 * ((trim_code >> bit) & 1)
     for code, start, end in schedule.windows:
         values[f"itest_c{code}"] = -currents[code]
         values[f"measen_c{code}"] = 1.2
@@ -93,7 +95,7 @@ def test_known_answer(tmp_path):
     cfb = 0.95 * capacitance(16)
     values = measures(schedule, log_text(schedule, cfb))
     currents = bench.itest_currents(values, schedule)
-    rows = bench.sample_rows(values, schedule, currents, schedule.before_pause())
+    rows = bench.sample_rows(values, schedule, currents, schedule.before_pause(), 16)
     assert currents[12] == pytest.approx(49.2)
     assert [row[5] for row in rows] == [0, 0, 1, 0, 0, 1]
     path = tmp_path / "fit.csv"
@@ -141,21 +143,34 @@ def test_valid_against_plan_fails():
     schedule = bench.hold_schedule()
     text = log_text(schedule, 1e-12, valid_frames=[6, 7])
     with pytest.raises(bench.BenchError, match="VALID"):
-        bench.readings(measures(schedule, text), schedule)
+        bench.readings(measures(schedule, text), schedule, 16)
 
 
 def test_wrong_slot_fails():
     schedule = bench.hold_schedule()
     text = log_text(schedule, 1e-12, override={"pix0_f7": 1.2})
     with pytest.raises(bench.BenchError, match="PIX is 9"):
-        bench.readings(measures(schedule, text), schedule)
+        bench.readings(measures(schedule, text), schedule, 16)
+
+
+def test_trim_code_not_taken_fails():
+    schedule = bench.hold_schedule()
+    text = log_text(schedule, 1e-12, trim_code=16)
+    with pytest.raises(bench.BenchError, match="TRIM_Q is 16"):
+        bench.readings(measures(schedule, text), schedule, 14)
+    text = log_text(schedule, 1e-12, override={"trim1_f7": 1.2}, trim_code=16)
+    with pytest.raises(bench.BenchError, match="TRIM_Q is 18"):
+        bench.readings(measures(schedule, text), schedule, 16)
+    currents, rows = bench.readings(measures(schedule, log_text(schedule, 1e-12, trim_code=14)),
+                                    schedule, 14)
+    assert len(rows) == 3
 
 
 def test_itest_sign_fails():
     schedule = bench.hold_schedule()
     text = log_text(schedule, 1e-12, override={"itest_c12": 4.9e-8})
     with pytest.raises(bench.BenchError, match="no current"):
-        bench.readings(measures(schedule, text), schedule)
+        bench.readings(measures(schedule, text), schedule, 16)
 
 
 def test_header_rewrite():
