@@ -58,14 +58,14 @@ following table. A test named here that is not built yet stands in signoff/pendi
      - medium
      - Twelve refits on the whole channel take about 200 of CI's 240 core-minutes.
      - The trim bench runs a reduced deck with at most three codes.
-     - README table of bench times: 16 to 19 min a point, so the CI run took 37 min and 273 core-minutes
-       on 8 cores against the planned 30 min (signoff/pending)
+     - README table of bench times: 13 to 14 min a point, about 165 of the 218 core-minutes of the CI
+       run on f46aba1, which took 29 min on 8 cores
    * - DR8 Trim code from the nominal step
      - high
      - At the cap corners the nominal absolute step picks a code 1.3 to 1.5% off.
      - Ratiometric pick from the measured C_FB, verified and stepped by one.
      - trim tests at cap factors 0.9 and 1.1 (tests/test_trim.py); trim row, met at all twelve points
-       (codes 3 and 28 at ss_cold and ff_hot, worst error 0.46% at tt, 0 C and 3.0 V)
+       (codes 3 and 28 at ss_cold and ff_hot, worst error 0.46% at tt, 0 C and 3.0 V, CI run on f46aba1)
    * - DR9 Bus reset noise
      - low
      - Opening RST freezes about 930 e- on the bus, so the total is about 1640 e- against 1500 e-.

@@ -37,8 +37,8 @@ bus and the estimated wire loads (the kit's cparasitic).
 
 ## 2. Results
 
-Every figure below comes from one run of `bash .ci/run` on a clean clone of commit ebe09e5 (`signoff
-run signoff/kaimir.toml`, 2026-12-23, 37 min on 8 cores), simulated from the schematics in ngspice. No
+Every figure below comes from one run of `bash .ci/run` on a clean clone of commit f46aba1 (`signoff
+run signoff/kaimir.toml`, 2026-12-23, 29 min on 8 cores), simulated from the schematics in ngspice. No
 figure comes from an extracted layout or from the model yet, because neither exists. Bench times are the
 wall time of each run in that CI run, one ngspice thread a run, with every core busy.
 
@@ -69,26 +69,26 @@ table, with the worst corner.
 
 | Row | Limit | Worst | Where | Status | Bench time per run |
 |---|---|---|---|---|---|
-| frame_typical, error_pct | at most 2% FS | 0.945 | tt | met | frame 12 to 13 min |
+| frame_typical, error_pct | at most 2% FS | 0.945 | tt | met | frame 10 to 11 min |
 | inl, inl_pct | at most 0.5% FS | 0.231 | ss_cold | met | frame |
 | power, power_mw | at most 1.3 mW | 0.452 | tt | met | frame |
-| gain_error_trimmed, gain_error_pct | within 1% | 0.463 | tt, 0 C, 3.0 V | met at all 12 points | trim 16 to 19 min |
-| injection_efficiency, eta_pct | at least 95% | 99.942 | ff_hot | met | injection 34 to 39 s |
-| detector_bias_sigma, vdet_mv | at most 2 mV | 1.032 | 30 samples, tt | met | detbias 12 to 21 s a sample |
+| gain_error_trimmed, gain_error_pct | within 1% | 0.462 | tt, 0 C, 3.0 V | met at all 12 points | trim 13 to 14 min |
+| injection_efficiency, eta_pct | at least 95% | 99.942 | ff_hot | met | injection 28 to 31 s |
+| detector_bias_sigma, vdet_mv | at most 2 mV | 1.032 | 30 samples, tt | met | detbias 10 to 14 s a sample |
 | detector_bias_mean (own) | within 5 mV | 0.746 | 30 samples, tt | met | detbias |
-| settling, error_pct | at most 0.1% | 0.00195 | ff_hot | met | settle 2 s |
-| phase_margin, pm_deg | at least 60 deg | 68.3 | ff_hot | met | loop 16 to 20 s |
-| startup, time_us | at most 100 us | 115 | ss_cold | met at tt (81) and ff_hot (83), missed at ss_cold | startup 31 s |
+| settling, error_pct | at most 0.1% | 0.00195 | ff_hot | met | settle 1 to 2 s |
+| phase_margin, pm_deg | at least 60 deg | 68.3 | ff_hot | met | loop 15 to 17 s |
+| startup, time_us | at most 100 us | 115 | ss_cold | met at tt (81) and ff_hot (83), missed at ss_cold | startup 28 to 32 s |
 | logic_bench, failures | 0 | 0 | Icarus | met | logic, under 1 s |
 | logic_reset, unknown_outputs | 0 | 0 | Icarus | met | logic |
-| input_noise, electrons_rms (stretch) | at most 1500 e- | 2529 | ss_cold | missed | noise 5 to 7 s |
-| injector_dnl, dnl_lsb (stretch) | at most 0.5 LSB | 0.279 | 30 samples, tt | met | injector 4 to 9 s a sample |
+| input_noise, electrons_rms (stretch) | at most 1500 e- | 2529 | ss_cold | missed | noise 4 to 5 s |
+| injector_dnl, dnl_lsb (stretch) | at most 0.5 LSB | 0.279 | 30 samples, tt | met | injector 4 to 8 s a sample |
 | vpix_phase_margin (own) | at least 60 deg | 62.0 | ff_hot | met | bias 1 to 2 s |
 | vpix_error (own) | at most 20 mV | 4.28 | ff_hot | met | bias |
 | vtc_level (own) | 0.6 to 0.8 V | 0.794 | ss_cold | met | bias |
-| detector_bias_2na, detector_bias_50na (own) | within 5 mV | 3.71, 0.61 | ff_hot | met | pixel 41 to 50 s |
+| detector_bias_2na, detector_bias_50na (own) | within 5 mV | 3.71, 0.61 | ff_hot | met | pixel 35 to 41 s |
 | cint_leakage_h, cint_leakage_l (own) | at most 10 pA | 0.35, 4.53 | ff_hot | met | pixel |
-| drivers_gap (own) | at least 5 ns | 14.1 | ff_hot | met | drivers 3.6 to 5.0 min |
+| drivers_gap (own) | at least 5 ns | 14.1 | ff_hot | met | drivers 3.1 to 4.0 min |
 | rst_sel_gap (own) | at least 5 ns | 14.2 | ff_hot | met | frame |
 | frame_drift (own) | at most 0.3 mV | 2.72 | ss_cold | missed | frame |
 | model_agreement, flow rows | | none | | not built | |
@@ -112,14 +112,13 @@ results of the CI run are given in the following table.
 
 | Corner | C_FB fitted at code 16 (pF) | Code held | C_FB verified (pF) | Gain error at 0 C, 3.0 V / 0 C, 3.6 V / 70 C, 3.0 V / 70 C, 3.6 V (%) |
 |---|---|---|---|---|
-| tt | 1.01223 | 14 | 0.99620 | 0.463 / 0.381 / 0.307 / 0.233 |
+| tt | 1.01223 | 14 | 0.99620 | 0.462 / 0.381 / 0.307 / 0.233 |
 | ss_cold | 1.11167 | 3 | 1.00053 | 0.044 / -0.030 / -0.135 / -0.203 |
 | ff_hot | 0.91271 | 28 | 0.99682 | 0.394 / 0.307 / 0.257 / 0.180 |
 
 The largest slot-8 swing in any run is 1.027 V (ff_hot, code 12 before trim). One point costs a fit and
-verify run of 234 us and a hold run of 154 us, about 16 to 19 min on one core. The first time-step
-setting (20 ns, xtrtol 1) stopped with 'timestep too small' in 17 of the 24 runs, 15 s to 2.3 min into
-the run, and the second (10 ns, xtrtol 2) ran every one of those through.
+verify run of 234 us and a hold run of 154 us, 13 to 14 min on one core. Every one of the 24 runs went
+through at the bench's first time-step setting (10 ns, xtrtol 2).
 
 ## 3. Sign-off
 
