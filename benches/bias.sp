@@ -12,7 +12,7 @@ IBS   VDD   IBIAS 5u
 RBS   VDD   IBIAS 10meg
 
 * ---- Device under test ---------------------------------------------------------
-XB    IBIAS VBUS VPIX VTC IBAMP IBINJ VDD 0 kaimir_bias
+XB    IBIAS VBUS VPIX VPIX VTC IBAMP IBINJ VDD 0 kaimir_bias
 
 * Amplifier and injector input diodes
 VIA   IBAMP IBAMPL 0

@@ -10,7 +10,7 @@ VBSRC  vbsrc  0      pwl(0 0 5u {vdd/2})
 RBUS   vbsrc  vbus   50
 IBIAS  vdd    ibias  5u
 RIBIAS vdd    ibias  10meg
-XBIAS  ibias  vbus   vpix vtc ibamp ibinj vdd 0 kaimir_bias
+XBIAS  ibias  vbus   vpix vpix vtc ibamp ibinj vdd 0 kaimir_bias
 XWVB   vbus   0      cparasitic c=0.5p
 XWVP   vpix   0      cparasitic c=0.5p
 

@@ -48,7 +48,7 @@ XCD  OUT  VSS cap_cmim w=36.5u l=36.5u
 .ends kaimir_bias_vpix
 
 * ---- Bias cell -----------------------------------------------------------------
-.subckt kaimir_bias IBIAS VBUS VPIX VTC IBAMP IBINJ VDD VSS
+.subckt kaimir_bias IBIAS VBUS VPIX FB VTC IBAMP IBINJ VDD VSS
 
 * Input diode, 200 nA a finger
 XMN0 IBIAS IBIAS VSS VSS sg13_hv_nmos w=50u l=10u ng=25
@@ -72,6 +72,6 @@ XMPE VREF  PC    VDD VDD sg13_hv_pmos w=4u   l=10u ng=4
 * Test-pixel DCOM diode at 2 uA
 XMNT VTC   VTC   VSS VSS sg13_hv_nmos w=4u l=2u
 
-* VPIX regulator
-XREG VREF VBUS VPIX VPIX IBIAS VDD VSS kaimir_bias_vpix
+* VPIX regulator, fed back from FB outside the cell
+XREG VREF VBUS FB VPIX IBIAS VDD VSS kaimir_bias_vpix
 .ends kaimir_bias

@@ -7,7 +7,7 @@
 + D_INJCODE1 D_INJCODE2 D_INJCODE3 D_TRIM0 D_TRIM1 D_TRIM2 D_TRIM3 D_TRIM4 VDD VDDD VSS
 
 * ---- Bias ----------------------------------------------------------------------
-XBIAS IBIAS VBUS VPIX VTC IBAMP IBINJ VDD VSS kaimir_bias
+XBIAS IBIAS VBUS VPIX VPIX VTC IBAMP IBINJ VDD VSS kaimir_bias
 
 * ---- Level shifters ---------------------------------------------------------------
 * One supply detector holds every shifter's output low until VDDD is up.

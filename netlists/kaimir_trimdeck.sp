@@ -8,7 +8,7 @@
 + VDD VDDD VSS
 
 * ---- Bias ----------------------------------------------------------------------
-XBIAS IBIAS VBUS VPIX VTC IBAMP IBINJ VDD VSS kaimir_bias
+XBIAS IBIAS VBUS VPIX VPIX VTC IBAMP IBINJ VDD VSS kaimir_bias
 
 * ---- Level shifters ---------------------------------------------------------------
 * One supply detector holds every shifter's output low until VDDD is up.
