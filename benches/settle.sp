@@ -54,6 +54,9 @@ set num_threads=1
 save v(x0.out) v(x31.out) v(rout) v(rsum)
 tran 1n 6.4u 0 10n
 
+* Uniform 1 ns grid for the settling time
+linearize v(x0.out) v(x31.out) v(rout) v(rsum)
+
 * Switch resistance
 meas tran vrt find v(rout) at=0.5u
 meas tran vrs find v(rsum) at=0.5u
@@ -87,6 +90,16 @@ if length(b31) > 0
     let off = off31
   end
   let st0 = b0-p0
+
+  * Settling time, SEL closing to the last exit from the 0.1% band
+  * The window ends before SEL opens at 6.2 us.
+  let late = (time gt 1.2u) * (time lt 6.15u)
+  let out0 = late * (abs(v(x0.out)-b0) gt 1e-3*abs(b0-p0))
+  let out31 = late * (abs(v(x31.out)-b31) gt 1e-3*abs(b31-p31))
+  let ts0 = (vecmax(out0*time)-1.2u)*1e9
+  let ts31 = (vecmax(out31*time)-1.2u)*1e9
+  echo "t_settle_code0_ns = $&ts0"
+  echo "t_settle_code31_ns = $&ts31"
   let st31 = b31-p31
   let sr = sr0/1e6
   echo "error_pct = $&err"

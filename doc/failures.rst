@@ -43,6 +43,23 @@ C_FB step of 0.917% at code 0 (loop bench, tt).
   Fix: unit plate 2.22 um (7.75 fF) and fixed plate 24.18 um (0.881 pF), both sized with the perimeter
   term.
 
+The settling row read exactly 0% at tt and ss_cold (settle bench), which could not tell a settled
+output from one that was never measured.
+  Cause: the output is flat to every printed digit 1 us after select, so the error at 1 us is zero
+  within the simulator's resolution, and the figure carries no margin.
+  Fix: the bench also prints the time from SEL closing to the last exit from the 0.1% band on a 1 ns
+  grid (t_settle_code0_ns and t_settle_code31_ns), 403 and 315 ns at tt, 410 and 323 ns at ss_cold,
+  407 and 316 ns at ff_hot. A scratch copy of the amplifier with its tail cut to a quarter (w = 28 um,
+  two fingers) read 958 and 761 ns and an error of 0.073% at tt, so the figure follows the amplifier.
+
+The readout copies of the loop bench lost their operating point at ss_cold once the selected pixel's
+C_INT was added on SUM (loop bench, ss_cold).
+  Cause: Newton, gmin and source stepping failed with ten loops in one matrix, and the transient
+  fallback left the 1 Gohm, 1 pF readout loops up to 1 V off V_BUS.
+  Fix: the DC resistor across C_FB is 10 Mohm, whose pole at 16 kHz is two decades under the
+  crossover (the code-0 margin moved by 0.13 degrees), and the bench prints no margin unless every
+  summing node sits within 50 mV of V_BUS.
+
 1.2 Sequencer in d_cosim
 ------------------------
 
