@@ -5,7 +5,7 @@ CONFIGS := $(wildcard signoff/*.toml)
 RUNS    := $(filter-out %.limits.toml,$(CONFIGS))
 PYTHON  ?= python3
 
-.PHONY: all rtl frame logic test pytest signoff pending clean
+.PHONY: all rtl frame logic layout layout-png test pytest signoff pending clean
 
 all: frame
 
@@ -28,8 +28,15 @@ build/kaimir_seq_tb.vvp: rtl/kaimir_seq.sv tests/logic/kaimir_seq_tb.sv
 logic: build/kaimir_seq_tb.vvp
 	vvp -n build/kaimir_seq_tb.vvp
 
+# Core layout with the kit's PCells, in KLayout's Python
+layout:
+	$(PYTHON_EXE) layout/kaimir_core.py build/gds
+
+layout-png: layout
+	$(PYTHON_EXE) layout/kaimir_png.py build/gds doc
+
 # Tests and sign-off
-test: rtl pytest signoff
+test: rtl layout pytest signoff
 
 pytest:
 	$(PYTHON) -m pytest -q tests
