@@ -60,13 +60,14 @@ class Block:
 
     def shapes_of(self, child, layer):
         region = pya.Region(child.begin_shapes_rec(self.layout.layer(*LAYER[layer])))
-        return sorted([b.bbox().to_dtype(self.layout.dbu) for b in region.merged().each()], key=lambda b: b.left)
+        boxes = [polygon.bbox().to_dtype(self.layout.dbu) for polygon in region.merged().each()]
+        return sorted(boxes, key=lambda box: box.left)
 
     # ---- Device rows ------------------------------------------------------------
     def mos(self, kind, x, y, finger, length, fingers, drain, gate, source):
         child = self.pcell("nmosHV" if kind == "n" else "pmosHV",
                            {"w": f"{finger * fingers:.2f}u", "l": f"{length}u", "ng": str(fingers)}, x, y)
-        stripes = [b for b in self.shapes_of(child, "m1")]
+        stripes = self.shapes_of(child, "m1")
         right = self.shapes_of(child, "activ")[-1].right
         for k, stripe in enumerate(stripes):
             self.drops[source if k % 2 == 0 else drain].append((x + stripe.center().x, y + finger, "m1"))
