@@ -206,3 +206,24 @@ The input noise estimate read 2505 e- rms against the 1500 e- stretch row (noise
   the pixel mirror's noise on C_INT at 10 nA adds 1150 e-, a term that the plan's budget left out.
   Not fixed. A reset-level sample would remove only the C_FB and bus terms and still leave about
   1900 e- at 10 nA, so the stretch row stands in signoff/pending.
+
+1.9 Core layout
+---------------
+
+Latch-up errors LU.a and LU.b in the amplifier (core sign-off, drc).
+  Cause: each well and the NMOS row had a single tap at its left end, and the rows are up to 130 um
+  long, so parts of the input pair and the mirror lay more than 20 um from a tie.
+  Fix: taps at both ends of every well and between the matched halves of the pair, the mirror, the
+  sinks and the cascodes, where they keep each group symmetric.
+
+C_FB step of 1.10% at code 0 on the extracted bank (core bench, tt).
+  Cause: each unit's top-plate landing on Metal5 sat 0.24 um from the bottom-plate strips on both
+  sides over the full unit height, which added about 1.9 fF from every P node to OUT, 25% of a unit.
+  Fix: the landing is 1.0 um tall and 0.68 um clear of its own column's plate. About 1.0 fF a unit
+  remains, mostly TopMetal1 fringe over the bottom plate's 0.6 um rim, and the step at code 0 is 1.01%.
+  Not fixed against the budget. The schematic itself gives 0.880% at code 0 and 0.696% at code 30,
+  and no binary bank of 31 codes can hold 0.70 to 0.88% measured against the lower code. The steps
+  at codes 0 and 30 differ by the factor 1 + 30 u / C_fix, and a step of 0.70% at code 30 makes that
+  factor at least 1.266, while the budget allows 0.88 / 0.70 = 1.257. The budget needs rewording
+  (for example steps against the 1 pF nominal) before the bank is resized, so the core sign-off
+  judges the amplifier's gain and the switch's resistance and only prints the bank's figures.
