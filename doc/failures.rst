@@ -220,7 +220,8 @@ C_FB step of 1.10% at code 0 on the extracted bank (core bench, tt).
   Cause: each unit's top-plate landing on Metal5 sat 0.24 um from the bottom-plate strips on both
   sides over the full unit height, which added about 1.9 fF from every P node to OUT, 25% of a unit.
   Fix: the landing is 1.0 um tall and 0.68 um clear of its own column's plate. About 1.0 fF a unit
-  remains, mostly TopMetal1 fringe over the bottom plate's 0.6 um rim, and the step at code 0 is 1.01%.
+  remains, and the step at code 0 is 1.01%. The TopMetal1 that crosses the bottom plate's 0.6 um rim
+  (MIM.c) to reach the landing cannot be removed.
   Not fixed against the budget. The schematic itself gives 0.880% at code 0 and 0.696% at code 30,
   and no binary bank of 31 codes can hold 0.70 to 0.88% measured against the lower code. The steps
   at codes 0 and 30 differ by the factor 1 + 30 u / C_fix, and a step of 0.70% at code 30 makes that

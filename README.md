@@ -126,8 +126,12 @@ The project needs the tool `signoff` (installed on the project's machines), whic
 the specification's locked limits (signoff/kaimir.limits.toml, an unchanged copy) and the project's own
 rows in signoff/kaimir.toml against the benches. Only its last line SIGNOFF PASS is signed off.
 SIGNOFF OPEN means that everything that failed is listed in signoff/pending, which CI prints. The
-behavioural model, the sequencer's flow, the core layout, the planted faults and the datasheet are not
-built yet, and each stands in signoff/pending with its reason.
+behavioural model, the sequencer's flow, the planted faults and the datasheet are not built yet, and
+each stands in signoff/pending with its reason.
+
+The core (kaimir_amp, kaimir_rst, kaimir_cfb) is drawn by layout/kaimir_core.py with the kit's PCells
+(`make layout`, pictures in doc/ by `make layout-png`) and signed off on its own in signoff/core.toml:
+DRC, LVS, capacitance extraction and the core bench on the extracted netlists at the three corners.
 
 ## 4. Use
 
