@@ -11,12 +11,12 @@ VHI   HI    0     {vdd}
 * ---- Open-loop gain at a held output ---------------------------------------------
 * ES closes a DC servo that holds the output at TARG. VAC drives INP, and A_OL
 * is the output over the differential input that is left.
-.subckt aolfix VDD VBS TARG
+.subckt aolfix VDD VBS TARG cl=2p
 RB    VBS   VB    50
 IBI   0     IB    5u
 VAC   INP   VB    dc 0 ac 1
 XA    INP   INN   AO  IB  VDD 0 kaimir_amp
-CL    AO    0     2p
+CL    AO    0     {cl}
 ES    INN   VB    AO  TARG 1
 .ends aolfix
 
@@ -26,8 +26,10 @@ VBOT  TBOT  0     {vdd/2-0.05}
 XAT   VDD   VBS   TTOP aolfix
 XAM   VDD   VBS   TMID aolfix
 XAB   VDD   VBS   TBOT aolfix
+XAG   VDD   VBS   TMID aolfix cl=3p
 .nodeset v(xat.ao)={vdd-0.35} v(xam.ao)={(vdd/2-0.05+vdd-0.35)/2} v(xab.ao)={vdd/2-0.05}
-.nodeset v(xat.inn)={vdd/2} v(xam.inn)={vdd/2} v(xab.inn)={vdd/2}
+.nodeset v(xag.ao)={(vdd/2-0.05+vdd-0.35)/2}
+.nodeset v(xat.inn)={vdd/2} v(xam.inn)={vdd/2} v(xab.inn)={vdd/2} v(xag.inn)={vdd/2}
 
 * ---- One bank a bit ----------------------------------------------------------------
 * SUM is driven and OUT held, so the current in VO is the feedback capacitance
@@ -77,6 +79,13 @@ echo "aol_top_db = $&aol_top"
 echo "aol_mid_db = $&aol_mid"
 echo "aol_bottom_db = $&aol_bot"
 echo "aol_swing_db = $&aol_swing"
+
+* Unity-gain frequency into 3 pF
+ac dec 40 100k 1g
+let again = mag(v(xag.ao)/(v(xag.inp)-v(xag.inn)))
+meas ac gbw when again=1 fall=1
+let gbw_mhz = gbw/1e6
+echo "gbw_mhz = $&gbw_mhz"
 
 * Bank at 10 kHz
 ac lin 1 10k 10k
