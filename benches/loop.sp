@@ -1,6 +1,6 @@
-Kaimir core: loop gain of the readout and reset loops, open-loop gain
+Kaimir core: loop gain of the readout and reset loops
 * ------------------------------------------------------------------------------
-*  loop.sp  Readout and reset loop margins, amplifier gain
+*  loop.sp  Readout and reset loop margins
 * ------------------------------------------------------------------------------
 
 * ---- Loop fixture --------------------------------------------------------------
@@ -65,56 +65,12 @@ XCD0PI  D0PI  0 cparasitic c=1p
 XCD31PV D31PV 0 cparasitic c=1p
 XCD31PI D31PI 0 cparasitic c=1p
 
-* ---- Open-loop gain at a held output ---------------------------------------------
-* ES closes a DC servo that holds the output at TARG, with no capacitor for
-* the operating point to wait on. VAC drives INP, and A_OL is the output over
-* the differential input that is left, so the servo drops out of the ratio.
-.subckt aolfix VDD VBS TARG
-RB    VBS   VB    50
-IBI   0     IB    5u
-VAC   INP   VB    dc 0 ac 1
-XA    INP   INN   AO  IB  VDD 0 kaimir_amp
-CL    AO    0     2p
-ES    INN   VB    AO  TARG 1
-.ends aolfix
-
-VTOP  TTOP  0     {vdd-0.35}
-VMID  TMID  0     {(vdd/2-0.05+vdd-0.35)/2}
-VDDM  VDDM  0     {vdd}
-XAT   VDD   VBS   TTOP aolfix
-XAM   VDDM  VBS   TMID aolfix
-
-* ---- C_FB bank, one bit at a time ---------------------------------------------------
-* SUM is driven and OUT held, so the current in VO is the feedback capacitance
-* alone, without the switch junctions to ground. Each bit switches its own
-* plate, so every code is the sum of the fixed part and its bits.
-VC0   CS0   0     dc {vdd/2} ac 1
-VO0   CO0   0     {vdd/2}
-XC0   CS0   CO0   VBS 0  0  0  0  0  VDD 0 kaimir_cfb
-VC1   CS1   0     dc {vdd/2} ac 1
-VO1   CO1   0     {vdd/2}
-XC1   CS1   CO1   VBS HI 0  0  0  0  VDD 0 kaimir_cfb
-VC2   CS2   0     dc {vdd/2} ac 1
-VO2   CO2   0     {vdd/2}
-XC2   CS2   CO2   VBS 0  HI 0  0  0  VDD 0 kaimir_cfb
-VC4   CS4   0     dc {vdd/2} ac 1
-VO4   CO4   0     {vdd/2}
-XC4   CS4   CO4   VBS 0  0  HI 0  0  VDD 0 kaimir_cfb
-VC8   CS8   0     dc {vdd/2} ac 1
-VO8   CO8   0     {vdd/2}
-XC8   CS8   CO8   VBS 0  0  0  HI 0  VDD 0 kaimir_cfb
-VC16  CS16  0     dc {vdd/2} ac 1
-VO16  CO16  0     {vdd/2}
-XC16  CS16  CO16  VBS 0  0  0  0  HI VDD 0 kaimir_cfb
-
 * ---- Starting point ----------------------------------------------------------------
 * Eight high-gain loops in one matrix defeat gmin and source stepping at
 * ss_cold, and the transient fallback leaves the servos unsettled.
 .nodeset v(x0v.ao)={vdd/2}  v(x0i.ao)={vdd/2}  v(x31v.ao)={vdd/2} v(x31i.ao)={vdd/2}
 .nodeset v(xrv.ao)={vdd/2}  v(xri.ao)={vdd/2}  v(s0v)={vdd/2}  v(s0i)={vdd/2}
 .nodeset v(s31v)={vdd/2}     v(s31i)={vdd/2}     v(srv)={vdd/2}  v(sri)={vdd/2}
-.nodeset v(xat.ao)={vdd-0.35} v(xam.ao)={(vdd/2-0.05+vdd-0.35)/2}
-.nodeset v(xat.inn)={vdd/2} v(xam.inn)={vdd/2}
 .nodeset v(x0pv.ao)={vdd/2} v(x0pi.ao)={vdd/2} v(x31pv.ao)={vdd/2} v(x31pi.ao)={vdd/2}
 .nodeset v(s0pv)={vdd/2} v(s0pi)={vdd/2} v(s31pv)={vdd/2} v(s31pi)={vdd/2}
 .nodeset v(xp0v.g)=0.4  v(xp0i.g)=0.4  v(xp31v.g)=0.4  v(xp31i.g)=0.4
@@ -145,19 +101,7 @@ if sumerr > 50
   set opok = 0
   echo "error: a summing node is off V_BUS at the operating point"
 end
-let iamp_ua = -i(vddm)*1e6
-let vtop = v(xat.ao)
-let vmid = v(xam.ao)
-set iamp_s = $&iamp_ua
-set vtop_s = $&vtop
-set vmid_s = $&vmid
 ac dec 40 1 1g
-
-* Open-loop gain at 1 Hz
-let aolt = db(v(xat.ao)/(v(xat.inp)-v(xat.inn)))
-let aolm = db(v(xam.ao)/(v(xam.inp)-v(xam.inn)))
-let aol_top_db = aolt[0]
-let aol_mid_db = aolm[0]
 
 * Return ratios
 let tv0  = -v(x0v.ao)/v(x0v.fb)
@@ -245,57 +189,5 @@ if found[0]*found[1]*found[2]*found[3]*found[4]*$opok = 1
 else
   echo "loop crossing not found"
 end
-if length(aolt) > 1
-  echo "aol_top_db = $&aol_top_db"
-  echo "aol_mid_db = $&aol_mid_db"
-  echo "vout_top_v = $vtop_s"
-  echo "vout_mid_v = $vmid_s"
-  echo "iamp_ua = $iamp_s"
-end
-* C_FB steps at 10 kHz
-ac lin 1 10k 10k
-let cbit = vector(6)
-let cbit[0] = imag(i(vo0))/(2*pi*10k)
-let cbit[1] = imag(i(vo1))/(2*pi*10k)-cbit[0]
-let cbit[2] = imag(i(vo2))/(2*pi*10k)-cbit[0]
-let cbit[3] = imag(i(vo4))/(2*pi*10k)-cbit[0]
-let cbit[4] = imag(i(vo8))/(2*pi*10k)-cbit[0]
-let cbit[5] = imag(i(vo16))/(2*pi*10k)-cbit[0]
-let cfb = vector(32)
-let k = 0
-while k < 32
-  let cfb[k] = cbit[0]
-  let rest = k
-  let b = 1
-  while b < 6
-    if rest % 2 = 1
-      let cfb[k] = cfb[k]+cbit[b]
-    end
-    let rest = floor(rest/2)
-    let b = b+1
-  end
-  let k = k+1
-end
-let stepmin = 100
-let stepmax = 0
-let k = 0
-while k < 31
-  let st = (cfb[k+1]-cfb[k])/cfb[k]*100
-  if st < stepmin
-    let stepmin = st
-  end
-  if st > stepmax
-    let stepmax = st
-  end
-  let k = k+1
-end
-let c0 = cfb[0]*1e12
-let c16 = cfb[16]*1e12
-let c31 = cfb[31]*1e12
-echo "cfb_code0_pf = $&c0"
-echo "cfb_code16_pf = $&c16"
-echo "cfb_code31_pf = $&c31"
-echo "cfb_step_min_pct = $&stepmin"
-echo "cfb_step_max_pct = $&stepmax"
 .endc
 .end
