@@ -236,7 +236,7 @@ Latch-up errors LU.a and LU.b in the amplifier (core sign-off, drc).
 C_FB step of 1.10% at code 0 on the extracted bank (core bench, tt).
   Cause: each unit's top-plate landing on Metal5 sat 0.24 um from the bottom-plate strips on both
   sides over the full unit height, which added about 1.9 fF from every P node to OUT, 25% of a unit.
-  Fix: the landing is 1.0 um tall and 0.68 um clear of its own column's plate. About 1.0 fF a unit
+  Fix: the landing is 1.0 um tall and 0.68 um clear of its own column's plate. About 1.05 fF a unit
   remains, and the step at code 0 is 1.01%. The TopMetal1 that crosses the bottom plate's 0.6 um rim
   (MIM.c) to reach the landing cannot be removed.
   Not fixed against the budget. The schematic itself gives 0.880% at code 0 and 0.696% at code 30,
@@ -245,3 +245,12 @@ C_FB step of 1.10% at code 0 on the extracted bank (core bench, tt).
   factor at least 1.266, while the budget allows 0.88 / 0.70 = 1.257. The budget needs rewording
   (for example steps against the 1 pF nominal) before the bank is resized, so the core sign-off
   judges the amplifier's gain and the switch's resistance and only prints the bank's figures.
+
+The whole channel read 3.44% of full scale at tt once the drawn core was simulated (frame bench, tt,
+extracted core with 2.22 um units), against 0.94% from the schematics.
+  Cause: the wiring's 1.05 fF a unit and 4 fF on the fixed plate put C_FB at 1.0263 pF at code 16,
+  2.2% above the schematic's 1.0048 pF, and the judged frame runs untrimmed at code 16.
+  Fix: the units are drawn at 2.06 um (6.7 fF of plate) and the fixed plate at 24.11 um, so that each
+  drawn unit with its wiring is the bank's 7.74 fF. The extracted bank reads 0.8798, 1.0048 and
+  1.1221 pF at codes 0, 16 and 31 at tt (core bench), within 0.1% of the schematic values it replaces,
+  and the schematic alone now reads about 12% low on the trim bits.

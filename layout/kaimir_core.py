@@ -24,7 +24,7 @@ TRACK   = 0.65    # Metal2 track pitch
 COLUMN  = 0.70    # Metal3 column pitch
 UNIT_X  = 5.80    # C_FB unit pitch, room for five Metal4 risers
 UNIT_Y  = 3.60
-CAP     = 2.22
+CAP     = 2.06
 
 lib = pya.Library.library_by_name("SG13_dev")
 
@@ -263,7 +263,7 @@ def bank(layout):
         x = x0 + UNIT_X * c
         block.box("m5", x - 0.6, y0 - 0.6, x + 2.82, top_edge)
     fixed_x = x0 + UNIT_X * 8 + 1.0
-    block.pcell("cmim", {"w": "24.18u", "l": "24.18u"}, fixed_x, y0)
+    block.pcell("cmim", {"w": "24.11u", "l": "24.11u"}, fixed_x, y0)
     block.box("m5", block.column["OUT"] - 0.3, top_edge, fixed_x + 24.78, top_edge + 1.0)
     block.box("m5", fixed_x - 0.6, y0 + 24.0, fixed_x + 24.78, top_edge)
 
