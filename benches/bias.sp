@@ -12,7 +12,8 @@ IBS   VDD   IBIAS 5u
 RBS   VDD   IBIAS 10meg
 
 * ---- Device under test ---------------------------------------------------------
-XB    IBIAS VBUS VPIX VPIX VTC IBAMP IBINJ VDD 0 kaimir_bias
+* The VPIX regulator's feedback input is reached through the loop probe below
+XB    IBIAS VBUS VPIX FB VTC IBAMP IBINJ VDD 0 kaimir_bias
 
 * Amplifier and injector input diodes
 VIA   IBAMP IBAMPL 0
@@ -29,24 +30,11 @@ ITC   VDDL  VTC   60n
 IREF  VDDL  VR    2n
 XMR   VBUS  VBUS  VR VR sg13_hv_pmos w=5u l=10u
 
-* ---- VPIX loop gain ------------------------------------------------------------
-* Middlebrook double injection between a copy of the regulator's output and
-* its feedback input, one copy for each injection and load, on the tail bias of
-* the cell. Each copy has its own 8 nA reference current, because REF is a high
-* impedance that the tail couples into, and a shared one would join the loops.
-.subckt vpixloop VBUS NB VDD va=0 ia=0 iload=0
-IRF   VDD   REF   8n
-XRG   REF   VBUS  FB    OUT   NB VDD 0 kaimir_bias_vpix
-VINJ  FB    OUT   dc 0 ac {va}
-IINJ  0     FB    dc 0 ac {ia}
-ILD   OUT   0     {iload}
-XCW   OUT   0     cparasitic c=0.5p
-.ends vpixloop
-
-XL0V  VBUS    IBIAS VDDL vpixloop va=1 ia=0 iload=0
-XL0I  VBUS    IBIAS VDDL vpixloop va=0 ia=1 iload=0
-XL2V  VBUS    IBIAS VDDL vpixloop va=1 ia=0 iload=2u
-XL2I  VBUS    IBIAS VDDL vpixloop va=0 ia=1 iload=2u
+* ---- VPIX loop probe -----------------------------------------------------------
+* Middlebrook's double injection at FB in the closed loop. VINJ carries the
+* voltage injection and IINJ the current injection, one at a time.
+VINJ  FB    VPIX  dc 0 ac 1
+IINJ  0     FB    dc 0 ac 0
 
 .control
 set num_threads=1
@@ -80,18 +68,40 @@ end
 set errw = "$&errw"
 set err2 = "$&err2"
 
-* Loop gain at no load and at 2 uA
-ac dec 20 10 1g
-let tv0 = -v(xl0v.out)/v(xl0v.fb)
-let ti0 = i(v.xl0i.vinj)/(1-i(v.xl0i.vinj))
-let t0  = (tv0*ti0-1)/(tv0+ti0+2)
-let tv2 = -v(xl2v.out)/v(xl2v.fb)
-let ti2 = i(v.xl2i.vinj)/(1-i(v.xl2i.vinj))
+* ---- VPIX loop gain ------------------------------------------------------------
+* Four sweeps: voltage then current injection, at 2 uA and then at no load.
+* The return ratios combine as T = (Tv Ti - 1) / (Tv + Ti + 2).
+ac dec 40 10 1g
+let tv2 = -v(vpix)/v(fb)
+set sweep2 = "$curplot"
+alter @vinj[acmag] = 0
+alter @iinj[acmag] = 1
+ac dec 40 10 1g
+let ti2 = i(vinj)/(1-i(vinj))
+let tv2 = {$sweep2}.tv2
 let t2  = (tv2*ti2-1)/(tv2+ti2+2)
-let db0 = db(t0)
 let db2 = db(t2)
-let ph0 = 180 / pi * cph(t0)
 let ph2 = 180 / pi * cph(t2)
+set sweep4 = "$curplot"
+
+alter ILD dc = 0
+alter @vinj[acmag] = 1
+alter @iinj[acmag] = 0
+ac dec 40 10 1g
+let tv0 = -v(vpix)/v(fb)
+set sweep0 = "$curplot"
+alter @vinj[acmag] = 0
+alter @iinj[acmag] = 1
+ac dec 40 10 1g
+let ti0 = i(vinj)/(1-i(vinj))
+let tv0 = {$sweep0}.tv0
+let t0  = (tv0*ti0-1)/(tv0+ti0+2)
+let db0 = db(t0)
+let ph0 = 180 / pi * cph(t0)
+let db2 = {$sweep4}.db2
+let ph2 = {$sweep4}.ph2
+
+* Crossover and phase margin
 let fc0 = -1
 let fc2 = -1
 meas ac fc0 when db0 = 0 fall=1
@@ -108,13 +118,33 @@ let pm  = pm0
 if pm2 < pm
   let pm = pm2
 end
+
+* Gain margin
+* Taken as the largest loop gain wherever the phase lags by 180 degrees or
+* more, so a return to 0 dB there counts as well as the first crossing.
+let lag0 = ph0 le -180
+let lag2 = ph2 le -180
+if vecmax(lag0) < 1 or vecmax(lag2) < 1
+  echo "error: VPIX loop phase never reaches -180 deg"
+  quit 1
+end
+let gm0 = -vecmax(db0 * lag0 - 1000 * (1 - lag0))
+let gm2 = -vecmax(db2 * lag2 - 1000 * (1 - lag2))
+let gm  = gm0
+if gm2 < gm
+  let gm = gm2
+end
+
 let a0 = db0[0]
+let a2 = db2[0]
 
 echo "vpix_err_mv = $errw"
 echo "vtc_v = $vtcv"
 echo "ibamp_ua = $iamp"
 echo "vpix_pm_deg = $&pm"
+echo "vpix_gm_db = $&gm"
 echo "power_mw = $power"
-echo "info: iinj $iinj err0 $err0 err2 $err2 vtc0 $vtc0 a0 $&a0 fc0 $&fc0 fc2 $&fc2 pm0 $&pm0 pm2 $&pm2"
+echo "info: iinj $iinj err0 $err0 err2 $err2 vtc0 $vtc0"
+echo "info: a0 $&a0 a2 $&a2 fc0 $&fc0 fc2 $&fc2 pm0 $&pm0 pm2 $&pm2 gm0 $&gm0 gm2 $&gm2"
 .endc
 .end

@@ -145,6 +145,20 @@ bench).
   the reference, so it was not kept.
   Not fixed. The clamp state has to charge G faster, which is a change to the pixel or the sequencer.
 
+The open-loop copies of the VPIX regulator showed the loop gain back near 0 dB at about -180 degrees
+from 250 kHz to 2.5 MHz, then flat at -3.8 dB up to 1 GHz (bias bench, tt).
+  Cause: the copies were not independent. All four shared V_BUS, a 50 Ohm node, and the cell's tail
+  bias NB, and all four were excited in the same AC sweep. The 1 A current injection into FB of one
+  copy reached V_BUS through the reference diodes' wells and drove the other copies. With V_BUS and NB
+  of their own, the copies gave 70.3 kHz and 82.5 degrees at no load, within 0.4 dB of the closed-loop
+  probe. With their own NB alone they still read flat at -3.8 dB, and with their own V_BUS alone they
+  still returned to 0 dB.
+  Fix: the copies are gone. The bias bench breaks the loop at the cell's FB port with a probe source
+  between VPIX and FB and runs the voltage and current injections as separate sweeps on the whole
+  cell. The loop crosses over at 70 to 74 kHz with 82.5 degrees of phase margin or more and 22.9 dB of
+  gain margin or more (bias bench, tt, ss_cold and ff_hot). The phase margins quoted above for the
+  copies (62.0 to 67.6 degrees) are superseded.
+
 1.6 Trim
 --------
 
