@@ -188,6 +188,16 @@ again at 150 us with a 10 ns step limit (trim bench, tt).
   stopped in 17 of 24 runs, and 10 ns with xtrtol 2 ran each of them through, so 10 ns with xtrtol 2
   is now tried first, then 10 ns with xtrtol 1, then 20 ns with xtrtol 1.
 
+The trim fit gave code 0 and exit status 0 for a sample file with ITEST in pA and for a part whose
+C_FB is 25% high (trim tests).
+  Cause: the code pick clipped any result into 0 to 31, so a part that needed code -10.3 was
+  trimmed to code 0 with a gain 22% off, and the ITEST column was used without a check of its units.
+  Fix: the fit rejects a pick more than half a step past either end of the bank (1.2548 pF at code 16
+  needs code -10.3), and every valid row's ITEST must be within 10% of the injector code times 4 nA
+  (within 10 pA at code 0). Both errors name the value and the command exits with status 1. Parts
+  that need codes -0.3 and 31.3 still trim to 0 and 31. The trim bench calls the same fit_gain and
+  pick_code, so its simulated ITEST currents are held to the same tolerance.
+
 1.7 Whole channel
 -----------------
 

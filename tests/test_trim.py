@@ -5,9 +5,11 @@ import pathlib
 import subprocess
 import sys
 
+import numpy as np
 import pytest
 
 from trim import C0, C_LSB, TrimFileError, capacitance, fit_file, verify_step
+from trim.procedure import check_currents
 
 CASES = pathlib.Path(__file__).parent / "cases"
 ROOT = CASES.parent.parent
@@ -87,6 +89,37 @@ def test_bad_file_fails(name):
         fit_file(CASES / name)
 
 
+# Fits no code can trim
+# trim_25high.csv is trim_known.csv on a part whose C_FB is 25% high, and
+# trim_past0.csv one that needs code -0.7. trim_pa.csv gives ITEST in pA.
+@pytest.mark.parametrize("name, message", [("trim_25high.csv", r"1\.2548 pF .* code -10\.3"),
+                                           ("trim_past0.csv", r"1\.1478 pF .* code -0\.7"),
+                                           ("trim_pa.csv", r"ITEST 4101 nA at injector code 1")])
+def test_untrimmable_fails(name, message):
+    with pytest.raises(TrimFileError, match=message):
+        fit_file(CASES / name)
+
+
+def test_injector_current_off():
+    assert fit_file(CASES / "trim_known.csv")[0] == 22
+    with pytest.raises(TrimFileError, match="ITEST 5.2 nA at injector code 1"):
+        check_currents(np.array([[0, 1, 5.2, 1.8, 1]]))
+    with pytest.raises(TrimFileError, match="ITEST 0.05 nA at injector code 0"):
+        check_currents(np.array([[0, 0, 0.05, 1.65, 1]]))
+    check_currents(np.array([[0, 1, 4.35, 1.8, 1], [1, 12, 43.5, 2.4, 1]]))
+
+
+# Ends of the trim range
+# The parts need codes -0.3 and 31.3, within half a step of the bank.
+@pytest.mark.parametrize("name, factor, expected", [("trim_end0.csv", 1 / 0.877678, 0),
+                                                    ("trim_end31.csv", 1 / 1.122262, 31)])
+def test_range_ends_trim(name, factor, expected):
+    code, c_measured = fit_file(CASES / name)
+    assert c_measured == pytest.approx(factor * capacitance(16), rel=1e-3)
+    assert code == expected
+    assert abs(factor * capacitance(code) / 1e-12 - 1) < 0.5 * C_LSB / C0
+
+
 def test_command_line():
     good = subprocess.run([sys.executable, "-m", "trim", "fit", str(CASES / "trim_known.csv")],
                           cwd=ROOT, capture_output=True, text=True)
@@ -103,3 +136,10 @@ def test_command_line():
     bad = subprocess.run([sys.executable, "-m", "trim", "fit", str(CASES / "trim_garbled.csv")],
                          cwd=ROOT, capture_output=True, text=True)
     assert bad.returncode != 0
+
+    for name, value in [("trim_pa.csv", "4101 nA"), ("trim_25high.csv", "1.2548 pF")]:
+        rejected = subprocess.run([sys.executable, "-m", "trim", "fit", str(CASES / name)],
+                                  cwd=ROOT, capture_output=True, text=True)
+        assert rejected.returncode != 0
+        assert value in rejected.stderr
+        assert "code =" not in rejected.stdout

@@ -12,6 +12,9 @@ C_TARGET = 1.000e-12
 T_INT    = 20e-6
 CODES    = range(32)
 SPREAD   = 0.02
+I_LSB    = 4.0
+I_TOL    = 0.10
+I_OFF    = 0.01
 COLUMNS  = ["frame", "code", "itest_na", "sample_v", "valid"]
 
 
@@ -56,12 +59,26 @@ def read_samples(path):
     return np.array(table)
 
 
+# Injector currents
+# A current off its code by more than the injector's tolerance means a file in
+# other units or a wrong injector code, and the fit would pick a wrong trim.
+def check_currents(valid):
+    for frame, code, itest in valid[:, :3]:
+        expected = code * I_LSB
+        allowed = max(I_TOL * expected, I_OFF)
+        if abs(itest - expected) > allowed:
+            raise TrimFileError(f"frame {int(frame)}: ITEST {itest:g} nA at injector code "
+                                f"{int(code)}, expected {expected:g} nA within "
+                                f"{100 * I_TOL:g}%")
+
+
 # Gain fit
 def fit_gain(table, vbus):
     """Return (C_FB from all valid rows, {injector code: C_FB of its group})."""
     valid = table[table[:, 4] == 1.0]
     if len(valid) == 0:
         raise TrimFileError("no valid samples")
+    check_currents(valid)
     charge = valid[:, 2] * 1e-9 * T_INT
     swing = valid[:, 3] - vbus
 
@@ -94,6 +111,12 @@ def pick_code(c_measured, code_measured, target=C_TARGET):
     """Ratiometric code from C_FB measured at code_measured."""
     ratio = target / c_measured
     wanted = (ratio * capacitance(code_measured) - C0) / C_LSB
+
+    # More than half a step past either end, no code brings C_FB within half a
+    # step of the target.
+    if wanted < CODES[0] - 0.5 or wanted > CODES[-1] + 0.5:
+        raise TrimFileError(f"C_FB {c_measured * 1e12:.4f} pF at code {code_measured} needs "
+                            f"code {wanted:.1f}, outside {CODES[0]}..{CODES[-1]}")
     return int(min(max(round(wanted), CODES[0]), CODES[-1]))
 
 
