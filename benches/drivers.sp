@@ -133,7 +133,8 @@ save VDD vddd clk POR RST SEL0 SEL1 SEL2 SEL3 SEL4 SEL5 SEL6 SEL7 SEL8
 +    d_selen5 d_selen6 d_selen7 d_selen8 d_hold0 d_hold8 i(VDD) i(VDDD)
 
 * The frame bench's steps, so that the time points per slot carry over
-tran 5n 101u 0 20n
+set xtrtol=3
+tran 5n 101u 0 10n
 
 * ---- Thresholds ----------------------------------------------------------------
 meas tran vfinal find v(VDD) at=15u

@@ -25,4 +25,9 @@ XI1N  NB    N2    VSS   VSS sg13_hv_nmos w=0.5u l=0.45u
 XI1P  NB    N2    VDD   VDD sg13_hv_pmos w=1u   l=0.4u
 XI2N  Y     NB    VSS   VSS sg13_hv_nmos w=1.5u l=0.45u
 XI2P  Y     NB    VDD   VDD sg13_hv_pmos w=3u   l=0.4u
+
+* Output held to VSS
+* Below the thresholds nothing drives Y, and the PMOS loads couple it to VDD.
+* The capacitor keeps it under 0.3 V until the hold can act.
+XCY   Y     VSS   cap_cmim w=4u l=4u
 .ends kaimir_ls

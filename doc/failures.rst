@@ -80,6 +80,26 @@ The drivers took 20 ms a time point, and the drivers bench did not finish 61 us 
   delay, and two delays in place of eleven, 370 MOSFETs in all. `set xtrtol=7` restores the default
   truncation tolerance.
 
+The shifter outputs rose with VDD before the power-up detector released, to 1.22 V at ff_hot and
+1.27 V at ss_cold with a 1 us supply ramp, 0.83 and 0.52 V with a 5 us ramp, and 0.20 and 0.45 V with
+a 50 us ramp (powerup bench). The drivers bench, with its 10 us ramp, read 0.71 V at ff_hot.
+  Cause: two windows. XML charges SENSE at a few nA, so during a fast ramp SENSE stayed low and POR
+  stayed released until VDD reached about 1.1 V, and the shifters followed their inputs. Below the
+  thresholds (about 0.75 V at ss_cold) nothing drives a shifter's output, and the PMOS gates that it
+  loads coupled it to about 60% of VDD, even with the slow ramp.
+  Fix: a 38 fF capacitor from SENSE to VDD in the detector, which lifts SENSE with the ramp, and a
+  24 fF capacitor from every shifter output to VSS. The powerup bench ramps both supplies over 1, 5
+  and 50 us with every shifter input high, and reads at most 0.147 V at tt, 0.156 V at ss_cold and
+  0.126 V at ff_hot. The detector now releases at VDDD of 0.53 to 0.80 V over the corners and ramps,
+  below the 1.08 V minimum.
+
+The drivers bench stopped with 'timestep too small' at a clock edge at 69 us once the shifter
+capacitors were added (drivers bench, tt). The same deck without them ran through.
+  Cause: the truncation tolerance of 7 with a 20 ns step limit, which no longer matched the frame
+  bench's steps that the drivers bench copies.
+  Fix: xtrtol 3 with a 10 ns step limit, as in the frame deck. A run takes 337 s at tt (263 s
+  before), 437 s at ss_cold and 343 s at ff_hot.
+
 1.4 Pixel
 ---------
 
