@@ -97,6 +97,26 @@ The drivers took 20 ms a time point, and the drivers bench did not finish 61 us 
   delay, and two delays in place of eleven, 370 MOSFETs in all. `set xtrtol=7` restores the default
   truncation tolerance.
 
+The shifter outputs rose with VDD before the power-up detector released, to 1.22 V at ff_hot and
+1.27 V at ss_cold with a 1 us supply ramp, 0.83 and 0.52 V with a 5 us ramp, and 0.20 and 0.45 V with
+a 50 us ramp (powerup bench). The drivers bench, with its 10 us ramp, read 0.71 V at ff_hot.
+  Cause: two windows. XML charges SENSE at a few nA, so during a fast ramp SENSE stayed low and POR
+  stayed released until VDD reached about 1.1 V, and the shifters followed their inputs. Below the
+  thresholds (about 0.75 V at ss_cold) nothing drives a shifter's output, and the PMOS gates that it
+  loads coupled it to about 60% of VDD, even with the slow ramp.
+  Fix: a 38 fF capacitor from SENSE to VDD in the detector, which lifts SENSE with the ramp, and a
+  24 fF capacitor from every shifter output to VSS. The powerup bench ramps both supplies over 1, 5
+  and 50 us with every shifter input high, and reads at most 0.147 V at tt, 0.156 V at ss_cold and
+  0.126 V at ff_hot. The detector now releases at VDDD of 0.53 to 0.80 V over the corners and ramps,
+  below the 1.08 V minimum.
+
+The drivers bench stopped with 'timestep too small' at a clock edge at 69 us once the shifter
+capacitors were added (drivers bench, tt). The same deck without them ran through.
+  Cause: the truncation tolerance of 7 with a 20 ns step limit, which no longer matched the frame
+  bench's steps that the drivers bench copies.
+  Fix: xtrtol 3 with a 10 ns step limit, as in the frame deck. A run takes 337 s at tt (263 s
+  before), 437 s at ss_cold and 343 s at ff_hot.
+
 1.4 Pixel
 ---------
 
@@ -162,6 +182,20 @@ bench).
   the reference, so it was not kept.
   Not fixed. The clamp state has to charge G faster, which is a change to the pixel or the sequencer.
 
+The open-loop copies of the VPIX regulator showed the loop gain back near 0 dB at about -180 degrees
+from 250 kHz to 2.5 MHz, then flat at -3.8 dB up to 1 GHz (bias bench, tt).
+  Cause: the copies were not independent. All four shared V_BUS, a 50 Ohm node, and the cell's tail
+  bias NB, and all four were excited in the same AC sweep. The 1 A current injection into FB of one
+  copy reached V_BUS through the reference diodes' wells and drove the other copies. With V_BUS and NB
+  of their own, the copies gave 70.3 kHz and 82.5 degrees at no load, within 0.4 dB of the closed-loop
+  probe. With their own NB alone they still read flat at -3.8 dB, and with their own V_BUS alone they
+  still returned to 0 dB.
+  Fix: the copies are gone. The bias bench breaks the loop at the cell's FB port with a probe source
+  between VPIX and FB and runs the voltage and current injections as separate sweeps on the whole
+  cell. The loop crosses over at 70 to 74 kHz with 82.5 degrees of phase margin or more and 22.9 dB of
+  gain margin or more (bias bench, tt, ss_cold and ff_hot). The phase margins quoted above for the
+  copies (62.0 to 67.6 degrees) are superseded.
+
 1.6 Trim
 --------
 
@@ -190,6 +224,16 @@ again at 150 us with a 10 ns step limit (trim bench, tt).
   used (fit_setting, hold_setting). In the CI run on ebe09e5 the first setting, 20 ns with xtrtol 1,
   stopped in 17 of 24 runs, and 10 ns with xtrtol 2 ran each of them through, so 10 ns with xtrtol 2
   is now tried first, then 10 ns with xtrtol 1, then 20 ns with xtrtol 1.
+
+The trim fit gave code 0 and exit status 0 for a sample file with ITEST in pA and for a part whose
+C_FB is 25% high (trim tests).
+  Cause: the code pick clipped any result into 0 to 31, so a part that needed code -10.3 was
+  trimmed to code 0 with a gain 22% off, and the ITEST column was used without a check of its units.
+  Fix: the fit rejects a pick more than half a step past either end of the bank (1.2548 pF at code 16
+  needs code -10.3), and every valid row's ITEST must be within 10% of the injector code times 4 nA
+  (within 10 pA at code 0). Both errors name the value and the command exits with status 1. Parts
+  that need codes -0.3 and 31.3 still trim to 0 and 31. The trim bench calls the same fit_gain and
+  pick_code, so its simulated ITEST currents are held to the same tolerance.
 
 1.7 Whole channel
 -----------------
