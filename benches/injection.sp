@@ -10,6 +10,7 @@ RBUS   vbsrc  vbus   50
 IBIAS  vdd    ibias  5u
 RIBIAS vdd    ibias  10meg
 XBIAS  ibias  vbus   vpix vpix vtc ibamp ibinj vdd 0 kaimir_bias
+XGREF  ibias  vtc    gref greft vdd 0 kaimir_gref
 XWVB   vbus   0      cparasitic c=0.5p
 XWVP   vpix   0      cparasitic c=0.5p
 
@@ -21,7 +22,7 @@ RSH    det    0      100meg
 XCDET  det    0      cparasitic c=1p
 
 * ---- Pixel, bus and charge amplifier at trim code 16 ---------------------------
-XPIX   in     0      vpix bus vbus sel hold 0 kaimir_pixel
+XPIX   in     0      vpix bus vbus sel hold gref 0 kaimir_pixel
 XBUS   bus    0      cparasitic c=5p
 XAMP   vbus   bus    out ibamp vdd 0 kaimir_amp
 XRST   bus    out    rst vdd 0 kaimir_rst

@@ -14,7 +14,7 @@ CL    OUT   0     2p
 XF    SUM   OUT   VB  T0 T1 T2 T3 T4 VDD 0 kaimir_cfb
 XR    SUM   OUT   RST VDD 0 kaimir_rst
 XBUS  SUM   0     cparasitic c=5p
-XPIX  IN    0     VPX SUM VB SEL HOLD 0 kaimir_pixel
+XPIX  IN    0     VPX SUM VB SEL HOLD 0 0 kaimir_pixel
 RD    IN    0     100meg
 CD    IN    0     1p
 .ends slice

@@ -1,7 +1,7 @@
 * ------------------------------------------------------------------------------
 *  kaimir_pixel.sp  Current-mirroring direct-injection pixel
 * ------------------------------------------------------------------------------
-.subckt kaimir_pixel IN DCOM VPIX BUS VBUS SEL HOLD VSS
+.subckt kaimir_pixel IN DCOM VPIX BUS VBUS SEL HOLD GREF VSS
 
 * NMOS pair, 100 um2 each for 0.7 mV Vt sigma
 XMN1 G  G DCOM VSS sg13_hv_nmos w=10u l=10u ng=2
@@ -19,8 +19,27 @@ XSP  P HOLD H VPIX sg13_hv_pmos w=0.6u l=0.6u
 XCINT H L cap_cmim w=36.5u l=36.5u
 
 * Select switches
-* Narrow, because every femtocoulomb they inject on opening must come back
-* through M_P2 when S_P closes (pushing IN positive) or is lost to the bus.
 XSH  H SEL VBUS VSS sg13_hv_nmos w=2u l=0.45u
 XSL  L SEL BUS  VSS sg13_hv_nmos w=2u l=0.45u
+
+* ---- Select charge cancellation ------------------------------------------------
+* A PMOS dummy on H, driven by the inverse select, turns off as SEL opens and
+* returns holes to the H-L island. It is sized to cancel the select switches'
+* channel charge with a small excess, so that S_P, on reclosing, pushes IN
+* negative.
+XISP SELN SEL VPIX VPIX sg13_hv_pmos w=0.6u l=0.45u
+XISN SELN SEL VSS  VSS  sg13_hv_nmos w=0.6u l=0.45u
+XDH  H    SELN H    VPIX sg13_hv_pmos w=1.8u l=0.45u
+
+* ---- Clamp state ---------------------------------------------------------------
+* SEL high with HOLD low happens only in the clamp state. There G is held at the
+* 2 nA gate reference and IN at DCOM, so that every loop leaves the clamp at
+* its 2 nA point whatever charge G had to gain. The devices on G and IN are
+* gated by SEL, the full-swing signal.
+XIHP HOLDN HOLD VPIX VPIX sg13_hv_pmos w=0.6u l=0.45u
+XIHN HOLDN HOLD VSS  VSS  sg13_hv_nmos w=0.6u l=0.45u
+XCG1 G     SEL  GX   VSS  sg13_hv_nmos w=0.6u l=0.45u
+XCG2 GX    HOLDN GREF VSS sg13_hv_nmos w=2u   l=0.45u
+XCI1 IN    SEL  IX   VSS  sg13_hv_nmos w=0.6u l=0.45u
+XCI2 IX    HOLDN DCOM VSS sg13_hv_nmos w=2u   l=0.45u
 .ends kaimir_pixel

@@ -9,6 +9,7 @@
 
 * ---- Bias ----------------------------------------------------------------------
 XBIAS IBIAS VBUS VPIX VPIX VTC IBAMP IBINJ VDD VSS kaimir_bias
+XGREF IBIAS VTC GREF GREFT VDD VSS kaimir_gref
 
 * ---- Level shifters ---------------------------------------------------------------
 * One supply detector holds every shifter's output low until VDDD is up.
@@ -34,7 +35,7 @@ XNOV CLK CLAMPH VSS VSS VSS VSS VSS VSS VSS VSS SELENH8
 +    RST SEL0 SEL1 SEL2 SEL3 SEL4 SEL5 SEL6 SEL7 SEL8 POR VDDD VDD VSS kaimir_nov
 
 * ---- Test pixel and injector ---------------------------------------------------------
-XPIX8 IN8 VTC VPIX BUS VBUS SEL8 HOLD8 VSS kaimir_pixel
+XPIX8 IN8 VTC VPIX BUS VBUS SEL8 HOLD8 GREFT VSS kaimir_pixel
 XINJ  IN8 ITEST INJENH MEASENH INJCH0 INJCH1 INJCH2 INJCH3 IBINJ VDD VSS kaimir_inj
 
 * ---- Charge amplifier --------------------------------------------------------------

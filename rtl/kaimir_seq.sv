@@ -26,7 +26,7 @@ module kaimir_seq (
   localparam int TEST_SLOT     = 8;
   localparam int START_FRAMES  = 6;
   localparam int CHANGE_FRAMES = 2;
-  localparam int CLAMP_FRAMES  = 2;
+  localparam int CLAMP_FRAMES  = 1;
 
   // State
   logic       clamp;
@@ -71,9 +71,9 @@ module kaimir_seq (
     else if (latch_now && settle != 2'd0)
       settle_next = settle - 2'd1;
 
-    // The clamp state outlasts reset by the first frames, so that a 2 nA loop
-    // can charge its gate from the 2 nA point before any pixel is held. It
-    // ends into the blank slot of the last of them.
+    // The clamp state outlasts reset by the first frame, in which every pixel
+    // holds its gate on the 2 nA reference and its detector at DCOM. It ends
+    // into that frame's blank slot.
     holding      = frames < 3'(CLAMP_FRAMES)
                    || (frames == 3'(CLAMP_FRAMES) && slot != BLANK);
     holding_next = frames_next < 3'(CLAMP_FRAMES)

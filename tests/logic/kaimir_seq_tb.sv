@@ -6,7 +6,7 @@
 module kaimir_seq_tb;
 
   localparam real HALF        = 1000.0;
-  localparam int  CLAMP_EDGES = 20;
+  localparam int  CLAMP_EDGES = 10;
 
   logic       clk = 1'b0, rst_n = 1'b1, test = 1'b0, meas = 1'b0;
   logic [3:0] tcode = '0;
@@ -47,7 +47,7 @@ module kaimir_seq_tb;
     return e < 2 ? 0 : (e - 2) / 10 + 1;
   endfunction
 
-  // Clamp state through two frames, up to their last blank slot
+  // Clamp state through the first frame, up to its blank slot
   function automatic logic model_clamp(int e);
     return e <= CLAMP_EDGES;
   endfunction
@@ -157,7 +157,7 @@ module kaimir_seq_tb;
     rst_n            = 1'b1;
   endtask
 
-  // Clamp through two frames, six whole frames without VALID, then pixel 0
+  // Clamp through one frame, six whole frames without VALID, then pixel 0
   // of the seventh
   task automatic check_start();
     check("clamp slots",        clamp_slots == CLAMP_EDGES);

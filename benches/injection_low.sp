@@ -1,0 +1,115 @@
+Kaimir pixel: injection efficiency at 2 nA and 10 Mohm with clocked readout
+* ------------------------------------------------------------------------------
+*  injection_low.sp  One 2 nA pixel with a 10 Mohm shunt
+* ------------------------------------------------------------------------------
+
+* ---- Supplies and bias ---------------------------------------------------------
+VDD    vdd    0      {vdd}
+VBSRC  vbsrc  0      {vdd/2}
+RBUS   vbsrc  vbus   50
+IBIAS  vdd    ibias  5u
+RIBIAS vdd    ibias  10meg
+XBIAS  ibias  vbus   vpix vpix vtc ibamp ibinj vdd 0 kaimir_bias
+XGREF  ibias  vtc    gref greft vdd 0 kaimir_gref
+XWVB   vbus   0      cparasitic c=0.5p
+XWVP   vpix   0      cparasitic c=0.5p
+
+* ---- Detector ------------------------------------------------------------------
+* VSNS carries the current that the detector model draws from IN. The 10 Mohm
+* shunt turns every 0.1 mV of detector bias into 0.5% of the signal.
+VSNS   in     det    0
+IDET   det    0      2n
+RSH    det    0      10meg
+XCDET  det    0      cparasitic c=1p
+
+* ---- Pixel, bus and charge amplifier at trim code 16 ---------------------------
+XPIX   in     0      vpix bus vbus sel hold gref 0 kaimir_pixel
+XBUS   bus    0      cparasitic c=5p
+XAMP   vbus   bus    out ibamp vdd 0 kaimir_amp
+XRST   bus    out    rst vdd 0 kaimir_rst
+XCFB   bus    out    vbus lo lo lo lo hi vdd 0 kaimir_cfb
+RTHI   vdd    hi     50
+RTLO   lo     0      50
+XLOAD  out    0      cparasitic c=2p
+
+* ---- Phases --------------------------------------------------------------------
+* Clamp (SEL and RST on, HOLD off) until the CLK rise at 10 us, then the pixel
+* in slot 0 of every 20 us frame. RST is the reset phase of every slot, SEL the
+* second half of slot 0 and HOLD slots 0 and 1. RST and SEL edges are 10 ns apart.
+VRSTS  rsts   0      pulse({vdd} 0 11u 2n 2n 1.008u 2u)
+RRST   rsts   rst    50
+VSELC  selc   0      pwl(0 {vdd} 10u {vdd} 10.002u 0)
+VSELS  sels   selc   pulse(0 {vdd} 11.012u 2n 2n 0.984u 20u)
+RSEL   sels   sel    50
+VHLDS  hlds   0      pulse(0 {vdd} 10u 2n 2n 3.998u 20u)
+RHLD   hlds   hold   50
+XWRST  rst    0      cparasitic c=30f
+XWSEL  sel    0      cparasitic c=40f
+XWHLD  hold   0      cparasitic c=40f
+
+.control
+set num_threads=1
+save v(in) i(vsns) v(out) v(vbus) v(xpix.h) v(xpix.p)
+tran 10n 192.1u
+
+* ---- Judged frame --------------------------------------------------------------
+* Frame 9, from the select end of frame 8 to its own
+let iin   = -1
+let vin8  = -1
+let vin9  = -1
+let vopen = -1
+let vend  = -1
+meas tran iin   avg i(vsns) from=172u to=192u
+meas tran vin8  find v(in)  at=172u
+meas tran vin9  find v(in)  at=192u
+meas tran vopen find v(out) at=191.005u
+meas tran vend  find v(out) at=191.996u
+if iin < 0 or vopen < 0 or vend < 0
+  echo "error: a measure of the judged frame did not run"
+  quit 1
+end
+
+* ---- Select opening and S_P reclose, frame 8 ------------------------------------
+* Island step across the select opening, then the largest excursion of IN
+* from its level before S_P recloses, signed by whichever side is larger.
+let hsel  = -1
+let hopen = -1
+let vinsp = -1
+let ppre  = -1
+let vinhi = 1e3
+let vinlo = 1e3
+let plo   = 1e3
+meas tran hsel  find v(xpix.h) at=171.99u
+meas tran hopen find v(xpix.h) at=172.1u
+meas tran ppre  find v(xpix.p) at=173.99u
+meas tran vinsp find v(in)     at=173.99u
+meas tran vinhi max  v(in)     from=174u to=190u
+meas tran vinlo min  v(in)     from=174u to=190u
+meas tran plo   min  v(xpix.p) from=174u to=176u
+if hsel < 0 or hopen < 0 or ppre < 0 or vinhi = 1e3 or vinlo = 1e3 or plo = 1e3
+  echo "error: a measure of the S_P reclose did not run"
+  quit 1
+end
+
+let island_step_mv = (hopen - hsel) * 1e3
+let p_drop_mv      = (plo - ppre) * 1e3
+let push_hi        = vinhi - vinsp
+let push_lo        = vinlo - vinsp
+let vin_push_mv    = push_hi * 1e3
+if push_hi < -push_lo
+  let vin_push_mv = push_lo * 1e3
+end
+echo "island_step_mv = $&island_step_mv"
+echo "p_drop_mv = $&p_drop_mv"
+echo "vin_push_mv = $&vin_push_mv"
+
+let eta      = 100 * (1 - abs(iin - 2e-9) / 2e-9)
+let iin_na   = iin * 1e9
+let drift_mv = (vin9 - vin8) * 1e3
+let signal_v = vend - vopen
+echo "eta_pct = $&eta"
+echo "iin_na = $&iin_na"
+echo "vin_drift_mv = $&drift_mv"
+echo "signal_v = $&signal_v"
+.endc
+.end

@@ -1,0 +1,143 @@
+* ------------------------------------------------------------------------------
+*  startup_body.inc  Start-up circuit and measure for any ramp
+* ------------------------------------------------------------------------------
+
+* ---- Supplies and bias ---------------------------------------------------------
+* VDD ramps over {ramp} and V_BUS follows at half of it. The sequencer's
+* timing below is written for a 5 us ramp and moved by the difference.
+.param shift={ramp-5u}
+VRAMP  ramp   0      {ramp}
+VDD    vdd    0      pwl(0 0 {ramp} {vdd})
+VBSRC  vbsrc  0      pwl(0 0 {ramp} {vdd/2})
+RBUS   vbsrc  vbus   50
+IBIAS  vdd    ibias  5u
+RIBIAS vdd    ibias  10meg
+XBIAS  ibias  vbus   vpix vpix vtc ibamp ibinj vdd 0 kaimir_bias
+XGREF  ibias  vtc    gref greft vdd 0 kaimir_gref
+XWVB   vbus   0      cparasitic c=0.5p
+XWVP   vpix   0      cparasitic c=0.5p
+
+* ---- Detectors -----------------------------------------------------------------
+IDET0  in0    0      2n
+IDET1  in1    0      5n
+IDET7  in7    0      50n
+RSH0   in0    0      100meg
+RSH1   in1    0      100meg
+RSH7   in7    0      100meg
+XCD0   in0    0      cparasitic c=1p
+XCD1   in1    0      cparasitic c=1p
+XCD7   in7    0      cparasitic c=1p
+
+* ---- Pixels, bus and charge amplifier at trim code 16 --------------------------
+XPIX0  in0    0      vpix bus vbus sel0 hold0 gref 0 kaimir_pixel
+XPIX1  in1    0      vpix bus vbus sel1 hold1 gref 0 kaimir_pixel
+XPIX7  in7    0      vpix bus vbus sel7 hold7 gref 0 kaimir_pixel
+XBUS   bus    0      cparasitic c=5p
+XAMP   vbus   bus    out ibamp vdd 0 kaimir_amp
+XRST   bus    out    rst vdd 0 kaimir_rst
+XCFB   bus    out    vbus lo lo lo lo hi vdd 0 kaimir_cfb
+RTHI   vdd    hi     50
+RTLO   lo     0      50
+XLOAD  out    0      cparasitic c=2p
+
+* ---- Phases --------------------------------------------------------------------
+* The sequencer's timing from the supply ramp. Every gate stays low while the
+* supplies ramp, and the clamp state (SEL and RST on, HOLD off) holds from 5 us
+* through frame 0 until the blank slot at 34 us. Frame f starts at
+* 16 + 20 f us, and the first frame read is frame 1 at 36 us.
+* Slot k: RST in its first half, SEL[k] in its second half, HOLD[k] over slots
+* k and k + 1. RST and SEL edges are 10 ns apart.
+VRSTC  rstc   0      pwl(0 0 {5u+shift} 0 {5.002u+shift} {vdd} {34u+shift} {vdd} {34.002u+shift} 0)
+VRSTP  rsts   rstc   pulse(0 {vdd} {34u+shift} 2n 2n 1.008u 2u)
+RRST   rsts   rst    50
+
+VSELC0 selc0  0      pwl(0 0 {5u+shift} 0 {5.002u+shift} {vdd} {34u+shift} {vdd} {34.002u+shift} 0)
+VSELP0 sels0  selc0  pulse(0 {vdd} {37.012u+shift} 2n 2n 0.984u 20u)
+RSEL0  sels0  sel0   50
+VSELC1 selc1  0      pwl(0 0 {5u+shift} 0 {5.002u+shift} {vdd} {34u+shift} {vdd} {34.002u+shift} 0)
+VSELP1 sels1  selc1  pulse(0 {vdd} {39.012u+shift} 2n 2n 0.984u 20u)
+RSEL1  sels1  sel1   50
+VSELC7 selc7  0      pwl(0 0 {5u+shift} 0 {5.002u+shift} {vdd} {34u+shift} {vdd} {34.002u+shift} 0)
+VSELP7 sels7  selc7  pulse(0 {vdd} {51.012u+shift} 2n 2n 0.984u 20u)
+RSEL7  sels7  sel7   50
+
+VHLD0  hlds0  0      pulse(0 {vdd} {36u+shift} 2n 2n 3.998u 20u)
+RHLD0  hlds0  hold0  50
+VHLD1  hlds1  0      pulse(0 {vdd} {38u+shift} 2n 2n 3.998u 20u)
+RHLD1  hlds1  hold1  50
+VHLD7  hlds7  0      pulse(0 {vdd} {50u+shift} 2n 2n 3.998u 20u)
+RHLD7  hlds7  hold7  50
+
+XWRST  rst    0      cparasitic c=30f
+XWS0   sel0   0      cparasitic c=40f
+XWS1   sel1   0      cparasitic c=40f
+XWS7   sel7   0      cparasitic c=40f
+XWH0   hold0  0      cparasitic c=40f
+XWH1   hold1  0      cparasitic c=40f
+XWH7   hold7  0      cparasitic c=40f
+
+.control
+set num_threads=1
+save v(in0) v(in1) v(in7) v(ramp)
+tran 10n 266u 0 20n
+linearize v(in0) v(in1) v(in7) v(ramp)
+let shift = v(ramp)[0] - 5e-6
+
+* ---- Frame-aligned comparison ------------------------------------------------------
+* Every 2 us piece of frames 0 to 8 is compared with the same piece of frame 9,
+* the settled reference. The last piece more than 2 mV off sets the time,
+* counted from the end of the supply ramp.
+let step      = time[1] - time[0]
+let perslot   = floor(2e-6 / step + 0.5)
+let first     = floor((16e-6 + shift) / step + 0.5)
+let reference = first + 9 * 10 * perslot
+if reference + 10 * perslot > length(time)
+  echo "error: the run is too short for the reference frame"
+  quit 1
+end
+
+let lastbad = -1
+let k = 0
+while k < 3
+  if k = 0
+    let x = v(in0)
+  end
+  if k = 1
+    let x = v(in1)
+  end
+  if k = 2
+    let x = v(in7)
+  end
+  let piece = 0
+  while piece < 90
+    let a  = first + piece * perslot
+    let b  = a + perslot - 1
+    let ra = reference + (piece - 10 * floor(piece / 10)) * perslot
+    let rb = ra + perslot - 1
+    let dev = vecmax(abs(x[$&a,$&b] - x[$&ra,$&rb]))
+    if dev > 2e-3
+      if piece > lastbad
+        let lastbad = piece
+      end
+    end
+    let piece = piece + 1
+  end
+  let k = k + 1
+end
+
+* Still moving in the frame before the reference: no settled level to judge
+if lastbad >= 80
+  echo "error: the detector nodes still move in the frame before the reference"
+  quit 1
+end
+
+let tsettle = (16e-6 + (lastbad + 1) * 2e-6 - 5e-6) * 1e6
+let vin0 = v(in0)[reference] * 1e3
+let vin1 = v(in1)[reference] * 1e3
+let vin7 = v(in7)[reference] * 1e3
+echo "time_us = $&tsettle"
+echo "vin_2na_mv = $&vin0"
+echo "vin_5na_mv = $&vin1"
+echo "vin_50na_mv = $&vin7"
+.endc
+.end

@@ -1,0 +1,42 @@
+* ------------------------------------------------------------------------------
+*  kaimir_gref.sp  Pixel gate references for the clamp state
+* ------------------------------------------------------------------------------
+.subckt kaimir_gref IBIAS VTC GREF GREFT VDD VSS
+
+* ---- Currents ------------------------------------------------------------------
+* One finger of the bias cell's input diode, 200 nA
+XMN0 PC   IBIAS VSS  VSS  sg13_hv_nmos w=2u   l=10u
+XMN1 PB   IBIAS VSS  VSS  sg13_hv_nmos w=10u  l=10u ng=5
+
+* PMOS diode at 200 nA, 2 nA a finger
+XMPC PC   PC    VDD  VDD  sg13_hv_pmos w=100u l=10u ng=100
+XMRG RG   PC    VDD  VDD  sg13_hv_pmos w=1u   l=10u
+XMRT RT   PC    VDD  VDD  sg13_hv_pmos w=1u   l=10u
+
+* PMOS diode at 1 uA for the buffer tails
+XMPB PB   PB    VDD  VDD  sg13_hv_pmos w=2u   l=8u
+XMTG TG   PB    VDD  VDD  sg13_hv_pmos w=2u   l=8u
+XMTT TT   PB    VDD  VDD  sg13_hv_pmos w=2u   l=8u
+
+* ---- Replicas of M_N1 at 2 nA --------------------------------------------------
+* Same geometry as the pixel's pair, so that GREF is the gate voltage of a
+* 2 nA pixel with its detector at zero bias.
+XMDG RG   RG    VSS  VSS  sg13_hv_nmos w=10u  l=10u ng=2
+XMDT RT   RT    VTC  VSS  sg13_hv_nmos w=10u  l=10u ng=2
+
+* ---- Unity-gain buffers ----------------------------------------------------------
+* PMOS pairs, since the inputs sit near 0.5 V
+XMAG DG   RG    TG   TG   sg13_hv_pmos w=20u  l=4u
+XMBG GREF GREF  TG   TG   sg13_hv_pmos w=20u  l=4u
+XMLG DG   DG    VSS  VSS  sg13_hv_nmos w=4u   l=8u
+XMOG GREF DG    VSS  VSS  sg13_hv_nmos w=4u   l=8u
+
+XMAT DT   RT    TT   TT   sg13_hv_pmos w=20u  l=4u
+XMBT GREFT GREFT TT  TT   sg13_hv_pmos w=20u  l=4u
+XMLT DT   DT    VSS  VSS  sg13_hv_nmos w=4u   l=8u
+XMOT GREFT DT   VSS  VSS  sg13_hv_nmos w=4u   l=8u
+
+* Output capacitors, 1 pF
+XCG  GREF  VSS  cap_cmim w=25.8u l=25.8u
+XCT  GREFT VSS  cap_cmim w=25.8u l=25.8u
+.ends kaimir_gref
