@@ -29,8 +29,8 @@ following table. A test named here that is not built yet stands in signoff/pendi
      - The 2 nA detector node rings with a 35 us envelope at 70 C and a positive push drains at
        2 mV/us, so power-up with P, H and G at 0 V pushes IN up by about 100 mV.
      - VPIX at the 2 nA point, a reset clamp state, frames judged only in periodic steady state.
-     - frame bench (vin_drift_mv, row frame_drift), startup row; the startup row is met at tt and
-       ff_hot and missed at ss_cold (115 us), and frame_drift is missed (signoff/pending)
+     - frame bench (vin_drift_mv, row frame_drift, 0.093 mV at ss_cold), startup row (59, 55 and
+       63 us at tt, ss_cold and ff_hot)
    * - DR3 Test settings latched at frame start
      - high
      - The first slot-8 sample after a code change holds 10% of the old state and enters the trim fit.
@@ -85,3 +85,22 @@ following table. A test named here that is not built yet stands in signoff/pendi
        bias above 5 mV.
      - injection bench (eta_pct with excess counted as loss), row detector_bias_mean on the detbias
        bench, rows detector_bias_2na and detector_bias_50na on the pixel bench
+   * - DR15 Systematic detector bias at 2 nA
+     - high
+     - The clocked 2 nA pixel rests at +3.1 mV at tt and +3.7 mV at ff_hot, because the select
+       switches step the H-L island down and the reclose of S_P returns that charge through M_P2. With a
+       10 Mohm shunt the 2 nA pixel reads 10% high.
+     - A PMOS dummy on H driven by an in-pixel inverse select returns the switches' charge to the
+       island as SEL opens.
+     - pixel bench, rows detector_bias_2na and detector_bias_50na within 1 mV (2 nA: -0.22, +0.30 and
+       -0.63 mV at tt, ss_cold and ff_hot); injection_low bench, row injection_2na (99.56% at tt)
+   * - DR18 Start-up too slow for the first valid frame
+     - high
+     - In the clamp state G gains charge only from M_P1's 2 nA, so at 3.0 V the 2 nA node is still
+       111 mV low when the clamp ends (startup 115 us at ss_cold), and the first valid frame drifts by
+       2.72 mV at ss_cold.
+     - In the clamp state (SEL high, HOLD low) each pixel holds G on a buffered replica of M_N1 at
+       2 nA (kaimir_gref, GREF for the imaging pixels and GREFT for the test pixel) and IN on DCOM.
+       The clamp lasts one frame instead of two.
+     - startup bench (59 us at tt), rows startup_mismatch (10 samples, 57 to 69 us), startup_fast_ramp
+       and startup_slow_ramp; frame bench (row frame_drift, 0.093 mV at ss_cold); logic bench (clamp slots)

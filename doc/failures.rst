@@ -94,6 +94,19 @@ The select switches pushed IN positive and lost charge from every packet (inject
 The detector-bias bench simulated five frames for a figure that is steady after three.
   Fix: three frames, with the same sigma on three samples.
 
+The clocked 2 nA pixel rested at +3.1 mV at tt and +3.7 mV at ff_hot (pixel bench, DR15).
+  Cause: the select switches' channel charge stepped the H-L island down as SEL opened, and the reclose
+  of S_P returned it through M_P2, whose mirror then over-fed G every frame.
+  Tried: capacitors of 3 fF from an in-pixel inverse select to H and to L. The 2 nA pixel read
+  -7.7 mV at tt, and in the start-up bench the excess stepped P up by 47 mV at the clamp's end, where
+  S_P is closed, so the 2 nA node fell to -16 mV and the row read 171 us at tt. One capacitor of the
+  smallest MIM size (1.95 fF) on H read -0.89 mV at tt and -1.19 mV at ss_cold, still too much.
+  Fix: a PMOS dummy on H (1.8/0.45 um, source and drain on H) driven by an in-pixel inverter of SEL
+  from VPIX. It turns off as SEL opens and returns holes to the island, and its charge tracks the
+  switches' over the corners. The 2 nA pixel reads -0.22 mV at tt, +0.30 mV at ss_cold and -0.63 mV
+  at ff_hot, and the 50 nA pixel +0.41, +0.31 and +0.49 mV (pixel bench). Widths of 1, 1.5 and 2 um
+  gave +0.92, +0.25 and -0.48 mV at tt, and 2 um gave -1.03 mV at ff_hot.
+
 1.5 Bias and start-up
 ---------------------
 
@@ -143,7 +156,13 @@ bench).
   every corner with the 5 us ramp (81 us at ss_cold), because the VPIX excess left at the end of the
   ramp charges G in the clamp state. It read 103 us at ff_hot with a 1 us ramp, and it couples VDD into
   the reference, so it was not kept.
-  Not fixed. The clamp state has to charge G faster, which is a change to the pixel or the sequencer.
+  Fix: in the clamp state, the only time SEL is high while HOLD is low, two series switches in each
+  pixel join G to a gate reference and two join IN to DCOM. kaimir_gref buffers a replica of M_N1 at
+  2 nA (GREF, and GREFT on VTC for the test pixel) with a PMOS-input follower of 1 uA. Every loop then
+  leaves the clamp at its 2 nA point with its detector at zero bias, and the clamp lasts one frame
+  instead of two. The startup row reads 59 us at tt and 55 us at ss_cold, and 57 to 69 us over ten
+  mismatch samples at tt (startup bench). The 5 and 50 nA pixels set the time, as they ring while
+  their loops leave the 2 nA point.
 
 1.6 Trim
 --------
