@@ -26,8 +26,9 @@ XSL  L SEL BUS  VSS sg13_hv_nmos w=2u l=0.45u
 * A PMOS dummy on H, driven by the inverse select, turns off as SEL opens and
 * returns holes to the H-L island, which S_P would otherwise refill through
 * M_P2 on reclosing. At 1.8 um the detector bias stays within 1 mV from 2 to
-* 50 nA at every corner. The inverter runs from VPIX, so it switches well
-* before the select switches open.
+* 50 nA at every corner. The inverter runs from VPIX, so it switches only once
+* SEL has fallen below the select switches' threshold, and the dummy's charge
+* stays on the island.
 XISP SELN SEL VPIX VPIX sg13_hv_pmos w=0.6u l=0.45u
 XISN SELN SEL VSS  VSS  sg13_hv_nmos w=0.6u l=0.45u
 XDH  H    SELN H    VPIX sg13_hv_pmos w=1.8u l=0.45u
