@@ -29,7 +29,7 @@ following table. A test named here that is not built yet stands in signoff/pendi
      - The 2 nA detector node rings with a 35 us envelope at 70 C and a positive push drains at
        2 mV/us, so power-up with P, H and G at 0 V pushes IN up by about 100 mV.
      - VPIX at the 2 nA point, a reset clamp state, frames judged only in periodic steady state.
-     - frame bench (vin_drift_mv, row frame_drift, 0.093 mV at ss_cold), startup row (59, 55 and
+     - frame bench (vin_drift_mv, row frame_drift, 0.086, 0.093 and 0.283 mV at tt, ss_cold and ff_hot), startup row (59, 55 and
        63 us at tt, ss_cold and ff_hot)
    * - DR3 Test settings latched at frame start
      - high
