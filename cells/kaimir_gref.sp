@@ -1,7 +1,7 @@
 * ------------------------------------------------------------------------------
 *  kaimir_gref.sp  Pixel gate references for the clamp state
 * ------------------------------------------------------------------------------
-.subckt kaimir_gref IBIAS VTC GREF GREFT VDD VSS
+.subckt kaimir_gref IBIAS VTC GREF GREFT FBG FBT VDD VSS
 
 * ---- Currents ------------------------------------------------------------------
 * One finger of the bias cell's input diode, 200 nA
@@ -26,13 +26,15 @@ XMDT RT   RT    VTC  VSS  sg13_hv_nmos w=10u  l=10u ng=2
 
 * ---- Unity-gain buffers ----------------------------------------------------------
 * PMOS pairs, since the inputs sit near 0.5 V
+* The feedback gates come out on FBG and FBT, which every instance ties to GREF
+* and GREFT, so that the gref bench can open each loop there.
 XMAG DG   RG    TG   TG   sg13_hv_pmos w=20u  l=4u
-XMBG GREF GREF  TG   TG   sg13_hv_pmos w=20u  l=4u
+XMBG GREF FBG   TG   TG   sg13_hv_pmos w=20u  l=4u
 XMLG DG   DG    VSS  VSS  sg13_hv_nmos w=4u   l=8u
 XMOG GREF DG    VSS  VSS  sg13_hv_nmos w=4u   l=8u
 
 XMAT DT   RT    TT   TT   sg13_hv_pmos w=20u  l=4u
-XMBT GREFT GREFT TT  TT   sg13_hv_pmos w=20u  l=4u
+XMBT GREFT FBT  TT   TT   sg13_hv_pmos w=20u  l=4u
 XMLT DT   DT    VSS  VSS  sg13_hv_nmos w=4u   l=8u
 XMOT GREFT DT   VSS  VSS  sg13_hv_nmos w=4u   l=8u
 
