@@ -215,6 +215,12 @@ from 250 kHz to 2.5 MHz, then flat at -3.8 dB up to 1 GHz (bias bench, tt).
   gain margin or more (bias bench, tt, ss_cold and ff_hot). The phase margins quoted above for the
   copies (62.0 to 67.6 degrees) are superseded.
 
+The gate-reference followers' loops gave no gain margin (gref bench, tt).
+  Cause: the sweep ended at 1 GHz, and the GREF loop's phase reaches -180 degrees only at 1.1 GHz,
+  42 dB below unity gain. The bench stopped on its own check instead of printing a figure.
+  Fix: the gref bench sweeps to 10 GHz. The followers cross over at 200 to 600 kHz with 80.7 degrees
+  of phase margin or more and 39.1 dB of gain margin or more (gref bench, tt, ss_cold and ff_hot).
+
 1.6 Trim
 --------
 
