@@ -5,7 +5,7 @@ CONFIGS := $(wildcard signoff/*.toml)
 RUNS    := $(filter-out %.limits.toml,$(CONFIGS))
 PYTHON  ?= python3
 
-.PHONY: all rtl frame logic layout layout-png test pytest signoff pending clean
+.PHONY: all rtl frame logic layout layout-png extract crossings test pytest signoff pending clean
 
 all: frame
 
@@ -35,8 +35,22 @@ layout:
 layout-png: layout
 	$(PYTHON_EXE) layout/kaimir_png.py build/gds doc
 
+# Extracted core for the channel's benches, one device a merged finger group
+CORE := kaimir_amp kaimir_rst kaimir_cfb
+
+extract: layout
+	signoff extract signoff/core.toml $(CORE)
+	@mkdir -p build/merged
+	@for cell in $(CORE); do \
+	  $(PYTHON) layout/merge_fingers.py build/extracted/$$cell.spice build/merged/$$cell.spice || exit 1; \
+	done
+
+# Device and passive crossings, outside CI
+crossings: rtl extract
+	signoff run crossings/kaimir_cross.toml
+
 # Tests and sign-off
-test: rtl layout pytest signoff
+test: rtl extract pytest signoff
 
 pytest:
 	$(PYTHON) -m pytest -q tests
