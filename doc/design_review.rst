@@ -85,6 +85,27 @@ following table. A test named here that is not built yet stands in signoff/pendi
        bias above 5 mV.
      - injection bench (eta_pct with excess counted as loss), row detector_bias_mean on the detbias
        bench, rows detector_bias_2na and detector_bias_50na on the pixel bench
+   * - DR12 Trim accepts a fit that no code can trim
+     - high
+     - A sample file with ITEST in pA, or a part whose C_FB is 25% high, gives code 0 and exit 0.
+     - The fit is rejected, with the value named, when it lands more than half a step beyond code 0 or
+       31, or when an ITEST current is more than 10% off code x 4 nA.
+     - trim tests (tests/test_trim.py): a file in pA, a part 25% high, and parts near each end of the
+       range that still trim
+   * - DR13 Settling figure reads exactly zero
+     - medium
+     - The settle bench's error 1 us after select prints 0% at tt and ss_cold, which a dead output
+       could also give.
+     - The bench prints the time from SEL closing to the last exit from the 0.1% band at codes 0 and
+       31 (t_settle_code0_ns, t_settle_code31_ns).
+     - settle bench (about 400 ns at code 0 on every corner); a scratch copy with the amplifier's tail
+       at a quarter read 958 ns and 0.073% (doc/failures.rst 1.1)
+   * - DR14 Readout loop margin without the selected pixel
+     - medium
+     - The loop bench took the readout loop's margin with only the bus on SUM.
+     - Copies with the selected pixel's C_INT on SUM through both select switches at codes 0 and 31;
+       pm_deg is the worst of every copy.
+     - loop bench (pm_pixel_code0_deg, pm_pixel_code31_deg, row phase_margin)
    * - DR15 Systematic detector bias at 2 nA
      - high
      - The clocked 2 nA pixel rests at +3.1 mV at tt and +3.7 mV at ff_hot, because the select
@@ -94,6 +115,22 @@ following table. A test named here that is not built yet stands in signoff/pendi
        island as SEL opens.
      - pixel bench, rows detector_bias_2na and detector_bias_50na within 1 mV (2 nA: -0.22, +0.30 and
        -0.63 mV at tt, ss_cold and ff_hot); injection_low bench, row injection_2na (99.56% at tt)
+   * - DR16 VPIX loop cannot be probed inside the bias cell
+     - medium
+     - The regulator's feedback was tied inside kaimir_bias, so its loop could only be taken on
+       open-loop copies, whose return to 0 dB near -180 degrees was never explained.
+     - kaimir_bias has an FB port, tied to VPIX outside the cell, and the bias bench breaks the loop
+       there in closed loop. The gate-reference followers of kaimir_gref have FB ports for the same
+       reason.
+     - bias bench (rows vpix_phase_margin and vpix_gain_margin), gref bench (rows gref_phase_margin and
+       gref_gain_margin)
+   * - DR17 Crossings of devices and passives never run
+     - medium
+     - The locked corners pair ss with wcs and ff with bcs, so slow devices with bcs capacitors at
+       3.0 V are never simulated.
+     - crossings/kaimir_cross.toml (make crossings, outside CI) runs the shortest bench of each block
+       at ss with bcs, 3.0 V, 70 C and at ff with wcs, 3.6 V, 0 C.
+     - the crossings table in README
    * - DR18 Start-up too slow for the first valid frame
      - high
      - In the clamp state G gains charge only from M_P1's 2 nA, so at 3.0 V the 2 nA node is still
@@ -104,3 +141,19 @@ following table. A test named here that is not built yet stands in signoff/pendi
        The clamp lasts one frame instead of two.
      - startup bench (59 us at tt), rows startup_mismatch (10 samples, 57 to 69 us), startup_fast_ramp
        and startup_slow_ramp; frame bench (row frame_drift, 0.093 mV at ss_cold); logic bench (clamp slots)
+   * - DR19 CI budget with the extracted core
+     - medium
+     - Magic writes every gate finger as a device, so the extracted amplifier has 106 devices against
+       20 and every bench that uses the core runs slower (a trim point took 21 min against 14).
+     - One trim point and one frame run were timed on the extracted core before the switch. The
+       channel's benches simulate the extracted core with its parallel fingers merged (make extract),
+       which keeps every extracted capacitance and junction area.
+     - README table of bench times
+   * - DR20 A model fault that kills the amplifier catches nothing
+     - medium
+     - Folding sinks at half width cut the cascodes off, and a crash is no catch.
+     - The circuit faults are graded slips named with the row that must fail. The pixel's M_P1 drawn
+       twice as wide fails detector_bias_2na, and one C_FB unit left open fails the core's LVS. The
+       fault that moves a figure of the model comes with the model.
+     - [[fault]] entries in signoff/kaimir.toml and signoff/core.toml; the model's fault stands in
+       signoff/pending
