@@ -17,7 +17,7 @@ build/kaimir_seq_cosim.vvp: rtl/kaimir_seq.sv rtl/kaimir_seq_cosim.sv
 	iverilog -g2012 -o $@ rtl/kaimir_seq.sv rtl/kaimir_seq_cosim.sv
 
 # Channel at typical
-frame: rtl
+frame: rtl extract
 	signoff sim signoff/kaimir.toml frame --corner tt
 
 # Sequencer bench in Icarus

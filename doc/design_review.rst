@@ -22,8 +22,8 @@ following table. A test named here that is not built yet stands in signoff/pendi
      - Trim codes 14 and 15 and an untrimmed 50 nA pixel at bcs drive VOUT past V_BUS + 1.1 V at 3.0 V,
        where the amplifier's gain collapses.
      - A_OL of at least 70 dB up to VDD - 0.35 V at every corner; trim fits and holds use codes up to 12.
-     - loop bench (aol_top_db, 75.5 dB at ff_hot, 82.6 dB at ss_cold); trim bench (largest_sample_v,
-       1.027 V at ff_hot, at code 12 before trim)
+     - core bench on the extracted amplifier (row aol_swing, 75.5 dB at ff_hot and 82.6 dB at ss_cold);
+       trim bench (largest_sample_v)
    * - DR2 Slow 2 nA loop and start-up
      - high
      - The 2 nA detector node rings with a 35 us envelope at 70 C and a positive push drains at
@@ -113,8 +113,9 @@ following table. A test named here that is not built yet stands in signoff/pendi
        10 Mohm shunt the 2 nA pixel reads 10% high.
      - A PMOS dummy on H driven by an in-pixel inverse select returns the switches' charge to the
        island as SEL opens.
-     - pixel bench, rows detector_bias_2na and detector_bias_50na within 1 mV (2 nA: -0.22, +0.30 and
-       -0.63 mV at tt, ss_cold and ff_hot); injection_low bench, row injection_2na (99.56% at tt)
+     - pixel bench, rows detector_bias_2na and detector_bias_50na within 1 mV (2 nA: -0.21, +0.31 and
+       -0.65 mV at tt, ss_cold and ff_hot in the CI run on 32e0e70); injection_low bench, row
+       injection_2na (97.79% or more); the push left at S_P reclose stands in signoff/pending
    * - DR16 VPIX loop cannot be probed inside the bias cell
      - medium
      - The regulator's feedback was tied inside kaimir_bias, so its loop could only be taken on
@@ -139,16 +140,18 @@ following table. A test named here that is not built yet stands in signoff/pendi
      - In the clamp state (SEL high, HOLD low) each pixel holds G on a buffered replica of M_N1 at
        2 nA (kaimir_gref, GREF for the imaging pixels and GREFT for the test pixel) and IN on DCOM.
        The clamp lasts one frame instead of two.
-     - startup bench (59 us at tt), rows startup_mismatch (10 samples, 57 to 69 us), startup_fast_ramp
-       and startup_slow_ramp; frame bench (row frame_drift, 0.093 mV at ss_cold); logic bench (clamp slots)
+     - startup bench (59, 55 and 63 us at tt, ss_cold and ff_hot in the CI run on 32e0e70), rows
+       startup_mismatch (10 samples, 57 to 61 us), startup_fast_ramp and startup_slow_ramp; frame bench
+       (row frame_drift, 0.091, 0.109 and 0.280 mV); logic bench (clamp slots)
    * - DR19 CI budget with the extracted core
      - medium
      - Magic writes every gate finger as a device, so the extracted amplifier has 106 devices against
-       20 and every bench that uses the core runs slower (a trim point took 21 min against 14).
+       20, and the added devices slow every bench that uses the core.
      - One trim point and one frame run were timed on the extracted core before the switch. The
        channel's benches simulate the extracted core with its parallel fingers merged (make extract),
        which keeps every extracted capacitance and junction area.
-     - README table of bench times
+     - README table of bench times. CI took 40 min 40 s on 32e0e70, because the trim and frame runs
+       doubled for a cause other than the core (signoff/pending ci_time)
    * - DR20 A model fault that kills the amplifier catches nothing
      - medium
      - Folding sinks at half width cut the cascodes off, and a crash is no catch.

@@ -283,6 +283,17 @@ The frame bench ran over its 30-minute limit at ss_cold, against 12 min at tt (f
   Fix: the frame deck selects KLU. The first 14 us at ss_cold then took 40 s against 254 s, the whole
   run took 14 min, and the eight readings at tt moved by at most 0.03 mV.
 
+The frame bench took 21 to 22 min at tt, against 10 to 11 min in the CI run on f46aba1, and one trim
+point took 25 min against 13 to 14 (frame and trim benches, tt, one ngspice thread each with three to
+five other runs on the machine).
+  Cause: not isolated. A run with the core's schematics (1290 s) and a run with the earlier level
+  shifters and power-up detector (1264 s) took as long as the run with both changes (1333 s), which
+  leaves the pixel's clamp-state and select-charge devices and the gate-reference cell as the likely
+  cause. The merged extraction itself costs nothing, since the settle deck runs in 3.5 s on it against
+  3.7 s on the schematics.
+  Not fixed. The frame and trim benches are allowed 60 minutes a run. In the CI run on 32e0e70 a trim
+  point took 16 to 17.5 min and a frame run 15 min, and CI took 40 min 40 s (signoff/pending).
+
 1.8 Noise
 ---------
 

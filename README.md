@@ -21,26 +21,31 @@ The channel is arranged as in the following diagram.
 ```
 
 The blocks are one subcircuit each under cells/, and netlists/kaimir_channel.sp connects them with the
-bus and the estimated wire loads (the kit's cparasitic).
+bus and the estimated wire loads (the kit's cparasitic). The core (kaimir_amp, kaimir_rst and kaimir_cfb)
+is drawn, and every bench simulates it from its extracted layout.
 
 | Cell | Function |
 |---|---|
-| kaimir_pixel | CMDI pixel: NMOS pair 100 um2, PMOS mirror 50 um2, hold switch S_P, 2 pF C_INT, select switches |
+| kaimir_pixel | CMDI pixel: NMOS pair 100 um2, PMOS mirror 50 um2, hold switch S_P, 2 pF C_INT, select switches with a select-charge dummy, clamp switches to GREF and DCOM |
 | kaimir_amp | folded-cascode charge amplifier with its cascode bias |
 | kaimir_rst | reset switch |
 | kaimir_cfb | C_FB = 0.88 pF + code x 7.74 fF, binary cap_cmim bank |
 | kaimir_inj | 4-bit binary test-current sink, 4 nA LSB, with the MEAS route to ITEST |
-| kaimir_bias | IBIAS mirrors, VPIX regulator at the 2 nA point, VTC |
+| kaimir_bias | IBIAS mirrors, VPIX regulator at the 2 nA point with its FB input, VTC |
+| kaimir_gref | buffered M_N1 replicas at 2 nA, the clamp state's gate references GREF and GREFT |
 | kaimir_ls, kaimir_por | 1.2 V to 3.3 V level shifter and the shared VDDD power-up detector |
 | kaimir_nov | reset and select phases with break-before-make |
 | rtl/kaimir_seq.sv | slot sequencer, clamp state, test latch and VALID |
 
 ## 2. Results
 
-Every figure below comes from one run of `bash .ci/run` on a clean clone of commit f46aba1 (`signoff
-run signoff/kaimir.toml`, 2026-12-23, 29 min on 8 cores), simulated from the schematics in ngspice. No
-figure comes from an extracted layout or from the model yet, because neither exists. Bench times are the
-wall time of each run in that CI run, one ngspice thread a run, with every core busy.
+Every figure below comes from one run of `bash .ci/run` on a clean clone of commit 32e0e70 (`signoff run`
+on signoff/core.toml and signoff/kaimir.toml, 2026-12-23, 40 min 40 s on 8 cores, with an empty HOME),
+unless a section names another run. The amplifier, the reset switch and the C_FB bank are simulated from
+their extracted layouts (capacitance only, parallel fingers merged by `make extract`), and every other
+block from its schematic. The sign-off tool labels a row "met on the schematic" whenever its bench holds
+any schematic cell, and its notes name the cells simulated from SPICE, which never include the core. No
+figure comes from the model yet, because it does not exist.
 
 The judged frame is the first one marked VALID, which starts 136 us after the start of the supply ramp.
 Its eight readings at tt (VOUT minus V_BUS at the end of each select, trim code 16) are given in the
@@ -48,90 +53,166 @@ following table, with the ideal I x T_INT / 1 pF.
 
 | Pixel | Detector current (nA) | Reading (V) | Ideal (V) |
 |---|---|---|---|
-| 0 | 2  | 0.039012 | 0.04 |
-| 1 | 5  | 0.097541 | 0.10 |
-| 2 | 10 | 0.196641 | 0.20 |
-| 3 | 17 | 0.335529 | 0.34 |
-| 4 | 25 | 0.494306 | 0.50 |
-| 5 | 33 | 0.653091 | 0.66 |
-| 6 | 42 | 0.831735 | 0.84 |
-| 7 | 50 | 0.990552 | 1.00 |
+| 0 | 2  | 0.038071 | 0.04 |
+| 1 | 5  | 0.097054 | 0.10 |
+| 2 | 10 | 0.195882 | 0.20 |
+| 3 | 17 | 0.334240 | 0.34 |
+| 4 | 25 | 0.492351 | 0.50 |
+| 5 | 33 | 0.650458 | 0.66 |
+| 6 | 42 | 0.828323 | 0.84 |
+| 7 | 50 | 0.986431 | 1.00 |
 
-The worst error is 0.94% of full scale (pixel 7), about half of it from the untrimmed C_FB of 1.005 pF
-at code 16, and the readings lie within 0.075% of full scale of a straight line. The largest change of
-any detector node between the frame's two select ends (vin_drift_mv) is 0.56 mV at tt, on the 2 nA
-pixel, so the frame is periodic to within 0.56 fC on that pixel's 1 pF detector, against its 40 fC
-packet. The project's frame_drift row asks for 0.3 mV and stands in signoff/pending, with 2.72 mV at
-ss_cold, where the 2 nA loop is still settling from its slow start-up.
+The worst error is 1.36% of full scale (pixel 7) and the readings lie within 0.020% of full scale of a
+straight line, so the error is a gain error, about a third of it from the untrimmed C_FB of 1.0048 pF at
+code 16. The largest change of any detector node between the frame's two select ends is 0.091 mV at
+tt, 0.109 mV at ss_cold and 0.280 mV at ff_hot (row frame_drift, at most 0.3 mV).
 
 The rows of the specification and of the project's own configuration are listed in the following
-table, with the worst corner.
+table, with the worst corner and the source of the figure (extracted core or schematic only).
 
-| Row | Limit | Worst | Where | Status | Bench time per run |
+| Row | Limit | Worst | Where | Source | Status |
 |---|---|---|---|---|---|
-| frame_typical, error_pct | at most 2% FS | 0.945 | tt | met | frame 10 to 11 min |
-| inl, inl_pct | at most 0.5% FS | 0.231 | ss_cold | met | frame |
-| power, power_mw | at most 1.3 mW | 0.452 | tt | met | frame |
-| gain_error_trimmed, gain_error_pct | within 1% | 0.462 | tt, 0 C, 3.0 V | met at all 12 points | trim 13 to 14 min |
-| injection_efficiency, eta_pct | at least 95% | 99.942 | ff_hot | met | injection 28 to 31 s |
-| detector_bias_sigma, vdet_mv | at most 2 mV | 1.032 | 30 samples, tt | met | detbias 10 to 14 s a sample |
-| detector_bias_mean (own) | within 5 mV | 0.746 | 30 samples, tt | met | detbias |
-| settling, error_pct | at most 0.1% | 0.00195 | ff_hot | met | settle 1 to 2 s |
-| phase_margin, pm_deg | at least 60 deg | 68.3 | ff_hot | met | loop 15 to 17 s |
-| startup, time_us | at most 100 us | 115 | ss_cold | met at tt (81) and ff_hot (83), missed at ss_cold | startup 28 to 32 s |
-| logic_bench, failures | 0 | 0 | Icarus | met | logic, under 1 s |
-| logic_reset, unknown_outputs | 0 | 0 | Icarus | met | logic |
-| input_noise, electrons_rms (stretch) | at most 1500 e- | 2529 | ss_cold | missed | noise 4 to 5 s |
-| injector_dnl, dnl_lsb (stretch) | at most 0.5 LSB | 0.279 | 30 samples, tt | met | injector 4 to 8 s a sample |
-| vpix_phase_margin (own) | at least 60 deg | 62.0 | ff_hot | met | bias 1 to 2 s |
-| vpix_error (own) | at most 20 mV | 4.28 | ff_hot | met | bias |
-| vtc_level (own) | 0.6 to 0.8 V | 0.794 | ss_cold | met | bias |
-| detector_bias_2na, detector_bias_50na (own) | within 5 mV | 3.71, 0.61 | ff_hot | met | pixel 35 to 41 s |
-| cint_leakage_h, cint_leakage_l (own) | at most 10 pA | 0.35, 4.53 | ff_hot | met | pixel |
-| drivers_gap (own) | at least 5 ns | 14.1 | ff_hot | met | drivers 3.1 to 4.0 min |
-| rst_sel_gap (own) | at least 5 ns | 14.2 | ff_hot | met | frame |
-| frame_drift (own) | at most 0.3 mV | 2.72 | ss_cold | missed | frame |
-| model_agreement, flow rows | | none | | not built | |
+| frame_typical, error_pct | at most 2% FS | 1.357 | tt | extracted core | met |
+| inl, inl_pct | at most 0.5% FS | 0.032 | ff_hot | extracted core | met |
+| power, power_mw | at most 1.3 mW | 0.464 | tt | extracted core | met |
+| gain_error_trimmed, gain_error_pct | within 1% | -0.352 | ss_cold, 70 C, 3.6 V | extracted core | met at all 12 points |
+| injection_efficiency, eta_pct | at least 95% | 99.964 | tt | schematic | met |
+| detector_bias_sigma, vdet_mv | at most 2 mV | 0.935 | 30 samples, tt | schematic | met |
+| settling, error_pct | at most 0.1% | 0.0024 | ff_hot | extracted core | met |
+| phase_margin, pm_deg | at least 60 deg | 67.37 | ff_hot (reset loop) | extracted core | met |
+| startup, time_us | at most 100 us | 63 | ff_hot | schematic | met (59 at tt, 55 at ss_cold) |
+| logic_bench, logic_reset | 0 | 0 | Icarus | logic | met |
+| input_noise, electrons_rms (stretch) | at most 1500 e- | 2524 | ss_cold | extracted core | missed |
+| injector_dnl, dnl_lsb (stretch) | at most 0.5 LSB | 0.279 | 30 samples, tt | schematic | met |
+| model_agreement, flow rows | | none | | | not built |
+| detector_bias_mean (own) | within 5 mV | 0.010 | 30 samples, tt | schematic | met |
+| vpix_phase_margin, vpix_gain_margin (own) | at least 60 deg, 10 dB | 82.5, 22.9 | tt, ss_cold | schematic | met |
+| gref_phase_margin, gref_gain_margin (own) | at least 60 deg, 10 dB | 80.7, 39.1 | ss_cold, ff_hot | schematic | met |
+| gref_error (own) | within 5 mV | 4.73 | ff_hot | schematic | met |
+| vpix_error (own) | at most 20 mV | 4.28 | ff_hot | schematic | met |
+| vtc_level (own) | 0.6 to 0.8 V | 0.794 | ss_cold | schematic | met |
+| detector_bias_2na, detector_bias_50na (own) | within 1 mV | -0.65, 0.49 | ff_hot | schematic | met |
+| cint_leakage_h, cint_leakage_l (own) | at most 10 pA | 0.40, 4.94 | ff_hot | schematic | met |
+| drivers_gap (own) | at least 5 ns | 14.1 | ff_hot | schematic | met |
+| power_up_hold (own) | at most 0.3 V | 0.168 | ss_cold | schematic | met |
+| rst_sel_gap (own) | at least 5 ns | 14.1 | ff_hot | extracted core | met |
+| frame_drift (own) | at most 0.3 mV | 0.280 | ff_hot | extracted core | met |
+| injection_2na (own, 2 nA and 10 Mohm) | at least 95% | 97.79 | ss_cold | schematic | met |
+| startup_mismatch (own, 10 samples at tt) | at most 100 us | 61 | sample 7 | schematic | met (57 to 61) |
+| startup_fast_ramp, startup_slow_ramp (own, 1 and 50 us) | at most 100 us | 63, 63 | ff_hot | schematic | met |
 
-The supply power of 0.45 mW is the mean of every supply source over the judged frame, with IBIAS
+The settle bench also prints the time from SEL closing until the output stays within 0.1% of its step,
+which is 396 to 404 ns at code 0 and 306 to 316 ns at code 31 over the three corners. The loop bench's
+readout copies with the selected pixel's C_INT on SUM read 86.5 degrees or more, so the reset loop
+sets pm_deg. The supply power is the mean of every supply source over the judged frame, with IBIAS
 counted at VDD. The noise figure is an estimate from .noise of the readout, the reset loop and an
-integrating pixel, with the C_FB and C_INT reset terms added. Its largest terms are the bus reset
-through the amplifier (1591 e- at tt), the amplifier over the sample band (1194 e-) and the pixel
-mirror on C_INT at 10 nA (1153 e-).
+integrating pixel, with the C_FB and C_INT reset terms added.
 
 ### 2.1 Trim
 
 The trim bench runs the production test on a reduced deck (amplifier, reset switch, C_FB, test pixel,
-injector, bias, level shifters, phase gating and the sequencer, with no imaging pixels). At 27 C and
-3.3 V the injector's current is read at the ITEST pad at codes 4 and 12 with MEAS set, and the test
-pixel's slot-8 samples at both codes are fitted by trim/. The code is picked ratiometrically, and the
-same power-up continues at that code for one more frame, from which the code is kept or stepped by one.
-At each of the row's four supply and temperature points a new power-up reads ITEST and the slot-8
-sample at code 12, and gain_error_pct compares that sample with the injected charge on 1 pF. The
-results of the CI run are given in the following table.
+injector, bias, gate reference, level shifters, phase gating and the sequencer, with no imaging pixels).
+At 27 C and 3.3 V the injector's current is read at the ITEST pad at codes 4 and 12 with MEAS set, and
+the test pixel's slot-8 samples at both codes are fitted by trim/. The code is picked ratiometrically,
+and the same power-up continues at that code for one more frame, from which the code is kept or stepped
+by one. At each of the row's four supply and temperature points a new power-up reads ITEST and the
+slot-8 sample at code 12, and gain_error_pct compares that sample with the injected charge on 1 pF. The
+results of the CI run, all on the extracted core, are given in the following table.
 
 | Corner | C_FB fitted at code 16 (pF) | Code held | C_FB verified (pF) | Gain error at 0 C, 3.0 V / 0 C, 3.6 V / 70 C, 3.0 V / 70 C, 3.6 V (%) |
 |---|---|---|---|---|
-| tt | 1.01223 | 14 | 0.99620 | 0.462 / 0.381 / 0.307 / 0.233 |
-| ss_cold | 1.11167 | 3 | 1.00053 | 0.044 / -0.030 / -0.135 / -0.203 |
-| ff_hot | 0.91271 | 28 | 0.99682 | 0.394 / 0.307 / 0.257 / 0.180 |
+| tt | 1.01537 | 14 | 0.99962 | 0.113 / 0.049 / -0.048 / -0.107 |
+| ss_cold | 1.11262 | 3 | 1.00211 | -0.118 / -0.177 / -0.301 / -0.352 |
+| ff_hot | 0.91815 | 27 | 1.00467 | 0.339 / 0.264 / 0.189 / 0.121 |
 
-The largest slot-8 swing in any run is 1.027 V (ff_hot, code 12 before trim). One point costs a fit and
-verify run of 234 us and a hold run of 154 us, 13 to 14 min on one core. Every one of the 24 runs went
-through at the bench's first time-step setting (10 ns, xtrtol 2).
+The largest slot-8 swing in any run is 1.021 V (ff_hot, code 12 before trim). Every one of the 24 runs
+went through at the bench's first time-step setting (10 ns, xtrtol 2).
+
+### 2.2 Core layout
+
+layout/kaimir_core.py draws the amplifier, the reset switch and the C_FB bank with the kit's PCells
+(`make layout`, into build/gds). The input pair is interleaved ABBA with a dummy at each end, the
+folding sinks, the cascodes and the PMOS mirror are interleaved likewise, and each cascode bias device
+sits beside the devices that it biases. The 31 C_FB units lie in an 8 x 8 array inside a ring of dummy
+units, with every bit placed symmetrically about the centre except the single bit-0 unit. The units are
+drawn at 2.06 um, so that each unit with its wiring is the bank's 7.74 fF (doc/failures.rst 1.9). The
+cells' figures in the CI run are given in the following table.
+
+| Cell | Area (um2) | Extracted wiring (fF) | Picture |
+|---|---|---|---|
+| kaimir_amp | 8645.4 | 582.6 | doc/kaimir_amp.png |
+| kaimir_rst | 347.4 | 24.3 | doc/kaimir_rst.png |
+| kaimir_cfb | 5952.2 | 355.4 | doc/kaimir_cfb.png |
+
+signoff/core.toml signs the core off on its own: the kit's KLayout DRC with zero errors, Magic and
+netgen LVS, capacitance extraction, and the core bench on the extracted netlists at the three corners.
+Its rows were met in the CI run as follows: A_OL at mid-swing 84.7 dB or more (at least 76), A_OL from
+V_BUS - 0.05 V to VDD - 0.35 V 75.5 dB or more (at least 70), unity-gain frequency into 3 pF 25.7 MHz or
+more (at least 21) and reset switch resistance 1.28 kOhm or less (at most 3). The extracted bank reads
+0.8798, 1.0048 and 1.1221 pF at codes 0, 16 and 31 at tt. Its steps of 0.69 to 0.94% against the lower
+code miss the planned 0.70 to 0.88%, which no binary bank of 31 codes can meet (signoff/pending).
+
+### 2.3 Crossings
+
+crossings/kaimir_cross.toml runs the shortest bench of each block at the two crossings of devices and
+passives that the locked corners leave out, on the extracted core. `make crossings` runs it and CI never
+does. The results of one run (2026-12-23, on commit 32e0e70, SIGNOFF PASS) are given in the following
+table.
+
+| Row | Limit | ss, bcs, 3.0 V, 70 C | ff, wcs, 3.6 V, 0 C |
+|---|---|---|---|
+| phase_margin (deg) | at least 60 | 64.98 | 69.48 |
+| settling (%) | at most 0.1 | 0.00023 | 0.00023 |
+| vpix_phase_margin, vpix_gain_margin | at least 60 deg, 10 dB | 82.7, 23.3 | 82.4, 22.7 |
+| vpix_error (mV) | at most 20 | 3.00 | 3.32 |
+| vtc_level (V) | 0.6 to 0.8 | 0.746 | 0.699 |
+| gref_phase_margin, gref_gain_margin | at least 60 deg, 10 dB | 81.9, 39.3 | 81.4, 40.2 |
+| gref_error (mV) | within 5 | 3.34 | 3.43 |
+| injector_dnl, no mismatch (LSB) | at most 0.5 | 0.00005 | 0.00002 |
+| drivers_gap (ns) | at least 5 | 20.0 | 12.6 |
+| power_up_hold (V) | at most 0.3 | 0.169 | 0.134 |
+| detector_bias_2na, detector_bias_50na (mV) | within 1 | 0.48, 0.24 | -0.84, 0.57 |
+| cint_leakage_h, cint_leakage_l (pA) | at most 10 | 0.18, 0.56 | 0.01, 0.48 |
+| startup (us) | at most 100 | 61 | 57 |
+| injection_efficiency (%) | at least 95 | 99.987 | 99.980 |
+| injection_2na (%) | at least 95 | 97.02 | 97.48 |
+
+Every row is met at both crossings. The readout loop's margin is lowest with slow devices and small
+capacitors (64.98 degrees in the reset loop), and the 2 nA detector bias is largest with fast devices
+at 0 C (-0.84 mV), so no miss is carried into signoff/kaimir.toml.
+
+### 2.4 Bench times
+
+The CI run took 40 min 40 s on 8 cores, against the 30 minutes aimed at. The wall time of each run, one
+ngspice thread a run with every core busy, is given in the following table.
+
+| Bench | Runs | Time a run |
+|---|---|---|
+| trim | 12 points | 16 to 17.5 min (fit 10 to 11 min, hold 6 to 7 min) |
+| frame | 3 corners | 15 min |
+| drivers | 3 corners | 4.8 to 6.1 min |
+| startup, startup_fast, startup_slow | 3 corners each, 10 samples | 0.9 to 1.6 min |
+| pixel, powerup | 3 corners each | 1.1 to 1.6 min |
+| injection, injection_low | 3 corners each | 42 to 45 s |
+| detbias, injector | 30 samples each | 15 to 18 s, 4 to 9 s |
+| loop, noise, gref, settle, bias | 3 corners each | under 25 s |
+
+The trim and frame runs took about twice as long as in the CI run on f46aba1 (13 to 14 min and 10 to
+11 min). Runs with the core's schematics and with the earlier level shifters were as slow, so the
+extracted core does not cause it (doc/failures.rst 1.7), and the slowdown is not isolated yet
+(signoff/pending).
 
 ## 3. Sign-off
 
 The project needs the tool `signoff` (installed on the project's machines), which judges every row of
 the specification's locked limits (signoff/kaimir.limits.toml, an unchanged copy) and the project's own
 rows in signoff/kaimir.toml against the benches. Only its last line SIGNOFF PASS is signed off.
-SIGNOFF OPEN means that everything that failed is listed in signoff/pending, which CI prints. The
-behavioural model, the sequencer's flow, the planted faults and the datasheet are not built yet, and
-each stands in signoff/pending with its reason.
-
-The core (kaimir_amp, kaimir_rst, kaimir_cfb) is drawn by layout/kaimir_core.py with the kit's PCells
-(`make layout`, pictures in doc/ by `make layout-png`) and signed off on its own in signoff/core.toml:
-DRC, LVS, capacitance extraction and the core bench on the extracted netlists at the three corners.
+SIGNOFF OPEN means that everything that failed is listed in signoff/pending, which CI prints. The CI run
+on 32e0e70 ended with "SIGNOFF PASS core" and "SIGNOFF OPEN kaimir (not signed off): 2 passed; open:
+spec", open only on the model and the sequencer's flow, which are not built yet. Both planted faults of
+this stage were caught: one C_FB unit left open in the layout script fails the core's LVS, and the
+pixel's M_P1 drawn twice as wide fails detector_bias_2na (18 mV at tt). The behavioural model, the
+sequencer's flow, the model's fault, the logic fault and the datasheet stand in signoff/pending.
 
 ## 4. Use
 
@@ -139,9 +220,12 @@ The following commands do all the set-up and checking on a fresh machine.
 
 | Command | Effect |
 |---|---|
-| `make` | compiles the sequencer and runs the whole channel at typical, printing the eight readings (signal0_v to signal7_v) |
+| `make` | compiles the sequencer, draws and extracts the core, and runs the whole channel at typical, printing the eight readings (signal0_v to signal7_v) |
 | `make test` | runs the trim procedure's tests and `signoff run` on each configuration in signoff/, after printing signoff/pending |
 | `make logic` | runs the sequencer's self-checking bench in Icarus |
+| `make layout`, `make layout-png` | draws the core into build/gds, and renders the pictures in doc/ |
+| `make extract` | extracts the core and merges its parallel fingers into build/merged, for the channel's benches |
+| `make crossings` | runs crossings/kaimir_cross.toml, outside CI |
 | `bash .ci/run` | the CI entry point, which installs what it needs and calls `make test` |
 
 The sequencer runs in ngspice's d_cosim under Icarus Verilog and reaches the level shifters through
