@@ -5,7 +5,7 @@ CONFIGS := $(wildcard signoff/*.toml)
 RUNS    := $(filter-out %.limits.toml,$(CONFIGS))
 PYTHON  ?= python3
 
-.PHONY: all rtl frame logic layout layout-png extract crossings test pytest signoff pending clean
+.PHONY: all rtl frame logic flow layout layout-png extract crossings test pytest signoff pending clean
 
 all: frame
 
@@ -27,6 +27,10 @@ build/kaimir_seq_tb.vvp: rtl/kaimir_seq.sv tests/logic/kaimir_seq_tb.sv
 
 logic: build/kaimir_seq_tb.vvp
 	vvp -n build/kaimir_seq_tb.vvp
+
+# Sequencer through the stock OpenROAD flow, slow and fast corners
+flow:
+	$(PYTHON) flow/kaimir_seq_flow.py --work build/flow
 
 # Core layout with the kit's PCells, in KLayout's Python
 layout:
