@@ -334,3 +334,12 @@ extracted core with 2.22 um units), against 0.94% from the schematics.
   drawn unit with its wiring is the bank's 7.74 fF. The extracted bank reads 0.8798, 1.0048 and
   1.1221 pF at codes 0, 16 and 31 at tt (core bench), within 0.1% of the schematic values it replaces,
   and the schematic alone now reads about 12% low on the trim bits.
+
+1.10 Sequencer flow
+-------------------
+
+Setup and hold slack of 0.0000 ns at both corners (make flow).
+  Cause: the timing script read sta::worst_slack_cmd, which returns seconds, so 1.6 us of setup slack
+  printed as zero at four decimals and would have passed the rows at their limit of 0 ns.
+  Fix: the script reads sta::worst_slack -max and -min, which return the Liberty's time unit (ns), and
+  now prints 1598.218 and 0.091 ns.

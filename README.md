@@ -84,7 +84,10 @@ table, with the worst corner and the source of the figure (extracted core or sch
 | logic_bench, logic_reset | 0 | 0 | Icarus | logic | met |
 | input_noise, electrons_rms (stretch) | at most 1500 e- | 2524 | ss_cold | extracted core | missed |
 | injector_dnl, dnl_lsb (stretch) | at most 0.5 LSB | 0.279 | 30 samples, tt | schematic | met |
-| model_agreement, flow rows | | none | | | not built |
+| model_agreement | | none | | | not built |
+| flow_violations, violations | 0 | 0 | routed sequencer | ORFS | met |
+| setup_slack, setup_slack_ns | at least 0 ns | 1598.218 | slow, 5% derate | ORFS | met |
+| hold_slack, hold_slack_ns | at least 0 ns | 0.091 | fast, 5% derate | ORFS | met |
 | detector_bias_mean (own) | within 5 mV | 0.010 | 30 samples, tt | schematic | met |
 | vpix_phase_margin, vpix_gain_margin (own) | at least 60 deg, 10 dB | 82.5, 22.9 | tt, ss_cold | schematic | met |
 | gref_phase_margin, gref_gain_margin (own) | at least 60 deg, 10 dB | 80.7, 39.1 | ss_cold, ff_hot | schematic | met |
@@ -202,6 +205,26 @@ The trim and frame runs took about twice as long as in the CI run on f46aba1 (13
 extracted core does not cause it (doc/failures.rst 1.7), and the slowdown is not isolated yet
 (signoff/pending).
 
+### 2.5 Sequencer flow
+
+The sequencer (rtl/kaimir_seq.sv) is placed and routed by the kit's stock OpenROAD flow for
+ihp-sg13g2, which repairs it at the slow (1.08 V, 125 C) and fast (1.32 V, -40 C) Liberty corners.
+flow/kaimir_seq_flow.py runs it into build/flow and then times the routed design in its own OpenROAD
+session, one corner's Liberty at a time, with the extracted parasitics and a derate of 0.95 early and
+1.05 late. The clock is CLK at 500 kHz. Every input and output is given a fifth of the period, with a
+clock uncertainty of 0.5 ns for setup and 0.1 ns for hold. The results of one run are given in the
+following table.
+
+| Figure | Slow | Fast | Judged |
+|---|---|---|---|
+| Routing DRC errors and antenna violations | 0 | 0 | 0 |
+| Worst setup slack (ns) | 1598.218 | 1598.960 | 1598.218 |
+| Worst hold slack (ns) | 0.355 | 0.091 | 0.091 |
+
+The routed block covers 19,987 um2 and holds 324 cells, of which 42 are flip-flops, 65 are repair
+buffers and 9 are clock buffers. The worst hold path runs from SELEN[7] to HOLD[7] at the fast corner.
+The flow takes about 65 s with two threads. The routed layout is shown in doc/kaimir_seq_layout.png.
+
 ## 3. Sign-off
 
 The project needs the tool `signoff` (installed on the project's machines), which judges every row of
@@ -212,7 +235,7 @@ on 32e0e70 ended with "SIGNOFF PASS core" and "SIGNOFF OPEN kaimir (not signed o
 spec", open only on the model and the sequencer's flow, which are not built yet. Both planted faults of
 this stage were caught: one C_FB unit left open in the layout script fails the core's LVS, and the
 pixel's M_P1 drawn twice as wide fails detector_bias_2na (18 mV at tt). The behavioural model, the
-sequencer's flow, the model's fault, the logic fault and the datasheet stand in signoff/pending.
+model's fault, the logic fault and the datasheet stand in signoff/pending.
 
 ## 4. Use
 
@@ -223,6 +246,7 @@ The following commands do all the set-up and checking on a fresh machine.
 | `make` | compiles the sequencer, draws and extracts the core, and runs the whole channel at typical, printing the eight readings (signal0_v to signal7_v) |
 | `make test` | runs the trim procedure's tests and `signoff run` on each configuration in signoff/, after printing signoff/pending |
 | `make logic` | runs the sequencer's self-checking bench in Icarus |
+| `make flow` | places and routes the sequencer into build/flow and prints violations, setup_slack_ns and hold_slack_ns |
 | `make layout`, `make layout-png` | draws the core into build/gds, and renders the pictures in doc/ |
 | `make extract` | extracts the core and merges its parallel fingers into build/merged, for the channel's benches |
 | `make crossings` | runs crossings/kaimir_cross.toml, outside CI |
