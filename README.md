@@ -223,7 +223,7 @@ following table.
 
 The routed block covers 19,987 um2 and holds 324 cells, of which 42 are flip-flops, 65 are repair
 buffers and 9 are clock buffers. The worst hold path runs from SELEN[7] to HOLD[7] at the fast corner.
-The flow takes about 65 s with two threads. The routed layout is shown in doc/kaimir_seq_layout.png.
+The flow takes about 65 s with two threads.
 
 ## 3. Sign-off
 
