@@ -5,7 +5,7 @@ CONFIGS := $(wildcard signoff/*.toml)
 RUNS    := $(filter-out %.limits.toml,$(CONFIGS))
 PYTHON  ?= python3
 
-.PHONY: all rtl frame logic flow layout layout-png extract crossings test pytest signoff pending clean
+.PHONY: all rtl frame logic flow model layout layout-png extract crossings test pytest signoff pending clean
 
 all: frame
 
@@ -31,6 +31,11 @@ logic: build/kaimir_seq_tb.vvp
 # Sequencer through the stock OpenROAD flow, slow and fast corners
 flow:
 	$(PYTHON) flow/kaimir_seq_flow.py --work build/flow
+
+# Model tables at typical, beside any transistor run under build/
+model: rtl extract
+	signoff sim signoff/kaimir.toml model --corner tt
+	$(PYTHON) -m model table build/signoff/kaimir.sim.model/spec/model/tt/params.json --run build/signoff/kaimir
 
 # Core layout with the kit's PCells, in KLayout's Python
 layout:
