@@ -123,6 +123,23 @@ let tvp31 = -v(x31pv.ao)/v(x31pv.fb)
 let tip31 = i(v.x31pi.vinj)/(1-i(v.x31pi.vinj))
 let tp31  = (tvp31*tip31-1)/(tvp31+tip31+2)
 
+* Loop gain for the datasheet
+set wr_singlescale
+set wr_vecnames
+let loop_code0_db = db(t0)
+let loop_code0_deg = cph(t0)*180/pi
+let loop_code31_db = db(t31)
+let loop_code31_deg = cph(t31)*180/pi
+let loop_reset_db = db(tr)
+let loop_reset_deg = cph(tr)*180/pi
+let loop_pixel_code0_db = db(tp0)
+let loop_pixel_code0_deg = cph(tp0)*180/pi
+let loop_pixel_code31_db = db(tp31)
+let loop_pixel_code31_deg = cph(tp31)*180/pi
+wrdata loop_gain.txt loop_code0_db loop_code0_deg loop_code31_db loop_code31_deg
++ loop_reset_db loop_reset_deg loop_pixel_code0_db loop_pixel_code0_deg
++ loop_pixel_code31_db loop_pixel_code31_deg
+
 * Crossing of |T| = 1, first from below 1 GHz
 let fr = real(frequency)
 let n = length(fr)

@@ -51,11 +51,11 @@ XRT   RSUM  ROUT  HI  VDD 0 kaimir_rst
 
 .control
 set num_threads=1
-save v(x0.out) v(x31.out) v(rout) v(rsum)
+save v(x0.out) v(x31.out) v(rout) v(rsum) v(vbs)
 tran 1n 6.4u 0 10n
 
 * Uniform 1 ns grid for the settling time
-linearize v(x0.out) v(x31.out) v(rout) v(rsum)
+linearize v(x0.out) v(x31.out) v(rout) v(rsum) v(vbs)
 
 * Switch resistance
 meas tran vrt find v(rout) at=0.5u
@@ -110,6 +110,13 @@ if length(b31) > 0
   echo "slew_v_per_us = $&sr"
   echo "rst_offset_mv = $&off"
   echo "rst_ron_kohm = $&ron"
+
+  * Waveform for the datasheet
+  set wr_singlescale
+  set wr_vecnames
+  let settle_code0_v = v(x0.out) - v(vbs)
+  let settle_code31_v = v(x31.out) - v(vbs)
+  wrdata settle_wave.txt settle_code0_v settle_code31_v
 else
   echo "settling run incomplete"
 end
