@@ -5,7 +5,7 @@ CONFIGS := $(wildcard signoff/*.toml)
 RUNS    := $(filter-out %.limits.toml,$(CONFIGS))
 PYTHON  ?= python3
 
-.PHONY: all rtl frame logic layout layout-png extract crossings test pytest signoff pending clean
+.PHONY: all rtl frame logic layout layout-png extract crossings test pytest signoff pending plots clean
 
 all: frame
 
@@ -63,6 +63,12 @@ signoff: pending
 pending:
 	@echo "---- signoff/pending ----"
 	@grep -v '^#' signoff/pending
+
+# Datasheet plots from one run's logs
+RUN ?= build/signoff/kaimir
+
+plots:
+	$(PYTHON) doc/plots.py $(RUN) --out doc
 
 clean:
 	rm -rf build
