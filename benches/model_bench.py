@@ -460,6 +460,8 @@ def main():
     print(f"aol_top_db = {top:.2f}")
     print(f"aol_bottom_db = {bottom:.2f}")
     print(f"aol_swing_db = {min(top, bottom):.2f}")
+    loss = 100 / (block["a_ol"][-1] * model.feedback_factor(CODE, block))
+    print(f"gain_loss_top_pct = {loss:.4f}")
     print(f"gbw_mhz = {parameters['gbw'] / 1e6:.3f}")
     print(f"v_os_mv = {parameters['v_os'] * 1e3:.4f}")
     for k, current in enumerate(PIXEL_CURRENTS):
