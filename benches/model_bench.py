@@ -26,13 +26,21 @@ CODE           = model.CODE_FRAME
 # Held outputs for A_OL, as V_BUS plus these; the last is VDD - 0.35 V
 AOL_LEVELS = (-0.05, 0.1, 0.3, 0.5, 0.7, 0.9, 1.1)
 
-# Judged frame of the readout decks, as in the injection bench: frame 9, whose
-# select opens at 191.012 us and is sampled 4 ns before it ends
-FRAME_START = 172e-6
-RESET_OPEN  = 191.005e-6
-SAMPLE      = 191.996e-6
-Q_CAP       = "1p"
-STOP        = "192.1u"
+# Judged frames of the clocked decks, timed as in the injection bench: frame n
+# starts at 20n - 8 us, and its select opens at 20n + 11.012 us and is sampled
+# 4 ns before it ends. The 2 nA pixel needs seven frames to settle, and the
+# 30 nA pixel five.
+CHARGE_FRAME  = 7
+READOUT_FRAME = 5
+Q_CAP         = "1p"
+
+
+def frame_times(frame):
+    """Start of the averaging window, reset opening, sample and stop, in s."""
+    reset_open = (20 * frame + 11) * 1e-6
+    return (reset_open - 19e-6, reset_open + 5e-9, reset_open + 0.996e-6,
+            f"{(reset_open + 1.1e-6) * 1e6:.1f}u")
+
 
 RUN_MINUTES = 20
 
@@ -221,18 +229,19 @@ def pixel_readout_deck(header, netlist):
                   f"CQ{index}    bus{index}   qo{index}    {Q_CAP}",
                   f"SQ{index}    bus{index}   qo{index}    rst 0 swq"]
     lines += [""] + phase_lines(True)
+    start, reset_open, sample, stop = frame_times(CHARGE_FRAME)
     saves = " ".join([f"v(in{k}) i(vsns{k}) v(qo{k})" for k in range(len(PIXEL_CURRENTS))])
-    body = [f"save {saves} v(bush)", f"tran 10n {STOP}"]
+    body = [f"save {saves} v(bush)", f"tran 10n {stop}"]
     for index in range(len(PIXEL_CURRENTS)):
         body += [f"let iin{index} = 1",
                  f"let vin{index} = 1",
                  f"let qa{index} = 10",
                  f"let qb{index} = 10",
                  f"let vq{index} = v(qo{index})-v(bush)",
-                 f"meas tran iin{index} avg i(vsns{index}) from={FRAME_START} to={FRAME_START + 20e-6}",
-                 f"meas tran vin{index} avg v(in{index}) from={FRAME_START} to={FRAME_START + 20e-6}",
-                 f"meas tran qa{index} find vq{index} at={RESET_OPEN}",
-                 f"meas tran qb{index} find vq{index} at={SAMPLE}",
+                 f"meas tran iin{index} avg i(vsns{index}) from={start:.6g} to={start + 20e-6:.6g}",
+                 f"meas tran vin{index} avg v(in{index}) from={start:.6g} to={start + 20e-6:.6g}",
+                 f"meas tran qa{index} find vq{index} at={reset_open:.6g}",
+                 f"meas tran qb{index} find vq{index} at={sample:.6g}",
                  f"if iin{index} = 1 or vin{index} = 1 or qa{index} = 10 or qb{index} = 10",
                  "  echo \"error: a measure of the charge-amplifier frame did not run\"",
                  "  quit 1",
@@ -290,13 +299,14 @@ def readout_deck(header, netlist, current):
               "RTLO   lo     0      50",
               "XLOAD  out    0      cparasitic c=2p",
               ""] + phase_lines(True)
+    start, _, sample, stop = frame_times(READOUT_FRAME)
     body = ["save v(out) v(vbus) i(vsns)",
-            f"tran 10n {STOP}",
+            f"tran 10n {stop}",
             "let iin = 1",
             "let vs = 10",
-            f"meas tran iin avg i(vsns) from={FRAME_START} to={FRAME_START + 20e-6}",
+            f"meas tran iin avg i(vsns) from={start:.6g} to={start + 20e-6:.6g}",
             "let vdiff = v(out)-v(vbus)",
-            f"meas tran vs find vdiff at={SAMPLE}",
+            f"meas tran vs find vdiff at={sample:.6g}",
             "if iin = 1 or vs = 10",
             "  echo \"error: a measure of the judged frame did not run\"",
             "  quit 1",

@@ -343,3 +343,28 @@ Setup and hold slack of 0.0000 ns at both corners (make flow).
   printed as zero at four decimals and would have passed the rows at their limit of 0 ns.
   Fix: the script reads sta::worst_slack -max and -min, which return the Liberty's time unit (ns), and
   now prints 1598.218 and 0.091 ns.
+
+1.11 Behavioural model
+----------------------
+
+The model read the 30 nA output 0.85% below the transistors (model bench, tt), and its select-phase
+charge grew with current, from -5.1 fC at 2 nA to -14.5 fC at 50 nA.
+  Cause: the pixel's charge was taken as the integral of the current in a source that held the bus
+  at V_BUS. Most of that charge arrives in a step of a few nanoseconds as SEL closes, and the measure's
+  trapezoidal sum over the stored points missed about 1% of it.
+  Fix: each pixel of the block deck is read by an ideal charge amplifier of the bench (1 pF, gain
+  1e6, reset with RST), so the charge is read as a voltage. The select-phase charge is then -4.93,
+  -4.97 and -5.08 fC at 2, 10 and 50 nA, and the model reads the 30 nA output 0.14% above the
+  transistors at tt, 0.14% at ss_cold and 0.13% at ff_hot. The charge deck was later judged at
+  frame 7 and the 30 nA readout at frame 5 in place of frame 9, which took the bench from 106 s to
+  71 s at tt and moved the agreement by at most 0.006%.
+
+The amplifier's planted fault (XMPCT drawn at l = 1 um) lowered A_OL at VDD - 0.35 V from 79.9 to
+71.9 dB at tt, and from 75.5 to 69.6 dB at ff_hot (core bench), so it would have failed the 70 dB row
+aol_swing at ff_hot alone, by 0.4 dB.
+  Cause: the slip moves VCP by less than the margin that the bias leaves the output mirror at tt and
+  ss_cold.
+  Fix: none to the design. The fault is judged by amp_gain_loss, the model's 1 / (A_OL beta) at the
+  top of the swing held to the 0.15% that the trimmed-gain budget gives the amplifier's gain drift. It
+  reads 0.083, 0.061 and 0.138% without the fault at tt, ss_cold and ff_hot, and 0.209% at tt with it
+  (model bench).

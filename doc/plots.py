@@ -59,7 +59,7 @@ NOISE_TERMS = (("kfb_e", "C_FB reset", "C_FB\nreset"),
                ("mirror_e", "pixel mirror on C_INT", "mirror"))
 
 FIGURE = re.compile(r"^\s*([A-Za-z_]\w*)\s*=\s*([-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?)(?:\s|$)")
-POINT_FOLDER = re.compile(r"^(?P<corner>.+)_vdd_(?P<vdd>[-+.\d]+)_temp_(?P<temp>[-+.\d]+)$")
+POINT_FOLDER = re.compile(r"^(?P<corner>.+?)_temp_(?P<temp>[-+.\d]+)_vdd_(?P<vdd>[-+.\d]+)$")
 
 
 class PlotError(Exception):

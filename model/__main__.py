@@ -92,7 +92,7 @@ def output(p, run, sources):
 def trim(p, run, sources):
     rows = []
     for vdd, temp in HOLD_POINTS:
-        folder = f"{p['corner']}_vdd_{vdd:g}_temp_{temp:g}"
+        folder = f"{p['corner']}_temp_{temp:g}_vdd_{vdd:.1f}"
         measured, log = figures(run, "trim", folder)
         if log:
             sources.append(log)

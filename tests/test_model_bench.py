@@ -76,3 +76,13 @@ def test_missing_figure_fails(tmp_path, monkeypatch):
     Done.stdout = "aol_0 = 1e4\ndeck_done = 1\nError: no such vector\n"
     with pytest.raises(model_bench.BenchError, match="stopped"):
         model_bench.simulate(tmp_path, "deck", "title\n", ["aol_0"])
+
+
+def test_frame_times_match_the_injection_bench():
+    # Frame 9 of the injection bench: window 172 to 192 us, sample at 191.996 us
+    start, reset_open, sample, stop = model_bench.frame_times(9)
+    assert start == pytest.approx(172e-6)
+    assert reset_open == pytest.approx(191.005e-6)
+    assert sample == pytest.approx(191.996e-6)
+    assert stop == "192.1u"
+    assert model_bench.frame_times(5)[2] == pytest.approx(111.996e-6)

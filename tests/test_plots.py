@@ -88,7 +88,7 @@ def test_sim_layout(tmp_path):
 def test_trim_at_own_point(tmp_path):
     run = copy_case(tmp_path)
     trim = run / "spec" / "trim"
-    shutil.move(trim / "ss_cold_vdd_3.0_temp_0", trim / "ss_cold")
+    shutil.move(trim / "ss_cold_temp_0_vdd_3.0", trim / "ss_cold")
     result = plots(run, tmp_path / "doc")
     assert result.returncode == 0, result.stderr
     assert "spec/trim/ss_cold/command.log" in result.stdout
