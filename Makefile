@@ -77,7 +77,7 @@ pending:
 RUN ?= build/signoff/kaimir
 
 plots:
-	$(PYTHON) doc/plots.py $(RUN) --out doc
+	$(PYTHON) doc/plots.py $(RUN) --out doc $(if $(LABEL),--label "$(LABEL)")
 
 clean:
 	rm -rf build

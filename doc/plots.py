@@ -73,6 +73,7 @@ class Run:
     def __init__(self, folder):
         self.folder = pathlib.Path(folder)
         self.read = []
+        self.label = str(self.folder)
 
     def bench(self, name):
         candidates = (self.folder / "spec" / name,
@@ -197,7 +198,7 @@ def figure(rows=1, columns=1, **options):
 
 
 def finish(fig, run, path):
-    fig.text(0.01, 0.01, f"run {run.folder}, {run.date()}", fontsize=7, color="0.4")
+    fig.text(0.01, 0.01, f"run {run.label}, {run.date()}", fontsize=7, color="0.4")
     fig.tight_layout(rect=(0, 0.03, 1, 1))
     fig.savefig(path, dpi=100)
     plt.close(fig)
@@ -440,6 +441,7 @@ def main(argv=None):
     parser = argparse.ArgumentParser(description="Datasheet plots from one sign-off run")
     parser.add_argument("run", help="run folder, such as build/signoff/kaimir")
     parser.add_argument("--out", default=str(ROOT / "doc"), help="folder for the PNGs")
+    parser.add_argument("--label", help="the run's name in each figure, in place of its folder")
     arguments = parser.parse_args(argv)
 
     folder = pathlib.Path(arguments.run)
@@ -453,6 +455,8 @@ def main(argv=None):
     failed = []
     for name, plot in PLOTS:
         run = Run(folder)
+        if arguments.label:
+            run.label = arguments.label
         try:
             plot(run, out / name)
         except PlotError as error:

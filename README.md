@@ -39,13 +39,14 @@ is drawn, and every bench simulates it from its extracted layout.
 
 ## 2. Results
 
-Every figure below comes from one run of `bash .ci/run` on a clean clone of commit 32e0e70 (`signoff run`
-on signoff/core.toml and signoff/kaimir.toml, 2026-12-23, 40 min 40 s on 8 cores, with an empty HOME),
-unless a section names another run. The amplifier, the reset switch and the C_FB bank are simulated from
+Every figure below comes from one run of `bash .ci/run` on a clean clone of commit be6e76d (`signoff run`
+on signoff/core.toml and signoff/kaimir.toml, 2026-12-23, 45 min 18 s on 8 cores, with an empty HOME),
+unless a section names another run. The datasheet (doc/datasheet.rst) states every figure with its
+source and carries the main curves. The amplifier, the reset switch and the C_FB bank are simulated from
 their extracted layouts (capacitance only, parallel fingers merged by `make extract`), and every other
 block from its schematic. The sign-off tool labels a row "met on the schematic" whenever its bench holds
-any schematic cell, and its notes name the cells simulated from SPICE, which never include the core. No
-figure comes from the model yet, because it does not exist.
+any schematic cell, and its notes name the cells simulated from SPICE, which never include the core.
+Figures of the behavioural model are marked as such.
 
 The judged frame is the first one marked VALID, which starts 136 us after the start of the supply ramp.
 Its eight readings at tt (VOUT minus V_BUS at the end of each select, trim code 16) are given in the
@@ -63,8 +64,8 @@ following table, with the ideal I x T_INT / 1 pF.
 | 7 | 50 | 0.986431 | 1.00 |
 
 The worst error is 1.36% of full scale (pixel 7) and the readings lie within 0.020% of full scale of a
-straight line, so the error is a gain error, about a third of it from the untrimmed C_FB of 1.0048 pF at
-code 16. The largest change of any detector node between the frame's two select ends is 0.091 mV at
+straight line, so the error is a gain error, of which 0.93% is the untrimmed C_FB of 1.0093 pF at code
+16 with the open reset switch in parallel (model bench). The largest change of any detector node between the frame's two select ends is 0.091 mV at
 tt, 0.109 mV at ss_cold and 0.280 mV at ff_hot (row frame_drift, at most 0.3 mV).
 
 The rows of the specification and of the project's own configuration are listed in the following
@@ -84,10 +85,11 @@ table, with the worst corner and the source of the figure (extracted core or sch
 | logic_bench, logic_reset | 0 | 0 | Icarus | logic | met |
 | input_noise, electrons_rms (stretch) | at most 1500 e- | 2524 | ss_cold | extracted core | missed |
 | injector_dnl, dnl_lsb (stretch) | at most 0.5 LSB | 0.279 | 30 samples, tt | schematic | met |
-| model_agreement | | none | | | not built |
+| model_agreement, error_pct | at most 1.5% | 0.141 | ss_cold | model against extracted core | met (0.138 at tt, 0.126 at ff_hot) |
 | flow_violations, violations | 0 | 0 | routed sequencer | ORFS | met |
 | setup_slack, setup_slack_ns | at least 0 ns | 1598.218 | slow, 5% derate | ORFS | met |
 | hold_slack, hold_slack_ns | at least 0 ns | 0.091 | fast, 5% derate | ORFS | met |
+| amp_gain_loss (own, 1 / (A_OL beta) at VDD - 0.35 V) | at most 0.15% | 0.138 | ff_hot | model parameter, extracted amplifier | met |
 | detector_bias_mean (own) | within 5 mV | 0.010 | 30 samples, tt | schematic | met |
 | vpix_phase_margin, vpix_gain_margin (own) | at least 60 deg, 10 dB | 82.5, 22.9 | tt, ss_cold | schematic | met |
 | gref_phase_margin, gref_gain_margin (own) | at least 60 deg, 10 dB | 80.7, 39.1 | ss_cold, ff_hot | schematic | met |
@@ -186,14 +188,17 @@ at 0 C (-0.84 mV), so no miss is carried into signoff/kaimir.toml.
 
 ### 2.4 Bench times
 
-The CI run took 40 min 40 s on 8 cores, against the 30 minutes aimed at. The wall time of each run, one
-ngspice thread a run with every core busy, is given in the following table.
+The CI run on be6e76d took 45 min 18 s on 8 cores, of which the spec check took 41 min 12 s and the
+planted faults 3 min 31 s, against the 30 minutes aimed at. The wall time of each run, one ngspice thread
+a run with every core busy, is given in the following table.
 
 | Bench | Runs | Time a run |
 |---|---|---|
-| trim | 12 points | 16 to 17.5 min (fit 10 to 11 min, hold 6 to 7 min) |
-| frame | 3 corners | 15 min |
-| drivers | 3 corners | 4.8 to 6.1 min |
+| trim | 12 points | 16.5 to 17.7 min (fit 10.0 to 11.3 min, hold 6.3 to 7.2 min) |
+| frame | 3 corners | 15.3 to 15.7 min |
+| drivers | 3 corners | 5.1 min at tt |
+| model | 3 corners | 95 to 102 s (71 s at tt on 05f46d1, run alone, after its judged frames were moved earlier) |
+| flow | once, two threads | 71 s |
 | startup, startup_fast, startup_slow | 3 corners each, 10 samples | 0.9 to 1.6 min |
 | pixel, powerup | 3 corners each | 1.1 to 1.6 min |
 | injection, injection_low | 3 corners each | 42 to 45 s |
@@ -225,6 +230,21 @@ The routed block covers 19,987 um2 and holds 324 cells, of which 42 are flip-flo
 buffers and 9 are clock buffers. The worst hold path runs from SELEN[7] to HOLD[7] at the fast corner.
 The flow takes about 65 s with two threads.
 
+### 2.6 Behavioural model
+
+The model under model/ predicts each sample as V - V_BUS = (eta(I, R_sh) I T_INT + Q_sel(I)) /
+(C_FB(code) (1 + 1 / (A_OL beta))) + V_os, with one function a quantity. The model bench
+(benches/model_bench.py, a command bench over the amplifier, reset switch, C_FB, pixel, bias and gate
+reference) runs short block decks at each corner: A_OL over the swing, the unity-gain frequency and the
+input noise density of the extracted amplifier at the corner and at the trim's five points of supply
+and temperature, C_FB of every code with the open reset switch, the summing-node capacitance, the
+pixel's static bias and input conductance, the clocked pixel's charge and mean detector bias into an
+ideal charge amplifier at 2, 10 and 50 nA, and the core's offset after reset. It writes params.json,
+predicts the 30 nA output and compares it with one pixel at 30 nA read through the amplifier on
+transistors. In the CI run on be6e76d the model read 0.592090 V against 0.591272 V at tt. `make
+model` prints the model's tables at typical beside any transistor run under build/, and doc/datasheet.rst
+section 6 compares its figures with the benches'.
+
 ## 3. Sign-off
 
 The project needs the tool `signoff` (installed on the project's machines), which judges every row of
@@ -247,11 +267,14 @@ The following commands do all the set-up and checking on a fresh machine.
 | `make test` | runs the trim procedure's tests and `signoff run` on each configuration in signoff/, after printing signoff/pending |
 | `make logic` | runs the sequencer's self-checking bench in Icarus |
 | `make flow` | places and routes the sequencer into build/flow and prints violations, setup_slack_ns and hold_slack_ns |
+| `make model` | runs the model bench at typical and prints the model's tables, with the transistor figures of any run under build/signoff/kaimir beside them |
+| `make plots RUN=folder LABEL=name` | draws the datasheet's curves in doc/ from one sign-off run's logs and the model's parameter files |
 | `make layout`, `make layout-png` | draws the core into build/gds, and renders the pictures in doc/ |
 | `make extract` | extracts the core and merges its parallel fingers into build/merged, for the channel's benches |
 | `make crossings` | runs crossings/kaimir_cross.toml, outside CI |
 | `bash .ci/run` | the CI entry point, which installs what it needs and calls `make test` |
 
 The sequencer runs in ngspice's d_cosim under Icarus Verilog and reaches the level shifters through
-the kit's sg13g2_buf_1 cells at VDDD. Failures met in design are noted in doc/failures.rst, and the
-design review's findings with the runs that cover them are in doc/design_review.rst.
+the kit's sg13g2_buf_1 cells at VDDD. The datasheet is doc/datasheet.rst. Failures met in design are
+noted in doc/failures.rst, and the design review's findings with the runs that cover them are in
+doc/design_review.rst.
