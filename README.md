@@ -69,7 +69,8 @@ straight line, so the error is a gain error, of which 0.93% is the untrimmed C_F
 tt, 0.109 mV at ss_cold and 0.280 mV at ff_hot (row frame_drift, at most 0.3 mV).
 
 The rows of the specification and of the project's own configuration are listed in the following
-table, with the worst corner and the source of the figure (extracted core or schematic only).
+table, with the worst corner and the source of the figure: extracted core where the bench holds the
+core, schematic where it holds none (bias, gate reference, injector, drivers and power-up benches).
 
 | Row | Limit | Worst | Where | Source | Status |
 |---|---|---|---|---|---|
@@ -77,11 +78,11 @@ table, with the worst corner and the source of the figure (extracted core or sch
 | inl, inl_pct | at most 0.5% FS | 0.032 | ff_hot | extracted core | met |
 | power, power_mw | at most 1.3 mW | 0.464 | tt | extracted core | met |
 | gain_error_trimmed, gain_error_pct | within 1% | -0.352 | ss_cold, 70 C, 3.6 V | extracted core | met at all 12 points |
-| injection_efficiency, eta_pct | at least 95% | 99.964 | tt | schematic | met |
-| detector_bias_sigma, vdet_mv | at most 2 mV | 0.935 | 30 samples, tt | schematic | met |
+| injection_efficiency, eta_pct | at least 95% | 99.964 | tt | extracted core | met |
+| detector_bias_sigma, vdet_mv | at most 2 mV | 0.935 | 30 samples, tt | extracted core | met |
 | settling, error_pct | at most 0.1% | 0.0024 | ff_hot | extracted core | met |
 | phase_margin, pm_deg | at least 60 deg | 67.37 | ff_hot (reset loop) | extracted core | met |
-| startup, time_us | at most 100 us | 63 | ff_hot | schematic | met (59 at tt, 55 at ss_cold) |
+| startup, time_us | at most 100 us | 63 | ff_hot | extracted core | met (59 at tt, 55 at ss_cold) |
 | logic_bench, logic_reset | 0 | 0 | Icarus | logic | met |
 | input_noise, electrons_rms (stretch) | at most 1500 e- | 2524 | ss_cold | extracted core | missed |
 | injector_dnl, dnl_lsb (stretch) | at most 0.5 LSB | 0.279 | 30 samples, tt | schematic | met |
@@ -90,21 +91,21 @@ table, with the worst corner and the source of the figure (extracted core or sch
 | setup_slack, setup_slack_ns | at least 0 ns | 1598.218 | slow, 5% derate | ORFS | met |
 | hold_slack, hold_slack_ns | at least 0 ns | 0.091 | fast, 5% derate | ORFS | met |
 | amp_gain_loss (own, 1 / (A_OL beta) at VDD - 0.35 V) | at most 0.15% | 0.138 | ff_hot | model parameter, extracted amplifier | met |
-| detector_bias_mean (own) | within 5 mV | 0.010 | 30 samples, tt | schematic | met |
+| detector_bias_mean (own) | within 5 mV | 0.010 | 30 samples, tt | extracted core | met |
 | vpix_phase_margin, vpix_gain_margin (own) | at least 60 deg, 10 dB | 82.5, 22.9 | tt, ss_cold | schematic | met |
 | gref_phase_margin, gref_gain_margin (own) | at least 60 deg, 10 dB | 80.7, 39.1 | ss_cold, ff_hot | schematic | met |
 | gref_error (own) | within 5 mV | 4.73 | ff_hot | schematic | met |
 | vpix_error (own) | at most 20 mV | 4.28 | ff_hot | schematic | met |
 | vtc_level (own) | 0.6 to 0.8 V | 0.794 | ss_cold | schematic | met |
-| detector_bias_2na, detector_bias_50na (own) | within 1 mV | -0.65, 0.49 | ff_hot | schematic | met |
-| cint_leakage_h, cint_leakage_l (own) | at most 10 pA | 0.40, 4.94 | ff_hot | schematic | met |
+| detector_bias_2na, detector_bias_50na (own) | within 1 mV | -0.65, 0.49 | ff_hot | extracted core | met |
+| cint_leakage_h, cint_leakage_l (own) | at most 10 pA | 0.40, 4.94 | ff_hot | extracted core | met |
 | drivers_gap (own) | at least 5 ns | 14.1 | ff_hot | schematic | met |
 | power_up_hold (own) | at most 0.3 V | 0.168 | ss_cold | schematic | met |
 | rst_sel_gap (own) | at least 5 ns | 14.1 | ff_hot | extracted core | met |
 | frame_drift (own) | at most 0.3 mV | 0.280 | ff_hot | extracted core | met |
-| injection_2na (own, 2 nA and 10 Mohm) | at least 95% | 97.79 | ss_cold | schematic | met |
-| startup_mismatch (own, 10 samples at tt) | at most 100 us | 61 | sample 7 | schematic | met (57 to 61) |
-| startup_fast_ramp, startup_slow_ramp (own, 1 and 50 us) | at most 100 us | 63, 63 | ff_hot | schematic | met |
+| injection_2na (own, 2 nA and 10 Mohm) | at least 95% | 97.79 | ss_cold | extracted core | met |
+| startup_mismatch (own, 10 samples at tt) | at most 100 us | 61 | sample 7 | extracted core | met (57 to 61) |
+| startup_fast_ramp, startup_slow_ramp (own, 1 and 50 us) | at most 100 us | 63, 63 | ff_hot | extracted core | met |
 
 The settle bench also prints the time from SEL closing until the output stays within 0.1% of its step,
 which is 396 to 404 ns at code 0 and 306 to 316 ns at code 31 over the three corners. The loop bench's
