@@ -171,6 +171,17 @@ def bias_lines():
             ""]
 
 
+def core_lines():
+    """Bus, amplifier, reset switch and C_FB at code 16, loaded by the next stage."""
+    return ["XBUS   bus    0      cparasitic c=5p",
+            "XAMP   vbus   bus    out ibamp vdd 0 kaimir_amp",
+            "XRST   bus    out    rst vdd 0 kaimir_rst",
+            "XCFB   bus    out    vbus lo lo lo lo hi vdd 0 kaimir_cfb",
+            "RTHI   vdd    hi     50",
+            "RTLO   lo     0      50",
+            "XLOAD  out    0      cparasitic c=2p"]
+
+
 def phase_lines(with_reset):
     """Clamp until 10 us, then slot 0 of every 20 us frame, as in the injection bench."""
     lines = ["VSELC  selc   0      pwl(0 {vdd} 10u {vdd} 10.002u 0)",
@@ -257,14 +268,8 @@ def core_offset_deck(header, netlist):
     """Output after reset with no pixel selected, code 16."""
     lines = top("Kaimir model: readout offset after reset", header, netlist)
     lines += bias_lines()
-    lines += ["XBUS   bus    0      cparasitic c=5p",
-              "XAMP   vbus   bus    out ibamp vdd 0 kaimir_amp",
-              "XRST   bus    out    rst vdd 0 kaimir_rst",
-              "XCFB   bus    out    vbus lo lo lo lo hi vdd 0 kaimir_cfb",
-              "RTHI   vdd    hi     50",
-              "RTLO   lo     0      50",
-              "XLOAD  out    0      cparasitic c=2p",
-              "VRSTS  rsts   0      pulse({vdd} 0 11u 2n 2n 1.008u 2u)",
+    lines += core_lines()
+    lines += ["VRSTS  rsts   0      pulse({vdd} 0 11u 2n 2n 1.008u 2u)",
               "RRST   rsts   rst    50",
               "XWRST  rst    0      cparasitic c=30f",
               ""]
@@ -290,15 +295,8 @@ def readout_deck(header, netlist, current):
               f"IDET   det    0      {current:.4g}",
               "RSH    det    0      100meg",
               "XCDET  det    0      cparasitic c=1p",
-              "XPIX   in     0      vpix bus vbus sel hold gref 0 kaimir_pixel",
-              "XBUS   bus    0      cparasitic c=5p",
-              "XAMP   vbus   bus    out ibamp vdd 0 kaimir_amp",
-              "XRST   bus    out    rst vdd 0 kaimir_rst",
-              "XCFB   bus    out    vbus lo lo lo lo hi vdd 0 kaimir_cfb",
-              "RTHI   vdd    hi     50",
-              "RTLO   lo     0      50",
-              "XLOAD  out    0      cparasitic c=2p",
-              ""] + phase_lines(True)
+              "XPIX   in     0      vpix bus vbus sel hold gref 0 kaimir_pixel"]
+    lines += core_lines() + [""] + phase_lines(True)
     start, _, sample, stop = frame_times(READOUT_FRAME)
     body = ["save v(out) v(vbus) i(vsns)",
             f"tran 10n {stop}",
