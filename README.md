@@ -252,11 +252,20 @@ The project needs the tool `signoff` (installed on the project's machines), whic
 the specification's locked limits (signoff/kaimir.limits.toml, an unchanged copy) and the project's own
 rows in signoff/kaimir.toml against the benches. Only its last line SIGNOFF PASS is signed off.
 SIGNOFF OPEN means that everything that failed is listed in signoff/pending, which CI prints. The CI run
-on 32e0e70 ended with "SIGNOFF PASS core" and "SIGNOFF OPEN kaimir (not signed off): 2 passed; open:
-spec", open only on the model and the sequencer's flow, which are not built yet. Both planted faults of
-this stage were caught: one C_FB unit left open in the layout script fails the core's LVS, and the
-pixel's M_P1 drawn twice as wide fails detector_bias_2na (18 mV at tt). The behavioural model, the
-model's fault, the logic fault and the datasheet stand in signoff/pending.
+on be6e76d ended with "SIGNOFF PASS core: 6 passed; not applicable: lef, rebuilt, goals" and "SIGNOFF
+PASS kaimir: 3 passed; not applicable: logic, liberty, arcs, reference, rebuilt, goals". All four planted
+faults were caught: one C_FB unit left open in the layout script fails the core's LVS, the pixel's M_P1
+drawn twice as wide fails detector_bias_2na, XMPCT of the amplifier drawn at l = 1 um fails
+amp_gain_loss through the model's A_OL parameter, and HOLD released one slot early fails the sequencer's
+bench.
+
+`signoff run --release` was run once on a clean clone of 05f46d1 (2026-12-23, empty HOME, 50 min 38 s
+for both configurations on 8 cores). Its last lines were "SIGNOFF PASS core: 6 passed; not applicable:
+lef, rebuilt, goals" and "SIGNOFF PASS kaimir: 3 passed; not applicable: logic, liberty, arcs,
+reference, rebuilt, goals", with no open item of the tool's. The project's own rows of signoff/pending
+stay open: cfb_step (the plan's C_FB step budget, which no binary bank can meet), input_noise (the
+stretch row, 2524 e- rms at ss_cold against 1500), pixel_push (the positive push at the S_P reclose)
+and ci_time (CI over the 30 minutes aimed at).
 
 ## 4. Use
 
