@@ -259,7 +259,7 @@ drawn twice as wide fails detector_bias_2na, XMPCT of the amplifier drawn at l =
 amp_gain_loss through the model's A_OL parameter, and HOLD released one slot early fails the sequencer's
 bench.
 
-`signoff run --release` was run once on a clean clone of 05f46d1 (2026-12-23, empty HOME, 50 min 38 s
+`signoff run --release` was run once on a clean clone of 05f46d1 (2026-12-23, 50 min 38 s
 for both configurations on 8 cores). Its last lines were "SIGNOFF PASS core: 6 passed; not applicable:
 lef, rebuilt, goals" and "SIGNOFF PASS kaimir: 3 passed; not applicable: logic, liberty, arcs,
 reference, rebuilt, goals", with no open item of the tool's. The project's own rows of signoff/pending
