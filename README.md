@@ -190,7 +190,9 @@ at 0 C (-0.84 mV), so no miss is carried into signoff/kaimir.toml.
 ### 2.4 Bench times
 
 The CI run on be6e76d took 45 min 18 s on 8 cores, of which the spec check took 41 min 12 s and the
-planted faults 3 min 31 s, against the 30 minutes aimed at. The wall time of each run, one ngspice thread
+planted faults 3 min 31 s, against the 30 minutes aimed at. The CI run on ed24566, with the shorter
+model bench, took 47 min 57 s (spec 44 min 42 s, faults 2 min 37 s) with the same figures apart from
+model_agreement (0.141, 0.136 and 0.127% at tt, ss_cold and ff_hot). The wall time of each run, one ngspice thread
 a run with every core busy, is given in the following table.
 
 | Bench | Runs | Time a run |
