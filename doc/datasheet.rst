@@ -13,7 +13,7 @@ amplifier with a 5-bit trimmed feedback capacitor C_FB converts it to VOUT = V_B
 with T_INT = 20 us and C_FB = 1 pF, which is 1.0 V at 50 nA. A ninth pixel takes a 4-bit test current
 for production trim, and a SystemVerilog sequencer times select, hold, reset and test injection.
 
-The channel's features are listed below.
+The channel's features are listed below, with the figures of the CI run on be6e76d (section 4).
 
 - Detector held at zero bias, injection efficiency 99.96% or more at 10 nA and 100 Mohm
 - Gain set by C_FB alone, since C_INT, the bus and the parasitics drop out in periodic steady state

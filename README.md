@@ -220,8 +220,8 @@ ihp-sg13g2, which repairs it at the slow (1.08 V, 125 C) and fast (1.32 V, -40 C
 flow/kaimir_seq_flow.py runs it into build/flow and then times the routed design in its own OpenROAD
 session, one corner's Liberty at a time, with the extracted parasitics and a derate of 0.95 early and
 1.05 late. The clock is CLK at 500 kHz. Every input and output is given a fifth of the period, with a
-clock uncertainty of 0.5 ns for setup and 0.1 ns for hold. The results of one run are given in the
-following table.
+clock uncertainty of 0.5 ns for setup and 0.1 ns for hold. The results of the CI run on ed24566 (flow
+bench, command.log) are given in the following table.
 
 | Figure | Slow | Fast | Judged |
 |---|---|---|---|
@@ -230,7 +230,7 @@ following table.
 | Worst hold slack (ns) | 0.355 | 0.091 | 0.091 |
 
 The routed block covers 19,987 um2 and holds 324 cells, of which 42 are flip-flops, 65 are repair
-buffers and 9 are clock buffers. The worst hold path runs from SELEN[7] to HOLD[7] at the fast corner.
+buffers and 9 are clock buffers (the flow's own reports of one `signoff sim` run of the flow bench). The worst hold path runs from SELEN[7] to HOLD[7] at the fast corner.
 The flow takes about 65 s with two threads.
 
 ### 2.6 Behavioural model
