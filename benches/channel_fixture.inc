@@ -4,21 +4,22 @@
 .include $ROOT/netlists/kaimir_channel.sp
 .include $ROOT/netlists/kaimir_seq.sp
 
+.include $ROOT/benches/timing.inc
+
 * ---- Supplies ------------------------------------------------------------------
-* VDD and VDDD ramp together over 5 us; V_BUS follows at half of VDD.
-VDD   vdd    0      pwl(0 0 5u {vdd})
-VDDD  vddd   0      pwl(0 0 5u {vddd})
-VBS   vbss   0      pwl(0 0 5u {vdd/2})
+* VDD and VDDD ramp together; V_BUS follows at half of VDD.
+VDD   vdd    0      pwl(0 0 {t_ramp} {vdd})
+VDDD  vddd   0      pwl(0 0 {t_ramp} {vddd})
+VBS   vbss   0      pwl(0 0 {t_ramp} {vdd/2})
 RBS   vbss   vbus   50
 IBS   vdd    ibias  5u
 RIBS  vdd    ibias  10meg
 VDC   detcom 0      0
 
 * ---- Clock and sequencer inputs ------------------------------------------------
-* CLK rises at 6 us + n x 2 us; RST_N is released in a select phase at 13.5 us.
-VCK   clks   0      pulse(0 {vddd} 6u 2n 2n 998n 2u)
+VCK   clks   0      pulse(0 {vddd} {t_clk0} 2n 2n {t_phase - 2n} {t_slot})
 RCK   clks   clk    50
-VRN   rsts   0      pwl(0 0 13.5u 0 13.502u {vddd})
+VRN   rsts   0      pwl(0 0 {t_rstn} 0 {t_rstn + 2n} {vddd})
 RRN   rsts   rst_n  50
 RTS   test   0      50
 RMS   meas   0      50

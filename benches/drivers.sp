@@ -3,20 +3,18 @@ Kaimir drivers: level shifters and phase gating behind the sequencer
 *  drivers.sp  Sequencer, level shifters and phase gating
 * ------------------------------------------------------------------------------
 
+.include $ROOT/benches/timing.inc
+
 * ---- Supplies ------------------------------------------------------------------
-* Both supplies ramp from 0 V together and are up at 10 us.
-VDD   VDD   0     PWL(0 0 10u {vdd})
-VDDD  vddd  0     PWL(0 0 10u {vddd})
-VBS   VBUSS 0     PWL(0 0 10u {vdd/2})
+VDD   VDD   0     PWL(0 0 {t_ramp} {vdd})
+VDDD  vddd  0     PWL(0 0 {t_ramp} {vddd})
+VBS   VBUSS 0     PWL(0 0 {t_ramp} {vdd/2})
 RBUS  VBUSS VBUS  50
 
 * ---- Logic inputs --------------------------------------------------------------
-* The clock runs through the ramp. RST_N is released in the select phase at
-* 17.5 us. The sequencer holds the clamp for two more frames, to the rise at
-* 58 us, so the blank slot follows and pixel 0 starts at 60 us.
-VCK   CKS   0     PULSE(0 {vddd} 0 2n 2n 998n 2u)
+VCK   CKS   0     PULSE(0 {vddd} {t_clk0} 2n 2n {t_phase - 2n} {t_slot})
 RCK   CKS   clk   50
-VRS   RSS   0     PWL(0 0 17.5u 0 17.502u {vddd})
+VRS   RSS   0     PWL(0 0 {t_rstn} 0 {t_rstn + 2n} {vddd})
 RRS   RSS   rst_n 50
 VLO   LOS   0     0
 RLO   LOS   LO    50
@@ -129,171 +127,325 @@ save VDD vddd clk POR RST SEL0 SEL1 SEL2 SEL3 SEL4 SEL5 SEL6 SEL7 SEL8
 +    HOLD0 HOLD1 HOLD2 HOLD3 HOLD4 HOLD5 HOLD6 HOLD7 HOLD8 CLAMPH
 +    SELENH0 SELENH1 SELENH2 SELENH3 SELENH4 SELENH5 SELENH6 SELENH7 SELENH8
 +    INJENH MEASENH INJCH0 INJCH1 INJCH2 INJCH3 TRIMH0 TRIMH1 TRIMH2 TRIMH3 TRIMH4
-+    xnov.clkh xnov.psx d_clamp d_valid d_selen0 d_selen1 d_selen2 d_selen3 d_selen4
-+    d_selen5 d_selen6 d_selen7 d_selen8 d_hold0 d_hold8 i(VDD) i(VDDD)
++    xnov.clkh xnov.psx d_clamp d_valid
++    d_selen0 d_selen1 d_selen2 d_selen3 d_selen4 d_selen5 d_selen6 d_selen7 d_selen8
++    d_hold0 d_hold1 d_hold2 d_hold3 d_hold4 d_hold5 d_hold6 d_hold7 d_hold8 i(VDD) i(VDDD)
 
-* The frame bench's steps, so that the time points per slot carry over
+* The frame bench's steps, so that the time points per slot carry over.
+* The run covers the clamp and two frames read after it.
 set xtrtol=3
-tran 5n 101u 0 10n
+let tstop = t_read + 2 * t_frame + 1u
+tran 5n $&tstop 0 10n
+let tlast = time[length(time) - 1]
+if tlast < tstop - 1n
+  echo "error: transient stopped at $&tlast s"
+  quit 1
+end
 
 * ---- Thresholds ----------------------------------------------------------------
-meas tran vfinal find v(VDD) at=15u
-meas tran vdddf  find v(vddd) at=15u
+let tup = t_ramp + 5u
+let vfinal = -1
+let vdddf  = -1
+meas tran vfinal find v(VDD) at=$&tup
+meas tran vdddf  find v(vddd) at=$&tup
+if vfinal < 0 or vdddf < 0
+  echo "error: supply measures did not run"
+  quit 1
+end
 let vth  = 0.1 * vfinal
 let vmid = 0.5 * vfinal
 let vin  = 0.5 * vdddf
 
 * ---- Time points ---------------------------------------------------------------
-let window = (time ge 60u) and (time lt 100u)
-let points_per_slot = mean(window) * length(window) / 20
+let tread2 = t_read + 2 * t_frame
+let window = (time ge t_read) and (time lt tread2)
+let points_per_slot = mean(window) * length(window) / (2 * slots)
 
 * ---- Power-up ------------------------------------------------------------------
-* Every output stays low until POR falls, then the clamp state sets every SEL
-* and RST and leaves every HOLD low.
+* Every output stays low until POR falls. The clamp state then sets every SEL
+* and RST to the clamp's end and keeps every HOLD, INJ_EN and MEAS_EN low
+* until the first frame read.
 let porrel = v(POR) - 0.5 * v(VDD)
-let tpor = 0
+let tpor = -1
 meas tran tpor when porrel=0 fall=1 from=0.2u
+if tpor < 0
+  echo "error: the power-up detector never released"
+  quit 1
+end
+let por_vddd = -1
 meas tran por_vddd find v(vddd) at=$&tpor
 let ramp_out = 0
 foreach n RST SEL0 SEL1 SEL2 SEL3 SEL4 SEL5 SEL6 SEL7 SEL8 HOLD0 HOLD1 HOLD2 HOLD3 HOLD4 HOLD5 HOLD6 HOLD7 HOLD8 INJENH MEASENH INJCH0 INJCH1 INJCH2 INJCH3 TRIMH0 TRIMH1 TRIMH2 TRIMH3 TRIMH4
+  let omax = -99
   meas tran omax max v($n) from=0 to=$&tpor
+  if omax = -99
+    echo "error: power-up measure of $n did not run"
+    quit 1
+  end
   if omax > ramp_out
     let ramp_out = omax
   end
 end
+let a = t_ramp + 2u
+let b = t_clamp_end - 0.1u
 let clamp_low = 99
 foreach n RST SEL0 SEL1 SEL2 SEL3 SEL4 SEL5 SEL6 SEL7 SEL8
-  meas tran omin min v($n) from=12u to=57.9u
+  let omin = 99
+  meas tran omin min v($n) from=$&a to=$&b
+  if omin = 99
+    echo "error: clamp measure of $n did not run"
+    quit 1
+  end
   if omin < clamp_low
     let clamp_low = omin
   end
 end
+let b = t_read - 0.1u
 let clamp_hold = 0
 foreach n HOLD0 HOLD1 HOLD2 HOLD3 HOLD4 HOLD5 HOLD6 HOLD7 HOLD8 INJENH MEASENH
-  meas tran omax max v($n) from=0 to=59.9u
+  let omax = -99
+  meas tran omax max v($n) from=0 to=$&b
+  if omax = -99
+    echo "error: clamp measure of $n did not run"
+    quit 1
+  end
   if omax > clamp_hold
     let clamp_hold = omax
   end
 end
 let sel_on = -1
 meas tran sel_on when v(SEL0)=$&vth rise=1
+if sel_on < 0
+  echo "error: SEL0 never rose"
+  quit 1
+end
+let sel_on_vddd = -1
 meas tran sel_on_vddd find v(vddd) at=$&sel_on
 
 * ---- Sequencer order -----------------------------------------------------------
-* Each SELEN and HOLD must turn on at its own slot and SELEN off one slot
-* later. A missing .vvp would leave every output at 0.
+* CLAMP falls at the first read, every SELEN at the clamp's end, and in each
+* frame read SELEN[k] and HOLD[k] rise at slot k and fall one and two slots
+* later. VALID stays low to the first valid frame. An edge more than 20 ns off
+* clears seq_ok, and an edge that never comes stops the deck.
 let seq_ok = 1
 let t = -1
-meas tran t when v(d_clamp)=$&vin fall=1
-if abs(t - 60u) > 20n
+meas tran t when v(d_clamp)=$&vin fall=1 from=$&t_rstn
+if t < 0
+  echo "error: CLAMP never fell"
+  quit 1
+end
+if abs(t - t_read) > 20n
+  echo "info: CLAMP fell at $&t s"
   let seq_ok = 0
 end
+let a = t_clamp_end + t_phase
 foreach k 0 1 2 3 4 5 6 7 8
-  let ts = 60u + 2u * $k
   let t = -1
-  meas tran t when v(d_selen$k)=$&vin rise=1 from=59u
-  if abs(t - ts) > 20n
+  meas tran t when v(d_selen$k)=$&vin fall=1 from=$&t_rstn
+  if t < 0
+    echo "error: SELEN$k never left the clamp"
+    quit 1
+  end
+  if abs(t - t_clamp_end) > 20n
+    echo "info: SELEN$k left the clamp at $&t s"
     let seq_ok = 0
   end
-  let t = -1
-  meas tran t when v(d_selen$k)=$&vin fall=1 from=59u
-  if abs(t - ts - 2u) > 20n
-    let seq_ok = 0
+  foreach f 1 2
+    let ts = t_read + ($f - 1) * t_frame + $k * t_slot
+    let t = -1
+    meas tran t when v(d_selen$k)=$&vin rise=$f from=$&a
+    if t < 0
+      echo "error: SELEN$k rise $f never came"
+      quit 1
+    end
+    if abs(t - ts) > 20n
+      echo "info: SELEN$k rise $f at $&t s"
+      let seq_ok = 0
+    end
+    let t = -1
+    meas tran t when v(d_selen$k)=$&vin fall=$f from=$&a
+    if t < 0
+      echo "error: SELEN$k fall $f never came"
+      quit 1
+    end
+    if abs(t - ts - t_slot) > 20n
+      echo "info: SELEN$k fall $f at $&t s"
+      let seq_ok = 0
+    end
+    let t = -1
+    meas tran t when v(d_hold$k)=$&vin rise=$f from=$&a
+    if t < 0
+      echo "error: HOLD$k rise $f never came"
+      quit 1
+    end
+    if abs(t - ts) > 20n
+      echo "info: HOLD$k rise $f at $&t s"
+      let seq_ok = 0
+    end
+    let t = -1
+    meas tran t when v(d_hold$k)=$&vin fall=$f from=$&a
+    if t < 0
+      echo "error: HOLD$k fall $f never came"
+      quit 1
+    end
+    if abs(t - ts - 2 * t_slot) > 20n
+      echo "info: HOLD$k fall $f at $&t s"
+      let seq_ok = 0
+    end
   end
 end
-let t = -1
-meas tran t when v(d_hold0)=$&vin fall=1 from=59u
-if abs(t - 64u) > 20n
-  let seq_ok = 0
+let b = tstop
+if t_valid < tstop
+  let b = t_valid
 end
-let t = -1
-meas tran t when v(d_hold8)=$&vin fall=1 from=59u
-if abs(t - 80u) > 20n
-  let seq_ok = 0
+let vmax = -99
+meas tran vmax max v(d_valid) from=$&t_rstn to=$&b
+if vmax = -99
+  echo "error: the VALID measure did not run"
+  quit 1
 end
-meas tran vmax max v(d_valid) from=58u to=100u
 if vmax > vin
+  echo "info: VALID rose before the first valid frame"
+  let seq_ok = 0
+end
+
+* Clamp state at the switch gates
+if clamp_low < 0.9 * vfinal or clamp_hold > 0.3
+  echo "info: clamp state not held at the gates"
   let seq_ok = 0
 end
 
 * ---- Level shifter delay -------------------------------------------------------
-* SELEN of slot 1, from the 1.2 V input to the VDD output, both at half swing
-meas tran ta when v(d_selen1)=$&vin rise=1 from=61u
-meas tran tb when v(SELENH1)=$&vmid rise=1 from=61u
-meas tran tc when v(d_selen1)=$&vin fall=1 from=63u
-meas tran td when v(SELENH1)=$&vmid fall=1 from=63u
+* SELEN of slot 1 of the first frame read, from the 1.2 V input to the VDD
+* output, both at half swing
+let a = t_read + t_slot - t_phase
+let c = t_read + t_slot + t_phase
+let ta = -1
+let tb = -1
+let tc = -1
+let td = -1
+meas tran ta when v(d_selen1)=$&vin rise=1 from=$&a
+meas tran tb when v(SELENH1)=$&vmid rise=1 from=$&a
+meas tran tc when v(d_selen1)=$&vin fall=1 from=$&c
+meas tran td when v(SELENH1)=$&vmid fall=1 from=$&c
+if ta < 0 or tb < 0 or tc < 0 or td < 0
+  echo "error: a shifter delay measure did not run"
+  quit 1
+end
 let ls_rise_ns = (tb - ta) * 1e9
 let ls_fall_ns = (td - tc) * 1e9
-meas tran ta when v(clk)=$&vin rise=1 from=61u
-meas tran tb when v(xnov.clkh)=$&vmid rise=1 from=61u
-meas tran tc when v(clk)=$&vin fall=1 from=61u
-meas tran td when v(xnov.clkh)=$&vmid fall=1 from=61u
+let ta = -1
+let tb = -1
+let tc = -1
+let td = -1
+meas tran ta when v(clk)=$&vin rise=1 from=$&a
+meas tran tb when v(xnov.clkh)=$&vmid rise=1 from=$&a
+meas tran tc when v(clk)=$&vin fall=1 from=$&a
+meas tran td when v(xnov.clkh)=$&vmid fall=1 from=$&a
+if ta < 0 or tb < 0 or tc < 0 or td < 0
+  echo "error: a clock shifter delay measure did not run"
+  quit 1
+end
 let clk_rise_ns = (tb - ta) * 1e9
 let clk_fall_ns = (td - tc) * 1e9
 
 * ---- Break-before-make ---------------------------------------------------------
-* Both orders in every slot of both frames, at 10% of VDD on each gate. The
-* select enable that rises with a clock edge must find the gating already shut.
+* Both orders in every slot of both frames read, at 10% of VDD on each gate.
+* The select enable that rises with a clock edge must find the gating already
+* shut. An edge outside its own slot clears seq_ok and leaves the slot out of
+* the gap.
 let gap = 1
 let margin = 1
 foreach f 0 1
   foreach k 0 1 2 3 4 5 6 7 8
-    let ts = 60u + 20u * $f + 2u * $k
-    let a = ts + 0.5u
-    let b = ts + 1.5u
+    let ts = t_read + $f * t_frame + $k * t_slot
+    let te = ts + t_slot
+    let a = ts + t_phase / 2
+    let b = ts + 1.5 * t_phase
+    let c = ts - 0.1u
     let ta = -1
-    let tb = 1
+    let tb = -1
+    let tc = -1
+    let td = -1
     meas tran ta when v(RST)=$&vth fall=1 from=$&a
     meas tran tb when v(SEL$k)=$&vth rise=1 from=$&a
-    if tb - ta < gap
-      let gap = tb - ta
-    end
-    let tc = -1
-    let td = 1
     meas tran tc when v(SEL$k)=$&vth fall=1 from=$&b
     meas tran td when v(RST)=$&vth rise=1 from=$&b
-    if td - tc < gap
-      let gap = td - tc
+    if ta < 0 or tb < 0 or tc < 0 or td < 0
+      echo "error: a break-before-make measure of SEL$k did not run"
+      quit 1
     end
-    let c = ts - 0.1u
-    let tc = 1
-    let td = -1
-    meas tran tc when v(xnov.psx)=$&vmid fall=1 from=$&c
-    meas tran td when v(SELENH$k)=$&vmid rise=1 from=$&c
-    if td - tc < margin
-      let margin = td - tc
+    let ta2 = -1
+    let tb2 = -1
+    meas tran ta2 when v(xnov.psx)=$&vmid fall=1 from=$&c
+    meas tran tb2 when v(SELENH$k)=$&vmid rise=1 from=$&c
+    if ta2 < 0 or tb2 < 0
+      echo "error: the race measure of SELENH$k did not run"
+      quit 1
+    end
+    let inslot = (ta le te) and (tb le te) and (tc le te + t_phase) and (td le te + t_phase)
+    let inslot = inslot and (ta2 le te) and (tb2 le te)
+    if inslot
+      if tb - ta < gap
+        let gap = tb - ta
+      end
+      if td - tc < gap
+        let gap = td - tc
+      end
+      if tb2 - ta2 < margin
+        let margin = tb2 - ta2
+      end
+    else
+      echo "info: a RST, SEL$k or SELENH$k edge falls outside slot $k of read frame $f"
+      let seq_ok = 0
     end
   end
 end
 
 * ---- Glitches ------------------------------------------------------------------
-* Each SEL outside its own select phase, from the clamp's end to 101 us, and RST
-* inside every select phase
+* Each SEL off its rail outside its own select phases, from the clamp's end to
+* the end of the run, and RST inside every select phase
 let sel_glitch = 0
 foreach k 0 1 2 3 4 5 6 7 8
-  let ts = 60u + 2u * $k
-  let a = 58.05u
-  let b = ts + 0.99u
-  meas tran gmax max v(SEL$k) from=$&a to=$&b
-  if gmax > sel_glitch
-    let sel_glitch = gmax
-  end
-  let a = ts + 2.01u
-  let b = ts + 20.99u
-  if b > 100.9u
-    let b = 100.9u
-  end
-  meas tran gmax max v(SEL$k) from=$&a to=$&b
-  if gmax > sel_glitch
-    let sel_glitch = gmax
+  let g = abs(v(SEL$k))
+  let s0 = t_read + $k * t_slot + t_phase
+  let s1 = s0 + t_frame
+  let a = t_clamp_end + 50n
+  foreach w 0 1 2
+    if $w = 0
+      let b = s0 - 10n
+    end
+    if $w = 1
+      let a = s0 + t_phase + 10n
+      let b = s1 - 10n
+    end
+    if $w = 2
+      let a = s1 + t_phase + 10n
+      let b = tstop - 0.1u
+    end
+    let gmax = -1
+    meas tran gmax max g from=$&a to=$&b
+    if gmax < 0
+      echo "error: a glitch measure of SEL$k did not run"
+      quit 1
+    end
+    if gmax > sel_glitch
+      let sel_glitch = gmax
+    end
   end
 end
+let g = abs(v(RST))
 let rst_glitch = 0
 foreach f 0 1
   foreach k 0 1 2 3 4 5 6 7 8
-    let a = 60u + 20u * $f + 2u * $k + 1.1u
-    let b = a + 0.89u
-    meas tran gmax max v(RST) from=$&a to=$&b
+    let a = t_read + $f * t_frame + $k * t_slot + t_phase + 0.1u
+    let b = a + t_phase - 0.11u
+    let gmax = -1
+    meas tran gmax max g from=$&a to=$&b
+    if gmax < 0
+      echo "error: a glitch measure of RST did not run"
+      quit 1
+    end
     if gmax > rst_glitch
       let rst_glitch = gmax
     end
@@ -301,8 +453,16 @@ foreach f 0 1
 end
 
 * ---- Power ---------------------------------------------------------------------
-meas tran ivdd  avg i(VDD)  from=80u to=100u
-meas tran ivddd avg i(VDDD) from=80u to=100u
+let a = t_read + t_frame
+let b = a + t_frame
+let ivdd  = 1
+let ivddd = 1
+meas tran ivdd  avg i(VDD)  from=$&a to=$&b
+meas tran ivddd avg i(VDDD) from=$&a to=$&b
+if ivdd = 1 or ivddd = 1
+  echo "error: a supply current measure did not run"
+  quit 1
+end
 
 let gap_ns          = gap * 1e9
 let race_margin_ns  = margin * 1e9

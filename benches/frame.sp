@@ -18,20 +18,23 @@ save v(vout) v(vbus) v(vdd) v(vddd) v(vbss) v(in0) v(in1) v(in2) v(in3) v(in4) v
 * 'timestep too small' on edges of the phase gating, and at 3 with a 10 ns
 * step limit it ran through and read within 0.2 mV of a run at trtol 1.
 set xtrtol=3
-tran 5n 160u 0 10n
+let tstop = t_valid + t_frame + 4u
+tran 5n $&tstop 0 10n
 
 * ---- First frame marked VALID ----------------------------------------------------
+* VALID must rise with the frame that benches/timing.inc names, and the run
+* must hold that whole frame.
 let tvalid = 1
 meas tran tvalid when v(d_valid)=0.6 rise=1
-if tvalid > 138e-6
-  echo "error: VALID did not rise in time for a whole judged frame"
+if abs(tvalid - t_valid) > 20n
+  echo "error: VALID rose at $&tvalid s, not with the first valid frame"
   quit 1
 end
-if tvalid < 20e-6
-  echo "error: VALID rose during the clamp"
+let tstart = t_valid
+if tstart + t_frame > time[length(time) - 1]
+  echo "error: the run ends inside the judged frame"
   quit 1
 end
-let tstart = 6e-6 + 2e-6 * floor((tvalid - 6e-6) / 2e-6)
 
 * ---- Slot samples ------------------------------------------------------------------
 compose idet values 2e-9 5e-9 10e-9 17e-9 25e-9 33e-9 42e-9 50e-9
@@ -43,10 +46,10 @@ let validk  = vector(8)
 let gap     = vector(16)
 let k = 0
 while k < 8
-  let tk = tstart + (k + 1) * 2e-6 - 10e-9
-  let tprev = tk - 20e-6
-  let tfall = tk - 1.5e-6
-  let tend = tk - 0.5e-6
+  let tk = tstart + (k + 1) * t_slot - 10e-9
+  let tprev = tk - t_frame
+  let tfall = tk - 1.5 * t_phase
+  let tend = tk - 0.5 * t_phase
   let vo = -99
   let vb = -99
   let vdk = -99
@@ -156,7 +159,7 @@ end
 * ---- Figures -----------------------------------------------------------------------
 * Ideal reading I x T_INT / 1 pF; errors in % of the 1.0 V full scale
 let signal = reading - vbusk
-let ideal  = idet * 20e-6 / 1e-12
+let ideal  = idet * t_frame / 1e-12
 let error  = abs(signal - ideal) * 100
 let errmax = vecmax(error)
 
@@ -180,7 +183,7 @@ let gapmin = vecmin(gap)
 
 * Mean power of every supply over the judged frame, IBIAS counted at VDD
 let tp0 = tstart
-let tp1 = tstart + 20e-6
+let tp1 = tstart + t_frame
 let psup = -v(vdd) * i(vdd) - v(vddd) * i(vddd) - v(vbss) * i(vbs)
 let pavg = -99
 meas tran pavg avg psup from=$&tp0 to=$&tp1

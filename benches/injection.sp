@@ -2,6 +2,7 @@ Kaimir pixel: injection efficiency at 10 nA with clocked readout
 * ------------------------------------------------------------------------------
 *  injection.sp  One pixel read through the charge amplifier
 * ------------------------------------------------------------------------------
+.include $ROOT/benches/timing.inc
 
 * ---- Supplies and bias ---------------------------------------------------------
 VDD    vdd    0      {vdd}
@@ -48,6 +49,13 @@ XWHLD  hold   0      cparasitic c=40f
 
 .control
 set num_threads=1
+
+* ---- Sequencer timing ----------------------------------------------------------
+* The phases above are written out for 2 us slots of 20 us frames.
+if abs(t_slot - 2e-6) > 1e-12 or abs(t_frame - 20e-6) > 1e-12
+  echo "error: benches/timing.inc no longer has the slots that these phases follow"
+  quit 1
+end
 save v(in) i(vsns) v(out) v(vbus) v(xpix.h) v(xpix.p)
 tran 10n 192.1u
 

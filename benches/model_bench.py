@@ -12,8 +12,10 @@ import time
 
 ROOT = pathlib.Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
+sys.path.insert(0, str(ROOT / "benches"))
 
 import model  # noqa: E402
+from seq_timing import TimingError, read_timing  # noqa: E402
 
 # ---- Plan ------------------------------------------------------------------------
 T_INT          = 20e-6
@@ -33,6 +35,14 @@ AOL_LEVELS = (-0.05, 0.1, 0.3, 0.5, 0.7, 0.9, 1.1)
 CHARGE_FRAME  = 7
 READOUT_FRAME = 5
 Q_CAP         = "1p"
+
+
+def check_timing():
+    """The clocked decks' phases are written for 2 us slots of 20 us frames."""
+    timing = read_timing()
+    if not (math.isclose(timing["t_slot"], 2e-6) and math.isclose(timing["t_frame"], T_INT)):
+        raise BenchError("benches/timing.inc no longer has the slots that the clocked decks "
+                         "are written for")
 
 
 def frame_times(frame):
@@ -443,13 +453,14 @@ def main():
         return 1
 
     try:
+        check_timing()
         parameters, extra = measure(folder, header, netlist, corner, vdd, temp)
         model.save(parameters, folder / "params.json")
         parameters = model.load(folder / "params.json")
         predicted = model.sample(CHECK_CURRENT, parameters)
         check = simulate(folder, "readout_30na", readout_deck(header, netlist, CHECK_CURRENT),
                          ["iin", "signal_v"])
-    except (BenchError, model.ParameterError, OSError) as error:
+    except (BenchError, TimingError, model.ParameterError, OSError) as error:
         print(f"model_bench: {error}", file=sys.stderr)
         return 1
 

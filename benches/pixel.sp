@@ -2,6 +2,7 @@ Kaimir pixel: detector bias over current, leakage and select switch resistance
 * ------------------------------------------------------------------------------
 *  pixel.sp  Pixel DC bias, leakage and switch resistance
 * ------------------------------------------------------------------------------
+.include $ROOT/benches/timing.inc
 
 * ---- Supplies and bias ---------------------------------------------------------
 VDD    vdd    0      {vdd}
@@ -81,6 +82,13 @@ IRNL   0      rnbus  10u
 
 .control
 set num_threads=1
+
+* ---- Sequencer timing ----------------------------------------------------------
+* The phases above are written out for 2 us slots of 20 us frames.
+if abs(t_slot - 2e-6) > 1e-12 or abs(t_frame - 20e-6) > 1e-12
+  echo "error: benches/timing.inc no longer has the slots that these phases follow"
+  quit 1
+end
 
 * ---- Leakage and switch resistance ---------------------------------------------
 op

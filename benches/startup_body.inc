@@ -2,10 +2,12 @@
 *  startup_body.inc  Start-up circuit and measure for any ramp
 * ------------------------------------------------------------------------------
 
+.include $ROOT/benches/timing.inc
+
 * ---- Supplies and bias ---------------------------------------------------------
 * VDD ramps over {ramp} and V_BUS follows at half of it. The sequencer's
-* timing below is written for a 5 us ramp and moved by the difference.
-.param shift={ramp-5u}
+* timing of benches/timing.inc is moved by the ramp's difference from t_ramp.
+.param shift={ramp-t_ramp}
 VRAMP  ramp   0      {ramp}
 VDD    vdd    0      pwl(0 0 {ramp} {vdd})
 VBSRC  vbsrc  0      pwl(0 0 {ramp} {vdd/2})
@@ -42,30 +44,29 @@ XLOAD  out    0      cparasitic c=2p
 
 * ---- Phases --------------------------------------------------------------------
 * The sequencer's timing from the supply ramp. Every gate stays low while the
-* supplies ramp, and the clamp state (SEL and RST on, HOLD off) holds from 5 us
-* through frame 0 until the blank slot at 34 us. Frame f starts at
-* 16 + 20 f us, and the first frame read is frame 1 at 36 us.
-* Slot k: RST in its first half, SEL[k] in its second half, HOLD[k] over slots
-* k and k + 1. RST and SEL edges are 10 ns apart.
-VRSTC  rstc   0      pwl(0 0 {5u+shift} 0 {5.002u+shift} {vdd} {34u+shift} {vdd} {34.002u+shift} 0)
-VRSTP  rsts   rstc   pulse(0 {vdd} {34u+shift} 2n 2n 1.008u 2u)
+* supplies ramp, and the clamp state (SEL and RST on, HOLD off) holds from the
+* ramp's end until the blank slot at t_clamp_end. The first frame read starts
+* at t_read. Slot k: RST in its first half, SEL[k] in its second half, HOLD[k]
+* over slots k and k + 1. RST and SEL edges are 10 ns apart.
+VRSTC  rstc   0      pwl(0 0 {ramp} 0 {ramp+2n} {vdd} {t_clamp_end+shift} {vdd} {t_clamp_end+shift+2n} 0)
+VRSTP  rsts   rstc   pulse(0 {vdd} {t_clamp_end+shift} 2n 2n {t_phase+8n} {t_slot})
 RRST   rsts   rst    50
 
-VSELC0 selc0  0      pwl(0 0 {5u+shift} 0 {5.002u+shift} {vdd} {34u+shift} {vdd} {34.002u+shift} 0)
-VSELP0 sels0  selc0  pulse(0 {vdd} {37.012u+shift} 2n 2n 0.984u 20u)
+VSELC0 selc0  0      pwl(0 0 {ramp} 0 {ramp+2n} {vdd} {t_clamp_end+shift} {vdd} {t_clamp_end+shift+2n} 0)
+VSELP0 sels0  selc0  pulse(0 {vdd} {t_read+0*t_slot+t_phase+12n+shift} 2n 2n {t_phase-16n} {t_frame})
 RSEL0  sels0  sel0   50
-VSELC1 selc1  0      pwl(0 0 {5u+shift} 0 {5.002u+shift} {vdd} {34u+shift} {vdd} {34.002u+shift} 0)
-VSELP1 sels1  selc1  pulse(0 {vdd} {39.012u+shift} 2n 2n 0.984u 20u)
+VSELC1 selc1  0      pwl(0 0 {ramp} 0 {ramp+2n} {vdd} {t_clamp_end+shift} {vdd} {t_clamp_end+shift+2n} 0)
+VSELP1 sels1  selc1  pulse(0 {vdd} {t_read+1*t_slot+t_phase+12n+shift} 2n 2n {t_phase-16n} {t_frame})
 RSEL1  sels1  sel1   50
-VSELC7 selc7  0      pwl(0 0 {5u+shift} 0 {5.002u+shift} {vdd} {34u+shift} {vdd} {34.002u+shift} 0)
-VSELP7 sels7  selc7  pulse(0 {vdd} {51.012u+shift} 2n 2n 0.984u 20u)
+VSELC7 selc7  0      pwl(0 0 {ramp} 0 {ramp+2n} {vdd} {t_clamp_end+shift} {vdd} {t_clamp_end+shift+2n} 0)
+VSELP7 sels7  selc7  pulse(0 {vdd} {t_read+7*t_slot+t_phase+12n+shift} 2n 2n {t_phase-16n} {t_frame})
 RSEL7  sels7  sel7   50
 
-VHLD0  hlds0  0      pulse(0 {vdd} {36u+shift} 2n 2n 3.998u 20u)
+VHLD0  hlds0  0      pulse(0 {vdd} {t_read+0*t_slot+shift} 2n 2n {2*t_slot-2n} {t_frame})
 RHLD0  hlds0  hold0  50
-VHLD1  hlds1  0      pulse(0 {vdd} {38u+shift} 2n 2n 3.998u 20u)
+VHLD1  hlds1  0      pulse(0 {vdd} {t_read+1*t_slot+shift} 2n 2n {2*t_slot-2n} {t_frame})
 RHLD1  hlds1  hold1  50
-VHLD7  hlds7  0      pulse(0 {vdd} {50u+shift} 2n 2n 3.998u 20u)
+VHLD7  hlds7  0      pulse(0 {vdd} {t_read+7*t_slot+shift} 2n 2n {2*t_slot-2n} {t_frame})
 RHLD7  hlds7  hold7  50
 
 XWRST  rst    0      cparasitic c=30f
@@ -81,17 +82,17 @@ set num_threads=1
 save v(in0) v(in1) v(in7) v(ramp)
 tran 10n 266u 0 20n
 linearize v(in0) v(in1) v(in7) v(ramp)
-let shift = v(ramp)[0] - 5e-6
+let shift = v(ramp)[0] - t_ramp
 
 * ---- Frame-aligned comparison ------------------------------------------------------
-* Every 2 us piece of frames 0 to 8 is compared with the same piece of frame 9,
-* the settled reference. The last piece more than 2 mV off sets the time,
+* Every slot of the first nine frames is compared with the same slot of the
+* tenth, the settled reference. The last piece more than 2 mV off sets the time,
 * counted from the end of the supply ramp.
 let step      = time[1] - time[0]
-let perslot   = floor(2e-6 / step + 0.5)
-let first     = floor((16e-6 + shift) / step + 0.5)
-let reference = first + 9 * 10 * perslot
-if reference + 10 * perslot > length(time)
+let perslot   = floor(t_slot / step + 0.5)
+let first     = floor((t_frame1 + shift) / step + 0.5)
+let reference = first + 9 * slots * perslot
+if reference + slots * perslot > length(time)
   echo "error: the run is too short for the reference frame"
   quit 1
 end
@@ -109,10 +110,10 @@ while k < 3
     let x = v(in7)
   end
   let piece = 0
-  while piece < 90
+  while piece < 9 * slots
     let a  = first + piece * perslot
     let b  = a + perslot - 1
-    let ra = reference + (piece - 10 * floor(piece / 10)) * perslot
+    let ra = reference + (piece - slots * floor(piece / slots)) * perslot
     let rb = ra + perslot - 1
     let dev = vecmax(abs(x[$&a,$&b] - x[$&ra,$&rb]))
     if dev > 2e-3
@@ -126,12 +127,12 @@ while k < 3
 end
 
 * Still moving in the frame before the reference: no settled level to judge
-if lastbad >= 80
+if lastbad >= 8 * slots
   echo "error: the detector nodes still move in the frame before the reference"
   quit 1
 end
 
-let tsettle = (16e-6 + (lastbad + 1) * 2e-6 - 5e-6) * 1e6
+let tsettle = (t_frame1 + (lastbad + 1) * t_slot - t_ramp) * 1e6
 let vin0 = v(in0)[reference] * 1e3
 let vin1 = v(in1)[reference] * 1e3
 let vin7 = v(in7)[reference] * 1e3

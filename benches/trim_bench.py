@@ -13,7 +13,9 @@ import time
 
 ROOT = pathlib.Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
+sys.path.insert(0, str(ROOT / "benches"))
 
+from seq_timing import TIMING, TimingError, read_timing  # noqa: E402,F401
 from trim import (T_INT, TrimFileError, fit_gain, pick_code, read_samples,  # noqa: E402
                   verify_step)
 
@@ -25,7 +27,6 @@ FIT_TRIM    = 16
 FIT_CODES   = (4, 12)
 HOLD_CODE   = 12
 C_NOMINAL   = 1e-12
-VALID_FRAME = 7
 STEP        = "5n"
 
 # Step limit and truncation tolerance, tried in turn. SG13G2's MOS can stop a
@@ -39,13 +40,15 @@ USED = {"selen8", "hold8", "clamp", "injen", "injcode0", "injcode1", "injcode2",
         "measen", "trim0", "trim1", "trim2", "trim3", "trim4", "pix0", "pix1", "pix2", "pix3",
         "valid"}
 
-# Sequencer timing in us. Frame 1 starts on the CLK rise at 16 us, two slots
-# after RST_N is released at 13.5 us.
-SLOT        = 2.0
-FRAME       = 20.0
-FIRST_FRAME = 16.0
-TEST_SLOT   = 8
-INPUTS_UP   = 10.0
+# Times in us. Frame 1 is the clamp frame, and VALID rises with frame
+# start_frames + 1. TEST and MEAS are set 3.5 us ahead of RST_N's release.
+_TIMING     = read_timing()
+SLOT        = _TIMING["t_slot"] * 1e6
+FRAME       = _TIMING["t_frame"] * 1e6
+FIRST_FRAME = _TIMING["t_frame1"] * 1e6
+TEST_SLOT   = round(_TIMING["test_slot"])
+VALID_FRAME = round(_TIMING["start_frames"]) + 1
+INPUTS_UP   = round(_TIMING["t_rstn"] * 1e6 - 3.5, 6)
 EDGE        = 0.002
 THRESHOLD   = 0.6
 
@@ -179,17 +182,18 @@ def deck(title, header, netlist, sequencer, schedule, trim_code):
              f".include {sequencer}",
              "",
              "* ---- Supplies ----",
-             "VDD   vdd    0      pwl(0 0 5u {vdd})",
-             "VDDD  vddd   0      pwl(0 0 5u {vddd})",
-             "VBS   vbss   0      pwl(0 0 5u {vdd/2})",
+             f".include {TIMING}",
+             "VDD   vdd    0      pwl(0 0 {t_ramp} {vdd})",
+             "VDDD  vddd   0      pwl(0 0 {t_ramp} {vddd})",
+             "VBS   vbss   0      pwl(0 0 {t_ramp} {vdd/2})",
              "RBS   vbss   vbus   50",
              "IBS   vdd    ibias  5u",
              "RIBS  vdd    ibias  10meg",
              "",
              "* ---- Clock, reset and test inputs ----",
-             "VCK   clks   0      pulse(0 {vddd} 6u 2n 2n 998n 2u)",
+             "VCK   clks   0      pulse(0 {vddd} {t_clk0} 2n 2n {t_phase - 2n} {t_slot})",
              "RCK   clks   clk    50",
-             "VRN   rsts   0      pwl(0 0 13.5u 0 13.502u {vddd})",
+             "VRN   rsts   0      pwl(0 0 {t_rstn} 0 {t_rstn + 2n} {vddd})",
              "RRN   rsts   rst_n  50"]
 
     signals = [("test", lambda s: s[0]), ("meas", lambda s: s[1])]

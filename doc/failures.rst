@@ -117,6 +117,22 @@ capacitors were added (drivers bench, tt). The same deck without them ran throug
   Fix: xtrtol 3 with a 10 ns step limit, as in the frame deck. A run takes 337 s at tt (263 s
   before), 437 s at ss_cold and 343 s at ff_hot.
 
+The drivers bench no longer checked the sequencer that it ran (drivers bench, CI run on ff7f808):
+seq_runs printed 0 and clamp_hold_v printed VDD at every corner, and no row read either.
+  Cause: its windows were written for two clamp frames after the sequencer had moved to one, so
+  every edge was looked for one frame late and HOLD was read inside the first frame. The
+  break-before-make measures also started from ta = -1 and tb = 1, so a SEL edge that never came
+  gave a gap of 2 s and passed drivers_gap.
+  Fix: the sequencer's timing (slot, clamp frames, first valid frame) and the benches' schedule
+  are kept in benches/timing.inc, which every bench reads and whose sequencer values a test holds
+  to rtl/kaimir_seq.sv. The drivers bench takes every window from it, stops when a measure that a
+  figure uses did not run, and leaves a slot whose edges fall outside it out of the gap while
+  clearing the sequence flag. The sequence flag and the SEL and RST glitches have rows. The bench
+  reads seq_runs 1 at every corner, SEL excursions of 0.9 to 1.3 mV and RST excursions below 1 uV,
+  with a gap of 14.1 to 17.9 ns (drivers bench, tt, ss_cold and ff_hot), and with
+  SELEN[4] set one slot late (tests/faults/seq_selen_late.patch) seq_runs 0 and a SEL excursion
+  of 3.34 V (drivers bench, tt).
+
 1.4 Pixel
 ---------
 

@@ -4,6 +4,7 @@
 import importlib.util
 import math
 import pathlib
+import re
 
 import pytest
 
@@ -263,3 +264,64 @@ def test_attempts_give_up():
 
     with pytest.raises(bench.BenchError, match="missing"):
         bench.attempts("fit", broken)
+
+
+# ---- Timing include ----------------------------------------------------------------
+RTL = ROOT / "rtl" / "kaimir_seq.sv"
+
+
+def rtl_constant(name):
+    match = re.search(rf"localparam\s+int\s+{name}\s*=\s*(\d+)\s*;", RTL.read_text())
+    assert match, f"{name} not found in {RTL}"
+    return int(match.group(1))
+
+
+def test_timing_known_values():
+    timing = bench.read_timing()
+    assert timing["t_slot"] == pytest.approx(2e-6)
+    assert timing["t_frame"] == pytest.approx(20e-6)
+    assert timing["t_start"] == pytest.approx(14e-6)
+    assert timing["t_clamp_end"] == pytest.approx(34e-6)
+    assert timing["t_read"] == pytest.approx(36e-6)
+    assert timing["t_valid"] == pytest.approx(136e-6)
+    assert bench.VALID_FRAME == 7 and bench.FIRST_FRAME == pytest.approx(16.0)
+
+
+def test_timing_matches_rtl():
+    timing = bench.read_timing()
+    assert timing["clamp_frames"] == rtl_constant("CLAMP_FRAMES")
+    assert timing["start_frames"] == rtl_constant("START_FRAMES")
+    assert timing["test_slot"] == rtl_constant("TEST_SLOT")
+    assert timing["slots"] == rtl_constant("BLANK") + 1
+
+
+def test_timing_suffixes_and_order(tmp_path):
+    path = tmp_path / "timing.inc"
+    path.write_text("* made-up timing\n.param t_slot = 3u\n.param r = 2meg\n.param c = 5m\n"
+                    ".param t_frame = {4 * t_slot}\n.param t_frame1 = {t_frame + 1n}\n"
+                    ".param t_rstn = {ceil(2.5) * 1u}\n.param test_slot = 2\n"
+                    ".param start_frames = 3\n.csparam t_slot = {t_slot}\n")
+    timing = bench.read_timing(path)
+    assert timing["r"] == pytest.approx(2e6)
+    assert timing["c"] == pytest.approx(5e-3)
+    assert timing["t_frame"] == pytest.approx(12e-6)
+    assert timing["t_frame1"] == pytest.approx(12.001e-6)
+    assert timing["t_rstn"] == pytest.approx(3e-6)
+
+
+@pytest.mark.parametrize("text", [
+    ".param t_slot\n",
+    ".param t_slot = {t_nothing * 2}\n",
+    ".param t_slot = 2x\n",
+    ".param t_slot = 2u\n",
+])
+def test_timing_garbled_or_short(tmp_path, text):
+    path = tmp_path / "timing.inc"
+    path.write_text(text)
+    with pytest.raises(bench.TimingError):
+        bench.read_timing(path)
+
+
+def test_timing_missing_file(tmp_path):
+    with pytest.raises(bench.TimingError):
+        bench.read_timing(tmp_path / "absent.inc")
