@@ -133,6 +133,24 @@ seq_runs printed 0 and clamp_hold_v printed VDD at every corner, and no row read
   SELEN[4] set one slot late (tests/faults/seq_selen_late.patch) seq_runs 0 and a SEL excursion
   of 3.34 V (drivers bench, tt).
 
+power_up_hold was judged only until the power-up detector released, near one NMOS threshold of
+VDDD and below the logic's 1.08 V minimum, so the rest of the ramp was never looked at.
+  Cause: the window ended at the release, and the shifters' inputs were all held high by sources,
+  which is no state that the sequencer can be in after the release.
+  Fix: the powerup benches (1, 5 and 50 us ramps, one deck each, since d_cosim cannot restart the
+  sequencer for a second transient in one deck) run the sequencer in reset behind its buffers and
+  judge every output up to the release, and HOLD, INJ_EN, MEAS_EN, INJ_CODE and TRIM from the
+  release to 8 us past the end of the ramp. Only the clamp state (every SEL and RST set) may appear
+  after the release. The benches print the VDDD at the release as por_vddd_v, 0.53 to 0.80 V over
+  the corners and ramps, and read 0.083 to 0.168 V at most on any judged output, with every SEL and
+  RST set after the ramp (powerup, powerup_fast and powerup_slow benches, tt, ss_cold and ff_hot).
+  Between the release and 1.08 V the sequencer runs below its rated supply. It is held there by its
+  asynchronous reset, since RST_N stays low until at least 5 us after both supplies are up, and an
+  asynchronous reset sets every register to the clamp state without a clock edge, so no output
+  depends on a clock edge taken at low supply. The benches cannot show a register at low supply,
+  because the sequencer is its RTL in d_cosim. The buffers, shifters and phase gating between it
+  and the switches are transistors.
+
 1.4 Pixel
 ---------
 
