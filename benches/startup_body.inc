@@ -28,10 +28,15 @@ XCD0   in0    0      cparasitic c=1p
 XCD1   in1    0      cparasitic c=1p
 XCD7   in7    0      cparasitic c=1p
 
+* Test pixel input as the injector loads it at its 4 nA step
+IINJ8  in8    0      4n
+XCD8   in8    0      cparasitic c=50f
+
 * ---- Pixels, bus and charge amplifier at trim code 16 --------------------------
 XPIX0  in0    0      vpix bus vbus sel0 hold0 gref 0 kaimir_pixel
 XPIX1  in1    0      vpix bus vbus sel1 hold1 gref 0 kaimir_pixel
 XPIX7  in7    0      vpix bus vbus sel7 hold7 gref 0 kaimir_pixel
+XPIX8  in8    vtc    vpix bus vbus sel8 hold8 greft 0 kaimir_pixel
 XBUS   bus    0      cparasitic c=5p
 XAMP   vbus   bus    out ibamp vdd 0 kaimir_amp
 XRST   bus    out    rst vdd 0 kaimir_rst
@@ -60,6 +65,9 @@ RSEL1  sels1  sel1   50
 VSELC7 selc7  0      pwl(0 0 {5u+shift} 0 {5.002u+shift} {vdd} {34u+shift} {vdd} {34.002u+shift} 0)
 VSELP7 sels7  selc7  pulse(0 {vdd} {51.012u+shift} 2n 2n 0.984u 20u)
 RSEL7  sels7  sel7   50
+VSELC8 selc8  0      pwl(0 0 {5u+shift} 0 {5.002u+shift} {vdd} {34u+shift} {vdd} {34.002u+shift} 0)
+VSELP8 sels8  selc8  pulse(0 {vdd} {53.012u+shift} 2n 2n 0.984u 20u)
+RSEL8  sels8  sel8   50
 
 VHLD0  hlds0  0      pulse(0 {vdd} {36u+shift} 2n 2n 3.998u 20u)
 RHLD0  hlds0  hold0  50
@@ -67,19 +75,70 @@ VHLD1  hlds1  0      pulse(0 {vdd} {38u+shift} 2n 2n 3.998u 20u)
 RHLD1  hlds1  hold1  50
 VHLD7  hlds7  0      pulse(0 {vdd} {50u+shift} 2n 2n 3.998u 20u)
 RHLD7  hlds7  hold7  50
+VHLD8  hlds8  0      pulse(0 {vdd} {52u+shift} 2n 2n 3.998u 20u)
+RHLD8  hlds8  hold8  50
 
 XWRST  rst    0      cparasitic c=30f
 XWS0   sel0   0      cparasitic c=40f
 XWS1   sel1   0      cparasitic c=40f
 XWS7   sel7   0      cparasitic c=40f
+XWS8   sel8   0      cparasitic c=40f
 XWH0   hold0  0      cparasitic c=40f
 XWH1   hold1  0      cparasitic c=40f
 XWH7   hold7  0      cparasitic c=40f
+XWH8   hold8  0      cparasitic c=40f
 
 .control
 set num_threads=1
-save v(in0) v(in1) v(in7) v(ramp)
+save v(in0) v(in1) v(in7) v(ramp) v(in8) v(vtc) v(gref) v(greft)
+save v(xpix0.g) v(xpix1.g) v(xpix7.g) v(xpix8.g)
 tran 10n 266u 0 20n
+let shift = v(ramp)[0] - 5e-6
+
+* ---- Clamp exit ------------------------------------------------------------------
+* G against its reference as SEL starts to fall at the end of the clamp frame
+let tclamp = 34e-6 + shift
+let dg0 = v(xpix0.g) - v(gref)
+let dg1 = v(xpix1.g) - v(gref)
+let dg7 = v(xpix7.g) - v(gref)
+let dg8 = v(xpix8.g) - v(greft)
+let di8 = v(in8)     - v(vtc)
+let eg0 = 1e3
+let eg1 = 1e3
+let eg7 = 1e3
+let eg8 = 1e3
+let ei8 = 1e3
+let lvg  = 1e3
+let lvt  = 1e3
+meas tran lvg  find v(gref)  at=$&tclamp
+meas tran lvt  find v(greft) at=$&tclamp
+meas tran eg0 find dg0 at=$&tclamp
+meas tran eg1 find dg1 at=$&tclamp
+meas tran eg7 find dg7 at=$&tclamp
+meas tran eg8 find dg8 at=$&tclamp
+meas tran ei8 find di8 at=$&tclamp
+if eg0 = 1e3 or eg1 = 1e3 or eg7 = 1e3 or eg8 = 1e3 or ei8 = 1e3 or lvg = 1e3 or lvt = 1e3
+  echo "error: a clamp-exit measure did not run"
+  quit 1
+end
+let gexit = eg0
+if abs(eg1) > abs(gexit)
+  let gexit = eg1
+end
+if abs(eg7) > abs(gexit)
+  let gexit = eg7
+end
+if abs(eg8) > abs(gexit)
+  let gexit = eg8
+end
+let gexit = gexit * 1e3
+let eg0 = eg0 * 1e3
+let eg8 = eg8 * 1e3
+let ei8 = ei8 * 1e3
+echo "clamp_exit_mv = $&gexit"
+echo "info: clamp exit G0 $&eg0 mV G8 $&eg8 mV IN8 $&ei8 mV against their references"
+echo "info: GREF $&lvg V GREFT $&lvt V at clamp exit"
+
 linearize v(in0) v(in1) v(in7) v(ramp)
 let shift = v(ramp)[0] - 5e-6
 

@@ -41,7 +41,16 @@ XDH  H    SELN H    VPIX sg13_hv_pmos w=1.8u l=0.45u
 XIHP HOLDN HOLD VPIX VPIX sg13_hv_pmos w=0.6u l=0.45u
 XIHN HOLDN HOLD VSS  VSS  sg13_hv_nmos w=0.6u l=0.45u
 XCG1 G     SEL  GX   VSS  sg13_hv_nmos w=0.6u l=0.45u
-XCG2 GX    HOLDN GREF VSS sg13_hv_nmos w=2u   l=0.45u
 XCI1 IN    SEL  IX   VSS  sg13_hv_nmos w=0.6u l=0.45u
-XCI2 IX    HOLDN DCOM VSS sg13_hv_nmos w=2u   l=0.45u
+
+* HOLD-side transmission gates
+* HOLDN swings only to VPIX, so an NMOS alone passes the test pixel's GREFT
+* (1.5 V at ss_cold) with about 0.6 V of gate drive. A PMOS on HOLD, its well
+* on VPIX, completes each gate for the upper levels.
+* NMOS 2 um, for GREF and DCOM near VSS
+XCG2 GX    HOLDN GREF VSS  sg13_hv_nmos w=2u   l=0.45u
+XCI2 IX    HOLDN DCOM VSS  sg13_hv_nmos w=2u   l=0.45u
+* PMOS 0.6 um, microamps at GREFT, edge charge below the NMOS's and opposed
+XCGP GX    HOLD  GREF VPIX sg13_hv_pmos w=0.6u l=0.45u
+XCIP IX    HOLD  DCOM VPIX sg13_hv_pmos w=0.6u l=0.45u
 .ends kaimir_pixel

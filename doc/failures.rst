@@ -368,3 +368,21 @@ aol_swing at ff_hot alone, by 0.4 dB.
   top of the swing held to the 0.15% that the trimmed-gain budget gives the amplifier's gain drift. It
   reads 0.083, 0.061 and 0.138% without the fault at tt, ss_cold and ff_hot, and 0.209% at tt with it
   (model bench).
+
+1.12 Pixel clamp switches
+-------------------------
+
+The test pixel's G left the clamp 5.3 mV below GREFT at ss_cold (startup bench, ss_cold, with GREFT
+driven from an ideal source at its gref-bench level of 1.512 V), and 226 mV below it 5 us into the
+clamp frame.
+  Cause: XCG2 was an NMOS gated by HOLDN, which swings only to VPIX (2.14 V at ss_cold). Passing
+  GREFT it had about 0.6 V of gate drive against a body-raised threshold near 0.9 V, so G was charged
+  mostly by M_P1's 2 nA. The imaging pixels' GREF near 0.5 V was passed within 0.2 uV.
+  Fix: XCG2 and XCI2 are transmission gates, each with a 0.6/0.45 um PMOS on HOLD whose well is on
+  VPIX. In the same run G8 leaves the clamp 0.002 mV from GREFT, and 0.06 mV off 5 us in.
+  clamp_exit reads -0.0087, -0.0089 and -0.0096 mV at tt, ss_cold and ff_hot both before and after
+  (startup bench), because GREFT itself has reached only 0.44, 0.44 and 0.56 V when the clamp frame
+  ends. The row therefore guards the imaging pixels and the switch, but the test pixel still leaves
+  the clamp far from its 2 nA point until GREFT starts up within the clamp frame.
+  The PMOS's edge on GX reaches G when SEL next closes, and it moved the 2 nA efficiency with a
+  10 Mohm shunt from 99.54 to 99.10% at tt (injection_low bench).
