@@ -30,10 +30,15 @@ XCD0   in0    0      cparasitic c=1p
 XCD1   in1    0      cparasitic c=1p
 XCD7   in7    0      cparasitic c=1p
 
+* Test pixel input as the injector loads it at its 4 nA step
+IINJ8  in8    0      4n
+XCD8   in8    0      cparasitic c=50f
+
 * ---- Pixels, bus and charge amplifier at trim code 16 --------------------------
 XPIX0  in0    0      vpix bus vbus sel0 hold0 gref 0 kaimir_pixel
 XPIX1  in1    0      vpix bus vbus sel1 hold1 gref 0 kaimir_pixel
 XPIX7  in7    0      vpix bus vbus sel7 hold7 gref 0 kaimir_pixel
+XPIX8  in8    vtc    vpix bus vbus sel8 hold8 greft 0 kaimir_pixel
 XBUS   bus    0      cparasitic c=5p
 XAMP   vbus   bus    out ibamp vdd 0 kaimir_amp
 XRST   bus    out    rst vdd 0 kaimir_rst
@@ -61,6 +66,9 @@ RSEL1  sels1  sel1   50
 VSELC7 selc7  0      pwl(0 0 {ramp} 0 {ramp+2n} {vdd} {t_clamp_end+shift} {vdd} {t_clamp_end+shift+2n} 0)
 VSELP7 sels7  selc7  pulse(0 {vdd} {t_read+7*t_slot+t_phase+12n+shift} 2n 2n {t_phase-16n} {t_frame})
 RSEL7  sels7  sel7   50
+VSELC8 selc8  0      pwl(0 0 {ramp} 0 {ramp+2n} {vdd} {t_clamp_end+shift} {vdd} {t_clamp_end+shift+2n} 0)
+VSELP8 sels8  selc8  pulse(0 {vdd} {t_read+8*t_slot+t_phase+12n+shift} 2n 2n {t_phase-16n} {t_frame})
+RSEL8  sels8  sel8   50
 
 VHLD0  hlds0  0      pulse(0 {vdd} {t_read+0*t_slot+shift} 2n 2n {2*t_slot-2n} {t_frame})
 RHLD0  hlds0  hold0  50
@@ -68,31 +76,103 @@ VHLD1  hlds1  0      pulse(0 {vdd} {t_read+1*t_slot+shift} 2n 2n {2*t_slot-2n} {
 RHLD1  hlds1  hold1  50
 VHLD7  hlds7  0      pulse(0 {vdd} {t_read+7*t_slot+shift} 2n 2n {2*t_slot-2n} {t_frame})
 RHLD7  hlds7  hold7  50
+VHLD8  hlds8  0      pulse(0 {vdd} {t_read+8*t_slot+shift} 2n 2n {2*t_slot-2n} {t_frame})
+RHLD8  hlds8  hold8  50
 
 XWRST  rst    0      cparasitic c=30f
 XWS0   sel0   0      cparasitic c=40f
 XWS1   sel1   0      cparasitic c=40f
 XWS7   sel7   0      cparasitic c=40f
+XWS8   sel8   0      cparasitic c=40f
 XWH0   hold0  0      cparasitic c=40f
 XWH1   hold1  0      cparasitic c=40f
 XWH7   hold7  0      cparasitic c=40f
+XWH8   hold8  0      cparasitic c=40f
 
 .control
 set num_threads=1
-save v(in0) v(in1) v(in7) v(ramp)
+save v(in0) v(in1) v(in7) v(ramp) v(in8) v(vtc) v(gref) v(greft)
+save v(xpix0.g) v(xpix1.g) v(xpix7.g) v(xpix8.g)
 tran 10n 266u 0 20n
-linearize v(in0) v(in1) v(in7) v(ramp)
 let shift = v(ramp)[0] - t_ramp
+
+* ---- Clamp exit ------------------------------------------------------------------
+* G against its reference as SEL starts to fall at the end of the clamp frame
+let tclamp = t_clamp_end + shift
+let dg0 = v(xpix0.g) - v(gref)
+let dg1 = v(xpix1.g) - v(gref)
+let dg7 = v(xpix7.g) - v(gref)
+let dg8 = v(xpix8.g) - v(greft)
+let di8 = v(in8)     - v(vtc)
+let eg0 = 1e3
+let eg1 = 1e3
+let eg7 = 1e3
+let eg8 = 1e3
+let ei8 = 1e3
+let lvg  = 1e3
+let lvt  = 1e3
+meas tran lvg  find v(gref)  at=$&tclamp
+meas tran lvt  find v(greft) at=$&tclamp
+meas tran eg0 find dg0 at=$&tclamp
+meas tran eg1 find dg1 at=$&tclamp
+meas tran eg7 find dg7 at=$&tclamp
+meas tran eg8 find dg8 at=$&tclamp
+meas tran ei8 find di8 at=$&tclamp
+if eg0 = 1e3 or eg1 = 1e3 or eg7 = 1e3 or eg8 = 1e3 or ei8 = 1e3 or lvg = 1e3 or lvt = 1e3
+  echo "error: a clamp-exit measure did not run"
+  quit 1
+end
+let gexit = eg0
+if abs(eg1) > abs(gexit)
+  let gexit = eg1
+end
+if abs(eg7) > abs(gexit)
+  let gexit = eg7
+end
+if abs(eg8) > abs(gexit)
+  let gexit = eg8
+end
+let gexit = gexit * 1e3
+let eg0 = eg0 * 1e3
+let eg8 = eg8 * 1e3
+let ei8 = ei8 * 1e3
+echo "clamp_exit_mv = $&gexit"
+echo "info: clamp exit G0 $&eg0 mV G8 $&eg8 mV IN8 $&ei8 mV against their references"
+echo "info: GREF $&lvg V GREFT $&lvt V at clamp exit"
+
+* The references themselves against their levels at the end of the run
+let tlast = time[length(time) - 1]
+let sg = 1e3
+let st = 1e3
+meas tran sg find v(gref)  at=$&tlast
+meas tran st find v(greft) at=$&tlast
+if sg = 1e3 or st = 1e3
+  echo "error: a settled-reference measure did not run"
+  quit 1
+end
+let gref_exit_mv  = (lvg - sg) * 1e3
+let greft_exit_mv = (lvt - st) * 1e3
+echo "gref_exit_mv = $&gref_exit_mv"
+echo "greft_exit_mv = $&greft_exit_mv"
+
+* The timing vectors stay with the transient's plot, so linearize's plot
+* reads them from variables.
+set tslot  = $&t_slot
+set tframe1 = $&t_frame1
+set tramp  = $&t_ramp
+set nslots = $&slots
+linearize v(in0) v(in1) v(in7) v(ramp)
+let shift = v(ramp)[0] - $tramp
 
 * ---- Frame-aligned comparison ------------------------------------------------------
 * Every slot of the first nine frames is compared with the same slot of the
 * tenth, the settled reference. The last piece more than 2 mV off sets the time,
 * counted from the end of the supply ramp.
 let step      = time[1] - time[0]
-let perslot   = floor(t_slot / step + 0.5)
-let first     = floor((t_frame1 + shift) / step + 0.5)
-let reference = first + 9 * slots * perslot
-if reference + slots * perslot > length(time)
+let perslot   = floor($tslot / step + 0.5)
+let first     = floor(($tframe1 + shift) / step + 0.5)
+let reference = first + 9 * $nslots * perslot
+if reference + $nslots * perslot > length(time)
   echo "error: the run is too short for the reference frame"
   quit 1
 end
@@ -110,10 +190,10 @@ while k < 3
     let x = v(in7)
   end
   let piece = 0
-  while piece < 9 * slots
+  while piece < 9 * $nslots
     let a  = first + piece * perslot
     let b  = a + perslot - 1
-    let ra = reference + (piece - slots * floor(piece / slots)) * perslot
+    let ra = reference + (piece - $nslots * floor(piece / $nslots)) * perslot
     let rb = ra + perslot - 1
     let dev = vecmax(abs(x[$&a,$&b] - x[$&ra,$&rb]))
     if dev > 2e-3
@@ -127,12 +207,12 @@ while k < 3
 end
 
 * Still moving in the frame before the reference: no settled level to judge
-if lastbad >= 8 * slots
+if lastbad >= 8 * $nslots
   echo "error: the detector nodes still move in the frame before the reference"
   quit 1
 end
 
-let tsettle = (t_frame1 + (lastbad + 1) * t_slot - t_ramp) * 1e6
+let tsettle = ($tframe1 + (lastbad + 1) * $tslot - $tramp) * 1e6
 let vin0 = v(in0)[reference] * 1e3
 let vin1 = v(in1)[reference] * 1e3
 let vin7 = v(in7)[reference] * 1e3
