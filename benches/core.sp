@@ -1,6 +1,6 @@
-Kaimir core: amplifier open-loop gain and C_FB steps, extracted
+Kaimir core: amplifier open-loop gain and C_FB DNL, extracted
 * ------------------------------------------------------------------------------
-*  core.sp  Amplifier gain over the swing, C_FB steps
+*  core.sp  Amplifier gain over the swing, C_FB DNL
 * ------------------------------------------------------------------------------
 
 * ---- Supplies ------------------------------------------------------------------
@@ -83,12 +83,21 @@ echo "aol_swing_db = $&aol_swing"
 * Unity-gain frequency into 3 pF
 ac dec 40 100k 1g
 let again = mag(v(xag.ao)/(v(xag.inp)-v(xag.inn)))
+let gbw = -1
 meas ac gbw when again=1 fall=1
+if gbw < 0
+  echo "error: no unity-gain crossing"
+  quit 1
+end
 let gbw_mhz = gbw/1e6
 echo "gbw_mhz = $&gbw_mhz"
 
 * Bank at 10 kHz
 ac lin 1 10k 10k
+if length(frequency) <> 1
+  echo "error: the bank's AC point did not run"
+  quit 1
+end
 let cbit = vector(6)
 let cbit[0] = imag(i(vo0))/(2*pi*10k)
 let cbit[1] = imag(i(vo1))/(2*pi*10k)-cbit[0]
@@ -114,17 +123,21 @@ while k < 32
   let k = k+1
 end
 
-* Steps relative to the lower code
-let stepmin = 100
-let stepmax = 0
+* DNL against the mean step
+* A step that is not positive reads at least 1 LSB, so it fails the row
+* even when the mean step itself has the wrong sign.
+let lsb = (cfb[31]-cfb[0])/31
+let dnl = 0
 let k = 0
 while k < 31
-  let st = (cfb[k+1]-cfb[k])/cfb[k]*100
-  if st < stepmin
-    let stepmin = st
+  let st = cfb[k+1]-cfb[k]
+  let dev = abs(st/lsb-1)
+  if st <= 0
+    echo "error: C_FB step from code $&k is not positive"
+    let dev = 1+abs(st/lsb)
   end
-  if st > stepmax
-    let stepmax = st
+  if dev > dnl
+    let dnl = dev
   end
   let k = k+1
 end
@@ -134,7 +147,6 @@ let c31 = cfb[31]*1e12
 echo "cfb_code0_pf = $&c0"
 echo "cfb_code16_pf = $&c16"
 echo "cfb_code31_pf = $&c31"
-echo "step_min_pct = $&stepmin"
-echo "step_max_pct = $&stepmax"
+echo "cfb_dnl_lsb = $&dnl"
 .endc
 .end

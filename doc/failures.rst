@@ -368,3 +368,21 @@ aol_swing at ff_hot alone, by 0.4 dB.
   top of the swing held to the 0.15% that the trimmed-gain budget gives the amplifier's gain drift. It
   reads 0.083, 0.061 and 0.138% without the fault at tt, ss_cold and ff_hot, and 0.209% at tt with it
   (model bench).
+
+1.12 C_FB bank wiring
+---------------------
+
+C_FB DNL of 0.091 LSB at tt, 0.084 at ss_cold and 0.099 at ff_hot on the extracted bank (core bench),
+against 0.1 LSB, with the worst step at code 7 to 8.
+  Cause: the bank's wiring to OUT did not scale with the bits. The risers of one bit in one column
+  were merged, so each bit carried a different length of riser, and the outer risers of a column and
+  the units beside a dummy, whose top plate is OUT, read more. The wiring came to 1.05, 1.04, 1.09,
+  1.17 and 1.12 fF a unit for bits 0 to 4, and bit 3 read 0.6% heavy a unit.
+  Fix: every unit has its own Metal4 riser, one line a row, running the full array height in a bus
+  with a VSS line at each side, and TopMetal1 strips on VSS between the rows screen each unit from its
+  neighbours above and below. The wiring is then 0.52 to 0.59 fF a unit (DNL 0.045 LSB at tt), and
+  the bits are placed so that each takes its share of the places at the edge and beside a dummy,
+  which leaves 0.50 to 0.69 fF a unit at most. The unit plate went from 2.06 to 2.13 um to keep the
+  7.74 fF step. The DNL is now 0.011 LSB at tt, 0.011 at ss_cold and 0.013 at ff_hot, and the bank
+  reads 0.8794, 1.0031 and 1.1189 pF at codes 0, 16 and 31 at tt (core bench). The cell grew from
+  5952 to 9252 um2 (core sign-off), and the strips add about 77 fF from OUT to VSS.

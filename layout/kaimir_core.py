@@ -22,9 +22,10 @@ LAYER = {"activ": (1, 0),  "poly": (5, 0),   "cont": (6, 0),   "nwell": (31, 0),
 # ---- Pitches (um) --------------------------------------------------------------
 TRACK   = 0.65    # Metal2 track pitch
 COLUMN  = 0.70    # Metal3 column pitch
-UNIT_X  = 5.80    # C_FB unit pitch, room for five Metal4 risers
-UNIT_Y  = 3.60
-CAP     = 2.06
+UNIT_X  = 7.70    # C_FB unit pitch, plate and a bus of eight Metal4 lines
+UNIT_Y  = 6.60    # C_FB row pitch, tab and TopMetal1 shield
+CAP     = 2.13    # C_FB unit plate
+LINE    = 0.42    # Metal4 bus pitch
 
 lib = pya.Library.library_by_name("SG13_dev")
 
@@ -211,13 +212,15 @@ def reset_switch(layout):
 
 # ---- C_FB bank -------------------------------------------------------------------------
 # Bits by unit inside the dummy ring (D), point-symmetric about the centre
-# except the single bit-0 unit, which faces a dummy
-BITS = ["43434D",
-        "3D2414",
-        "424034",
-        "43D424",
-        "4142D3",
-        "D43434"]
+# except the single bit-0 unit, which faces a dummy. A unit beside a dummy or
+# at the array's edge still reads up to 0.18 fF more to OUT than one inside,
+# so the pairs are placed to give every bit its share of such places.
+BITS = ["43423D",
+        "4D2444",
+        "134043",
+        "34D431",
+        "4442D4",
+        "D32434"]
 
 
 def bank(layout):
@@ -233,7 +236,7 @@ def bank(layout):
                  ("n", 1, 0.45, 1, f"P{bit}", f"N{bit}", "VBUS"), ("ptap", "VSS")]
     top, _ = block.row(0.0, nrow)
     prow = [("well", "VDD", [(1, 0.4, 1, f"N{bit}", f"T{bit}", "VDD") for bit in range(5)])]
-    top, tracks = block.row(top + 4.0, prow, extra=["SUM"] + [f"P{bit}" for bit in range(5)])
+    top, tracks = block.row(top + 4.0, prow, extra=["SUM", "VSS"] + [f"P{bit}" for bit in range(5)])
 
     # Unit array, ring of dummies
     grid = ["D" * 8] + ["D" + line + "D" for line in BITS] + ["D" * 8]
@@ -241,27 +244,56 @@ def bank(layout):
                for r in range(8) for c in range(8))
     assert [sum(line.count(str(bit)) for line in BITS) for bit in range(5)] == [1, 2, 4, 8, 16]
     x0, y0 = 0.0, top + 4.0
+    mid = CAP / 2
+    bus = CAP + 1.54
+    via = bus + LINE + 0.40
+    riser_top = y0 + UNIT_Y * 6 + mid + 0.15
+    shield_top = y0 + UNIT_Y * 6 + mid + UNIT_Y / 2 + 0.31
     risers = {}
     for r, line in enumerate(reversed(grid)):
         for c, bit in enumerate(line):
             x, y = x0 + UNIT_X * c, y0 + UNIT_Y * r
             block.pcell("cmim", {"w": f"{CAP}u", "l": f"{CAP}u"}, x, y)
-            block.box("tm1", x + 0.29, y + 0.29, x + 4.45, y + 1.93)
-            block.via("tv1", x + 3.82, y + 1.11, 0.42)
+
+            # Dummy top plate tied to the bottom plate short of the bus
             if bit == "D":
-                block.box("m5", x + 2.7, y + 0.6, x + 4.13, y + 1.62)
+                block.box("tm1", x + 0.29, y + mid - 0.82, x + CAP + 1.57, y + mid + 0.82)
+                block.via("tv1", x + CAP + 0.94, y + mid, 0.42)
+                block.box("m5", x + CAP + 0.64, y + mid - 0.51, x + CAP + 1.25, y + mid + 0.51)
                 continue
-            present = sorted(set(grid[7 - k][c] for k in range(8)) - {"D"})
-            riser = x + 3.6 + 0.42 * present.index(bit)
-            block.box("m5", x + 3.5, y + 0.6, x + 4.96, y + 1.62)
-            block.via("v4", riser, y + 1.11)
-            risers.setdefault(f"P{bit}", []).append((riser, y + 1.11))
+
+            # Each unit lands on its own bus line, one line a row. Every line runs the
+            # full array height between two VSS lines, so that each unit carries the
+            # same riser, screened from the bottom plates.
+            block.box("tm1", x + 0.29, y + mid - 0.82, x + via + 0.63, y + mid + 0.82)
+            block.via("tv1", x + via, y + mid, 0.42)
+            block.box("m5", x + bus + LINE - 0.2, y + mid - 0.51, x + bus + 6 * LINE + 0.2, y + mid + 0.51)
+            riser = x + bus + LINE * r
+            block.via("v4", riser, y + mid)
+            risers.setdefault(f"P{bit}", []).append((riser, riser_top))
+
+    # Bus shields, one VSS line each side
+    for c in range(1, 7):
+        for k in (0, 7):
+            risers.setdefault("VSS", []).append((x0 + UNIT_X * c + bus + LINE * k, shield_top))
+
+    # TopMetal1 shields between rows
+    # A dummy's top plate is OUT, so without them a unit above or below one gains
+    # up to 0.3 fF to OUT. Each strip is tied to the VSS line beside every bus.
+    for r in range(7):
+        level = y0 + UNIT_Y * r + mid + UNIT_Y / 2
+        block.box("tm1", x0 - 0.6, level - 0.82, x0 + UNIT_X * 7 + CAP + 0.76, level + 0.82)
+        for c in range(1, 7):
+            x = x0 + UNIT_X * c + bus
+            block.via("tv1", x, level, 0.42)
+            block.square("m5", x, level, 0.31)
+            block.via("v4", x, level)
 
     # Bottom plates, one sheet joined above the array
     top_edge = y0 + UNIT_Y * 7 + CAP + 0.6
     for c in range(8):
         x = x0 + UNIT_X * c
-        block.box("m5", x - 0.6, y0 - 0.6, x + 2.82, top_edge)
+        block.box("m5", x - 0.6, y0 - 0.6, x + CAP + 0.76, top_edge)
     fixed_x = x0 + UNIT_X * 8 + 1.0
     block.pcell("cmim", {"w": "24.11u", "l": "24.11u"}, fixed_x, y0)
     block.box("m5", block.column["OUT"] - 0.3, top_edge, fixed_x + 24.78, top_edge + 1.0)
@@ -273,17 +305,22 @@ def bank(layout):
     block.box("m5", fixed_x + 25.02, y0 + 11.5, fixed_x + 25.64, y0 + 12.68)
     block.via("tv1", fixed_x + 25.33, y0 + 12.09, 0.42)
     block.via("v4", fixed_x + 25.33, y0 + 12.09)
-    risers["SUM"] = [(fixed_x + 25.33, y0 + 12.09)]
+    risers["SUM"] = [(fixed_x + 25.33, y0 + 12.24)]
 
     # Risers down to the channel tracks
+    # Neighbouring lines of one net share their Metal3 landing, to avoid a notch
     for net, points in risers.items():
         level = tracks[net]
         for x, y in points:
-            block.box("m4", x - 0.1, level - 0.15, x + 0.1, y + 0.15)
+            block.box("m4", x - 0.1, level - 0.15, x + 0.1, y)
             block.via("v3", x, level)
             block.square("m3", x, level, 0.2)
             block.via("v2", x, level)
-        block.track(net, level, [p[0] for p in points])
+        xs = sorted(p[0] for p in points)
+        for left, right in zip(xs, xs[1:]):
+            if right - left < 1.0:
+                block.box("m3", left, level - 0.2, right, level + 0.2)
+        block.track(net, level, xs)
 
     # Bottom plate down to its column
     column = block.column["OUT"]
