@@ -164,3 +164,69 @@ following table. A test named here that is not built yet stands in signoff/pendi
      - [[fault]] entries in signoff/kaimir.toml and signoff/core.toml; in the CI run on be6e76d all
        four were caught (amp_gain_loss 0.209% at tt with the XMPCT fault in a scratch run of the model
        bench, against 0.083% without it)
+   * - DR21 C_FB step budget unreachable
+     - medium
+     - The step budget of 0.70 to 0.88% against the lower code asks 7.74 fF / 1.114 pF = 0.695% at
+       code 30 to be at least 0.70%, which no binary bank meets.
+     - The bank is judged by its DNL instead: every step positive and within 0.1 LSB of the mean
+       step, with 1 pF inside the bank's range at every corner.
+     - core bench on the extracted bank, rows cfb_dnl (0.011, 0.011 and 0.013 LSB at tt, ss_cold
+       and ff_hot), cfb_reach_low and cfb_reach_high in signoff/core.toml; doc/failures.rst 1.13
+   * - DR22 Positive push at S_P reclose
+     - low
+     - The pixel bench reads +3.1 to +7.6 mV at 10 and 50 nA at every corner, where the plan asked for
+       a negative push.
+     - The rule is to be replaced by efficiency rows at 10 and 50 nA with a 10 Mohm shunt.
+     - open (signoff/pending pixel_push)
+   * - DR23 Drivers bench checks nothing of the sequence
+     - high
+     - Its windows assumed two clamp frames after the sequencer moved to one, so seq_runs printed 0
+       with no row to read it, and a SEL edge that never came gave a 2 s gap.
+     - The sequencer's timing is kept in benches/timing.inc, which every bench reads. The drivers
+       bench takes its windows from it and stops on a measure that did not run.
+     - drivers bench, rows drivers_sequence, sel_glitch and rst_glitch (seq_runs 1, SEL at most
+       1.3 mV and RST below 1 uV off their rails at tt, ss_cold and ff_hot, signoff sim of the
+       drivers bench); planted fault seq_selen_late.patch (seq_runs 0, SEL 3.34 V at tt)
+   * - DR24 Test pixel's clamp switch cannot pass GREFT
+     - medium
+     - XCG2, an NMOS on the VPIX-supplied HOLDN, has about 0.6 V of gate drive at GREFT near 1.5 V
+       at ss_cold, and in a run with GREFT from an ideal source G8 left the clamp 5.28 mV low.
+     - XCG2 and XCI2 are transmission gates with a PMOS on HOLD. G8 then left the clamp 0.002 mV
+       from GREFT in the same run.
+     - startup bench, row clamp_exit (-0.0087 to -0.0096 mV). GREFT itself is not up when the clamp
+       ends (open, signoff/pending greft_startup)
+   * - DR25 Gate reference against VSS
+     - medium
+     - The imaging replica's source is on VSS while each pixel's M_N1 sits on DCOM, so an offset of
+       DETCOM moves the clamp point one to one.
+     - A DCOM port on kaimir_gref for the imaging replica, tied to DETCOM.
+     - open
+   * - DR26 C_FB wiring not binary-weighted
+     - medium
+     - The risers of one bit in one column merged, so the wiring added 1.04 to 1.17 fF a unit
+       depending on the bit, and the DNL was 0.099 LSB at ff_hot against 0.1.
+     - Every unit has its own full-height riser in a shielded bus, with the bits placed so that each
+       takes its share of the edge places.
+     - core bench on the extracted bank, row cfb_dnl (0.091, 0.084 and 0.099 LSB before, 0.011,
+       0.011 and 0.013 LSB after); trim bench at all twelve points
+   * - DR27 Frame bench stops at 1 Gohm
+     - medium
+     - With 1 Gohm shunts the frame bench stops with 'timestep too small' at 93 us at tt, and the
+       first valid frame drifts 0.42 mV at ff_hot.
+     - Cause to be isolated at the mixed-signal edges, and the start-up held at the lightest damping.
+     - open
+   * - DR28 Trim rejects a part with an output offset
+     - high
+     - Codes taken one by one must agree, so a constant offset of a few mV makes the low codes
+       disagree and the part is rejected.
+     - Least-squares slope with an offset term, rejection only on residuals above the tester's noise.
+     - open
+   * - DR29 Power-up hold judged only to the release
+     - medium
+     - power_up_hold stopped at the power-up detector's release, near one NMOS threshold of VDDD and
+       below the logic's 1.08 V, so the rest of the ramp was never looked at.
+     - The powerup benches run the sequencer in reset to 8 us past the end of 1, 5 and 50 us ramps,
+       where only the clamp state may appear, and print the VDDD at the release.
+     - powerup, powerup_fast and powerup_slow benches, rows power_up_hold, power_up_hold_fast and
+       power_up_hold_slow (0.083 to 0.168 V, release at VDDD of 0.53 to 0.80 V, signoff sim of the
+       three benches at tt, ss_cold and ff_hot); doc/failures.rst 1.3

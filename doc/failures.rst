@@ -320,13 +320,22 @@ The frame bench ran over its 30-minute limit at ss_cold, against 12 min at tt (f
 The frame bench took 21 to 22 min at tt, against 10 to 11 min in the CI run on f46aba1, and one trim
 point took 25 min against 13 to 14 (frame and trim benches, tt, one ngspice thread each with three to
 five other runs on the machine).
-  Cause: not isolated. A run with the core's schematics (1290 s) and a run with the earlier level
-  shifters and power-up detector (1264 s) took as long as the run with both changes (1333 s), which
-  leaves the pixel's clamp-state and select-charge devices and the gate-reference cell as the likely
-  cause. The merged extraction itself costs nothing, since the settle deck runs in 3.5 s on it against
-  3.7 s on the schematics.
-  Not fixed. The frame and trim benches are allowed 60 minutes a run. In the CI run on 32e0e70 a trim
-  point took 16 to 17.5 min and a frame run 15 min, and CI took 40 min 40 s (signoff/pending).
+  Cause: two changes of the same merge, neither of them the extracted core. The sequencer's clamp
+  went from two frames to one (CLAMP_FRAMES in rtl/kaimir_seq.sv), so the 160 us run holds one more
+  frame read, and each CLK edge of a frame read costs 240 to 320 accepted time points against 70 to
+  85 in a clamp frame, which gives 10% more Newton iterations (221617 against 200912). The pixel's
+  clamp-state devices, its select-charge dummy, the gate reference and the core added 99 MOSFETs (781
+  against 682), which makes each iteration 11% dearer. Neither the clamp-state devices, the dummy nor
+  the gate reference adds a time point: without each of them the first 60 us take 15071, 15067 and
+  15100 accepted points against 15102, and the deck with today's cells and a sequencer rebuilt with
+  two clamp frames takes 200312 iterations against 200912 at f46aba1 (frame bench, tt, ngspice's
+  own counts, scratch copies of the deck). The small steps cluster in the first 5 ns and at 17 to 19
+  ns after each CLK rise, on the level shifters, the phase gating's select path and its RST delay.
+  Together the two changes give about 1.2 times the run. The rest of the recorded doubling came from
+  comparing runs made with different numbers of other runs on the machine.
+  Not fixed, since both changes are the design's own. A step limit of 20 ns in place of 10 ns in the
+  frame deck read every signal within 0.010 mV at tt and saved only 6% of the iterations, so it was
+  not adopted. The frame and trim benches are allowed 60 minutes a run (signoff/pending ci_time).
 
 1.8 Noise
 ---------
