@@ -141,15 +141,9 @@ echo "info: clamp exit G0 $&eg0 mV G8 $&eg8 mV IN8 $&ei8 mV against their refere
 echo "info: GREF $&lvg V GREFT $&lvt V at clamp exit"
 
 * The references themselves against their levels at the end of the run
-let tlast = time[length(time) - 1]
-let sg = 1e3
-let st = 1e3
-meas tran sg find v(gref)  at=$&tlast
-meas tran st find v(greft) at=$&tlast
-if sg = 1e3 or st = 1e3
-  echo "error: a settled-reference measure did not run"
-  quit 1
-end
+let last = length(time) - 1
+let sg = v(gref)[last]
+let st = v(greft)[last]
 let gref_exit_mv  = (lvg - sg) * 1e3
 let greft_exit_mv = (lvt - st) * 1e3
 echo "gref_exit_mv = $&gref_exit_mv"
