@@ -13,12 +13,12 @@ amplifier with a 5-bit trimmed feedback capacitor C_FB converts it to VOUT = V_B
 with T_INT = 20 us and C_FB = 1 pF, which is 1.0 V at 50 nA. A ninth pixel takes a 4-bit test current
 for production trim, and a SystemVerilog sequencer times select, hold, reset and test injection.
 
-The channel's features are listed below, with the figures of the CI run on be6e76d (section 4).
+The channel's features are listed below, with the figures of the CI run on d413cc0 (section 4).
 
 - Detector held at zero bias, injection efficiency 99.96% or more at 10 nA and 100 Mohm
 - Gain set by C_FB alone, since C_INT, the bus and the parasitics drop out in periodic steady state
-- Trimmed gain within 0.36% over 3.0 to 3.6 V and 0 to 70 C at every process corner
-- Integral nonlinearity 0.032% of full scale or less from 2 to 50 nA
+- Trimmed gain within 0.35% over 3.0 to 3.6 V and 0 to 70 C at every process corner
+- Integral nonlinearity 0.033% of full scale or less from 2 to 50 nA
 - 0.46 mW at 3.3 V, 500 kHz pixel clock, 10 slots of 2 us a frame
 - Core (amplifier, reset switch and C_FB bank) drawn with the kit's PCells, DRC and LVS clean
 - Behavioural model in Python that matches the transistors within 0.15% at 30 nA
@@ -149,7 +149,7 @@ with bcs passives at 3.6 V and 70 C (ff_hot), beside tt at 3.3 V and 27 C.
 =============================
 
 The figures in the following table come from the CI run of `bash .ci/run` on a clean clone of commit
-be6e76d (2026-12-23, empty HOME, 45 min 18 s on 8 cores), unless the row names another run. The source
+d413cc0 (2026-12-23, empty HOME, 57 min 31 s on 8 cores), unless the row names another run. The source
 column states whether a figure comes from the model, from the schematic, or from the extracted layout.
 A row marked "extracted core" simulates the amplifier, the reset switch and the C_FB bank from their
 extracted layouts (capacitance only) with every other block from its schematic, which the sign-off tool
@@ -167,7 +167,7 @@ core in its bench (bias, gate reference, injector, drivers and power-up benches)
    * - injection_efficiency, 10 nA, 100 Mohm (%)
      - at least 95
      - 99.964
-     - tt
+     - ss_cold
      - extracted core
    * - detector_bias_sigma, 10 nA (mV)
      - at most 2
@@ -176,22 +176,22 @@ core in its bench (bias, gate reference, injector, drivers and power-up benches)
      - extracted core, mismatch in the schematic pixel
    * - gain_error_trimmed (%)
      - within 1
-     - -0.352
+     - -0.341
      - ss_cold, 70 C, 3.6 V
      - extracted core, 12 points
    * - inl, 2 to 50 nA (% FS)
      - at most 0.5
-     - 0.032
+     - 0.033
      - ff_hot
      - extracted core
    * - settling, 1 us after select (%)
      - at most 0.1
-     - 0.0024
+     - 0.0027
      - ff_hot
      - extracted core
    * - phase_margin (deg)
      - at least 60
-     - 67.37
+     - 67.48
      - ff_hot, reset loop
      - extracted core
    * - power (mW)
@@ -201,7 +201,7 @@ core in its bench (bias, gate reference, injector, drivers and power-up benches)
      - extracted core
    * - frame_typical (% FS)
      - at most 2
-     - 1.357
+     - 1.195
      - tt
      - extracted core
    * - startup (us)
@@ -211,7 +211,7 @@ core in its bench (bias, gate reference, injector, drivers and power-up benches)
      - extracted core
    * - model_agreement, 30 nA (%)
      - at most 1.5
-     - 0.141
+     - 0.150
      - ss_cold
      - model against extracted core
    * - logic_bench, logic_reset
@@ -231,7 +231,7 @@ core in its bench (bias, gate reference, injector, drivers and power-up benches)
      - OpenROAD
    * - input_noise, stretch (e- rms)
      - at most 1500
-     - 2524 (missed)
+     - 2544 (missed)
      - ss_cold
      - estimate from .noise and kT/C, extracted core
    * - injector_dnl, stretch (LSB)
@@ -241,7 +241,7 @@ core in its bench (bias, gate reference, injector, drivers and power-up benches)
      - schematic
    * - amp_gain_loss (own, %)
      - at most 0.15
-     - 0.138
+     - 0.142
      - ff_hot
      - model parameter from the extracted amplifier
    * - detector_bias_mean (own, mV)
@@ -251,17 +251,17 @@ core in its bench (bias, gate reference, injector, drivers and power-up benches)
      - extracted core
    * - detector_bias_2na, detector_bias_50na (own, mV)
      - within 1
-     - -0.65, 0.49
+     - -0.59, 0.49
      - ff_hot
      - extracted core
    * - injection_2na, 2 nA, 10 Mohm (own, %)
      - at least 95
-     - 97.79
+     - 97.35
      - ss_cold
      - extracted core
    * - frame_drift (own, mV)
      - at most 0.3
-     - 0.280
+     - 0.287
      - ff_hot
      - extracted core
    * - rst_sel_gap, drivers_gap (own, ns)
@@ -269,14 +269,29 @@ core in its bench (bias, gate reference, injector, drivers and power-up benches)
      - 14.1, 14.1
      - ff_hot
      - extracted core, schematic
-   * - power_up_hold (own, V)
+   * - power_up_hold, power_up_hold_fast, power_up_hold_slow, 5, 1 and 50 us ramps (own, V)
      - at most 0.3
-     - 0.168
+     - 0.151, 0.168, 0.137
      - ss_cold
      - schematic
+   * - drivers_sequence (own)
+     - 1
+     - 1
+     - every corner
+     - schematic
+   * - sel_glitch, rst_glitch (own, V)
+     - at most 0.3
+     - 0.0013, 0.0000004
+     - ss_cold, tt
+     - schematic
+   * - clamp_exit, G against its reference at the clamp's end (own, mV)
+     - within 5
+     - -0.0096
+     - ff_hot
+     - extracted core (GREFT not yet up, see below)
    * - cint_leakage_h, cint_leakage_l (own, pA)
      - at most 10
-     - 0.40, 4.94
+     - 0.40, 5.20
      - ff_hot
      - extracted core
    * - vpix_phase_margin, vpix_gain_margin (own)
@@ -286,7 +301,7 @@ core in its bench (bias, gate reference, injector, drivers and power-up benches)
      - schematic
    * - gref_phase_margin, gref_gain_margin (own)
      - at least 60 deg, 10 dB
-     - 80.7, 39.1
+     - 81.5, 39.1
      - ss_cold, ff_hot
      - schematic
    * - gref_error, vpix_error (own, mV)
@@ -302,7 +317,7 @@ core in its bench (bias, gate reference, injector, drivers and power-up benches)
    * - startup_mismatch, startup_fast_ramp, startup_slow_ramp (own, us)
      - at most 100
      - 61, 63, 63
-     - tt sample 7, ff_hot, ff_hot
+     - tt sample 8, ff_hot, ff_hot
      - extracted core
 
 The core's own rows (signoff/core.toml) were met in the same run on the extracted cells, as given in
@@ -331,17 +346,35 @@ the following table.
      - at most 3
      - 1.285
      - ss_cold
+   * - cfb_dnl (LSB)
+     - at most 0.1
+     - 0.013
+     - ff_hot
+   * - cfb_reach_low, C_FB at code 0 (pF)
+     - at most 1
+     - 0.9665
+     - ss_cold
+   * - cfb_reach_high, C_FB at code 31 (pF)
+     - at least 1
+     - 1.0108
+     - ff_hot
 
 The eight readings of the judged frame at tt (trim code 16, VOUT - V_BUS at the end of each select)
-are 0.038071, 0.097054, 0.195882, 0.334240, 0.492351, 0.650458, 0.828323 and 0.986431 V for 2, 5, 10,
-17, 25, 33, 42 and 50 nA. The error is a gain error of about -1.2%, of which 0.93% is the untrimmed
-C_FB of 1.0093 pF at code 16 with the open reset switch in parallel (model bench).
+are 0.038120, 0.097207, 0.196195, 0.334790, 0.493170, 0.651534, 0.829690 and 0.988054 V for 2, 5, 10,
+17, 25, 33, 42 and 50 nA. The error is a gain error of about -1.2%, of which 0.76% is the untrimmed
+C_FB of 1.0076 pF at code 16 with the open reset switch in parallel (model bench).
+
+The clamp_exit row compares each pixel's G with the reference that its clamp switch passes. GREF is
+within 0.07 mV of its settled level when the clamp frame ends, but GREFT has reached only 0.44 V at tt
+and ss_cold and 0.56 V at ff_hot, 578 to 1074 mV below its own (startup bench), because its replica
+charges on its own 2 nA. The test pixel therefore leaves the clamp far from its 2 nA point, which
+signoff/pending lists as greft_startup.
 
 5. Typical performance curves
 =============================
 
 The curves below are drawn by doc/plots.py (`make plots RUN=... LABEL=...`) from the logs of the CI
-run on be6e76d and from the model's parameter files of the same run, and each names that run in its
+run on d413cc0 and from the model's parameter files of the same run, and each names that run in its
 footer.
 
 .. figure:: plot_output.png
@@ -398,14 +431,14 @@ netlists as the channel's benches, as listed in the following table.
      - ff_hot
    * - C_FB at code 16 (pF)
      - bank bit by bit with the open reset switch, extracted
-     - 1.0093
-     - 1.1066
-     - 0.9121
+     - 1.0076
+     - 1.1055
+     - 0.9096
    * - beta at code 16
      - summing node with the selected C_INT
-     - 0.1221
-     - 0.1221
-     - 0.1221
+     - 0.1190
+     - 0.1193
+     - 0.1185
    * - A_OL at VDD - 0.35 V (dB)
      - held-output servo, extracted amplifier
      - 79.89
@@ -419,13 +452,13 @@ netlists as the channel's benches, as listed in the following table.
    * - Q_sel at 10 nA (fC)
      - clocked pixel into an ideal charge amplifier
      - -4.97
-     - -3.71
-     - -6.40
+     - -3.69
+     - -6.45
    * - V_det at 2, 10, 50 nA (mV)
      - same, mean over the judged frame
-     - 0.09, -0.10, 0.10
-     - 0.47, 0.03, 0.10
-     - -0.36, -0.29, 0.08
+     - 0.15, -0.08, 0.10
+     - 0.51, 0.04, 0.10
+     - -0.28, -0.29, 0.08
    * - g_in at 10 nA (uS)
      - static pixel, C_INT shorted for DC
      - 308
@@ -433,12 +466,12 @@ netlists as the channel's benches, as listed in the following table.
      - 339
 
 The model is compared with the transistors on one pixel at 30 nA read through the amplifier at code
-16 (the row model_agreement). In the CI run on be6e76d it read 0.592090 V against 0.591272 V at tt
-(0.138%), 0.540737 V against 0.539974 V at ss_cold (0.141%) and 0.654222 V against 0.653399 V at
-ff_hot (0.126%). After that run the charge deck was judged at frame 7 and the readout at frame 5 in
-place of frame 9, and `signoff sim` of the model bench on 05f46d1 read 0.141, 0.136 and 0.127%.
+16 (the row model_agreement). In the CI run on d413cc0 it read 0.593105 V against 0.592239 V at tt
+(0.146%), 0.541259 V against 0.540450 V at ss_cold (0.150%) and 0.655911 V against 0.655005 V at
+ff_hot (0.138%).
 
-The model's other figures at tt (same run) are given in the following table beside the transistors.
+The model's other figures at tt (same run, `python3 -m model table`) are given in the following table
+beside the transistors.
 
 .. list-table::
    :header-rows: 1
@@ -447,23 +480,23 @@ The model's other figures at tt (same run) are given in the following table besi
      - Model
      - Transistors
    * - Injection efficiency, 10 nA, 100 Mohm (%)
-     - 99.990
-     - 99.964 (injection bench)
+     - 99.992
+     - 99.987 (injection bench)
    * - INL, 2 to 50 nA (% FS)
-     - 0.0033
-     - 0.0200 (frame bench)
+     - 0.0036
+     - 0.0194 (frame bench)
    * - Reading at 50 nA (V)
-     - 0.98808
-     - 0.98643 (frame bench)
+     - 0.98978
+     - 0.98805 (frame bench)
    * - Trimmed gain error, worst of four points (%)
-     - -0.228 at code 15
-     - -0.107 at code 14 (trim bench)
+     - -0.048 at code 15
+     - 0.263 at code 14 (trim bench)
    * - Detector bias sigma (mV)
      - 1.338 from the pairs' areas
      - 0.935 (detbias bench, 30 samples)
    * - Input-referred noise at 10 nA (e- rms)
-     - 2530
-     - 2499 (noise bench estimate)
+     - 2553
+     - 2521 (noise bench estimate)
 
 The model's INL leaves out the switch charge's variation with the pixel's level and the loop's
 residue from frame to frame, which the transistors show at 2 and 5 nA. Its sigma takes each pair's
@@ -478,7 +511,7 @@ the select phase.
 
 The trim bench fits C_FB at 27 C and 3.3 V from the test pixel's samples at injector codes 4 and 12,
 picks the code ratiometrically, verifies it in the same power-up, and holds it at the four points. The
-results of the CI run on be6e76d, all on the extracted core, are given in the following table.
+results of the CI run on d413cc0, all on the extracted core, are given in the following table.
 
 .. list-table::
    :header-rows: 1
@@ -489,20 +522,20 @@ results of the CI run on be6e76d, all on the extracted core, are given in the fo
      - C_FB verified (pF)
      - Gain error at 0 C, 3.0 V / 0 C, 3.6 V / 70 C, 3.0 V / 70 C, 3.6 V (%)
    * - tt
-     - 1.01537
+     - 1.01390
      - 14
-     - 0.99962
-     - 0.113 / 0.049 / -0.048 / -0.107
+     - 0.99816
+     - 0.263 / 0.197 / 0.102 / 0.045
    * - ss_cold
-     - 1.11262
+     - 1.11188
      - 3
-     - 1.00211
-     - -0.118 / -0.177 / -0.301 / -0.352
+     - 1.00199
+     - -0.103 / -0.165 / -0.289 / -0.341
    * - ff_hot
-     - 0.91815
-     - 27
-     - 1.00467
-     - 0.339 / 0.264 / 0.189 / 0.121
+     - 0.91588
+     - 28
+     - 1.00053
+     - 0.016 / -0.055 / -0.126 / -0.187
 
 8. Layout
 =========
@@ -523,7 +556,7 @@ PCells, with their areas in the following table (`make layout-png` renders the p
      - 347.4
      - kaimir_rst.png
    * - kaimir_cfb
-     - 5952.2
+     - 9251.6
      - kaimir_cfb.png
 
 .. figure:: kaimir_amp.png
@@ -532,7 +565,7 @@ PCells, with their areas in the following table (`make layout-png` renders the p
 
 .. figure:: kaimir_cfb.png
 
-   C_FB bank, 31 units in an 8 x 8 array inside a ring of dummy units.
+   C_FB bank, 31 units in an 8 x 8 array inside a ring of dummy units, each with its own riser.
 
 .. figure:: kaimir_rst.png
 
@@ -543,6 +576,6 @@ PCells, with their areas in the following table (`make layout-png` renders the p
 
 The sequencer is placed and routed by the kit's stock OpenROAD flow (`make flow`, flow/), which
 repairs it at the slow and fast Liberty corners, and its timing is judged in its own OpenROAD session
-one corner at a time with a 5% derate. In the CI run on be6e76d the routed block had no violation, and
+one corner at a time with a 5% derate. In the CI run on d413cc0 the routed block had no violation, and
 its worst setup and hold slacks were 1598.2 ns (slow) and 0.091 ns (fast, SELEN[7] to HOLD[7]). The
 flow takes about 65 s with two threads.

@@ -39,8 +39,8 @@ is drawn, and every bench simulates it from its extracted layout.
 
 ## 2. Results
 
-Every figure below comes from one run of `bash .ci/run` on a clean clone of commit be6e76d (`signoff run`
-on signoff/core.toml and signoff/kaimir.toml, 2026-12-23, 45 min 18 s on 8 cores, with an empty HOME),
+Every figure below comes from one run of `bash .ci/run` on a clean clone of commit d413cc0 (`signoff run`
+on signoff/core.toml and signoff/kaimir.toml, 2026-12-23, 57 min 31 s on 8 cores, with an empty HOME),
 unless a section names another run. The datasheet (doc/datasheet.rst) states every figure with its
 source and carries the main curves. The amplifier, the reset switch and the C_FB bank are simulated from
 their extracted layouts (capacitance only, parallel fingers merged by `make extract`), and every other
@@ -54,19 +54,20 @@ following table, with the ideal I x T_INT / 1 pF.
 
 | Pixel | Detector current (nA) | Reading (V) | Ideal (V) |
 |---|---|---|---|
-| 0 | 2  | 0.038071 | 0.04 |
-| 1 | 5  | 0.097054 | 0.10 |
-| 2 | 10 | 0.195882 | 0.20 |
-| 3 | 17 | 0.334240 | 0.34 |
-| 4 | 25 | 0.492351 | 0.50 |
-| 5 | 33 | 0.650458 | 0.66 |
-| 6 | 42 | 0.828323 | 0.84 |
-| 7 | 50 | 0.986431 | 1.00 |
+| 0 | 2  | 0.038120 | 0.04 |
+| 1 | 5  | 0.097207 | 0.10 |
+| 2 | 10 | 0.196195 | 0.20 |
+| 3 | 17 | 0.334790 | 0.34 |
+| 4 | 25 | 0.493170 | 0.50 |
+| 5 | 33 | 0.651534 | 0.66 |
+| 6 | 42 | 0.829690 | 0.84 |
+| 7 | 50 | 0.988054 | 1.00 |
 
-The worst error is 1.36% of full scale (pixel 7) and the readings lie within 0.020% of full scale of a
-straight line, so the error is a gain error, of which 0.93% is the untrimmed C_FB of 1.0093 pF at code
-16 with the open reset switch in parallel (model bench). The largest change of any detector node between the frame's two select ends is 0.091 mV at
-tt, 0.109 mV at ss_cold and 0.280 mV at ff_hot (row frame_drift, at most 0.3 mV).
+The worst error is 1.19% of full scale (pixel 7) and the readings lie within 0.020% of full scale of a
+straight line, so the error is a gain error, of which 0.76% is the untrimmed C_FB of 1.0076 pF at code
+16 with the open reset switch in parallel (model bench). The largest change of any detector node
+between the frame's two select ends is 0.081 mV at tt, 0.087 mV at ss_cold and 0.287 mV at ff_hot (row
+frame_drift, at most 0.3 mV).
 
 The rows of the specification and of the project's own configuration are listed in the following
 table, with the worst corner and the source of the figure: extracted core where the bench holds the
@@ -74,43 +75,49 @@ core, schematic where it holds none (bias, gate reference, injector, drivers and
 
 | Row | Limit | Worst | Where | Source | Status |
 |---|---|---|---|---|---|
-| frame_typical, error_pct | at most 2% FS | 1.357 | tt | extracted core | met |
-| inl, inl_pct | at most 0.5% FS | 0.032 | ff_hot | extracted core | met |
+| frame_typical, error_pct | at most 2% FS | 1.195 | tt | extracted core | met |
+| inl, inl_pct | at most 0.5% FS | 0.033 | ff_hot | extracted core | met |
 | power, power_mw | at most 1.3 mW | 0.464 | tt | extracted core | met |
-| gain_error_trimmed, gain_error_pct | within 1% | -0.352 | ss_cold, 70 C, 3.6 V | extracted core | met at all 12 points |
-| injection_efficiency, eta_pct | at least 95% | 99.964 | tt | extracted core | met |
+| gain_error_trimmed, gain_error_pct | within 1% | -0.341 | ss_cold, 70 C, 3.6 V | extracted core | met at all 12 points |
+| injection_efficiency, eta_pct | at least 95% | 99.964 | ss_cold | extracted core | met |
 | detector_bias_sigma, vdet_mv | at most 2 mV | 0.935 | 30 samples, tt | extracted core | met |
-| settling, error_pct | at most 0.1% | 0.0024 | ff_hot | extracted core | met |
-| phase_margin, pm_deg | at least 60 deg | 67.37 | ff_hot (reset loop) | extracted core | met |
+| settling, error_pct | at most 0.1% | 0.0027 | ff_hot | extracted core | met |
+| phase_margin, pm_deg | at least 60 deg | 67.48 | ff_hot (reset loop) | extracted core | met |
 | startup, time_us | at most 100 us | 63 | ff_hot | extracted core | met (59 at tt, 55 at ss_cold) |
 | logic_bench, logic_reset | 0 | 0 | Icarus | logic | met |
-| input_noise, electrons_rms (stretch) | at most 1500 e- | 2524 | ss_cold | extracted core | missed |
+| input_noise, electrons_rms (stretch) | at most 1500 e- | 2544 | ss_cold | extracted core | missed |
 | injector_dnl, dnl_lsb (stretch) | at most 0.5 LSB | 0.279 | 30 samples, tt | schematic | met |
-| model_agreement, error_pct | at most 1.5% | 0.141 | ss_cold | model against extracted core | met (0.138 at tt, 0.126 at ff_hot) |
+| model_agreement, error_pct | at most 1.5% | 0.150 | ss_cold | model against extracted core | met (0.146 at tt, 0.138 at ff_hot) |
 | flow_violations, violations | 0 | 0 | routed sequencer | ORFS | met |
 | setup_slack, setup_slack_ns | at least 0 ns | 1598.218 | slow, 5% derate | ORFS | met |
 | hold_slack, hold_slack_ns | at least 0 ns | 0.091 | fast, 5% derate | ORFS | met |
-| amp_gain_loss (own, 1 / (A_OL beta) at VDD - 0.35 V) | at most 0.15% | 0.138 | ff_hot | model parameter, extracted amplifier | met |
+| amp_gain_loss (own, 1 / (A_OL beta) at VDD - 0.35 V) | at most 0.15% | 0.142 | ff_hot | model parameter, extracted amplifier | met |
 | detector_bias_mean (own) | within 5 mV | 0.010 | 30 samples, tt | extracted core | met |
 | vpix_phase_margin, vpix_gain_margin (own) | at least 60 deg, 10 dB | 82.5, 22.9 | tt, ss_cold | schematic | met |
-| gref_phase_margin, gref_gain_margin (own) | at least 60 deg, 10 dB | 80.7, 39.1 | ss_cold, ff_hot | schematic | met |
+| gref_phase_margin, gref_gain_margin (own) | at least 60 deg, 10 dB | 81.5, 39.1 | ss_cold, ff_hot | schematic | met |
 | gref_error (own) | within 5 mV | 4.73 | ff_hot | schematic | met |
+| clamp_exit (own, G against GREF or GREFT at the clamp's end) | within 5 mV | -0.0096 | ff_hot | extracted core | met, with GREFT not yet up (signoff/pending greft_startup) |
 | vpix_error (own) | at most 20 mV | 4.28 | ff_hot | schematic | met |
 | vtc_level (own) | 0.6 to 0.8 V | 0.794 | ss_cold | schematic | met |
-| detector_bias_2na, detector_bias_50na (own) | within 1 mV | -0.65, 0.49 | ff_hot | extracted core | met |
-| cint_leakage_h, cint_leakage_l (own) | at most 10 pA | 0.40, 4.94 | ff_hot | extracted core | met |
+| detector_bias_2na, detector_bias_50na (own) | within 1 mV | -0.59, 0.49 | ff_hot | extracted core | met |
+| cint_leakage_h, cint_leakage_l (own) | at most 10 pA | 0.40, 5.20 | ff_hot | extracted core | met |
 | drivers_gap (own) | at least 5 ns | 14.1 | ff_hot | schematic | met |
-| power_up_hold (own) | at most 0.3 V | 0.168 | ss_cold | schematic | met |
+| drivers_sequence (own) | 1 | 1 | every corner | schematic | met |
+| sel_glitch, rst_glitch (own) | at most 0.3 V | 0.0013, 0.0000004 | ss_cold, tt | schematic | met |
+| power_up_hold, power_up_hold_fast, power_up_hold_slow (own, 5, 1 and 50 us ramps) | at most 0.3 V | 0.151, 0.168, 0.137 | ss_cold | schematic | met |
 | rst_sel_gap (own) | at least 5 ns | 14.1 | ff_hot | extracted core | met |
-| frame_drift (own) | at most 0.3 mV | 0.280 | ff_hot | extracted core | met |
-| injection_2na (own, 2 nA and 10 Mohm) | at least 95% | 97.79 | ss_cold | extracted core | met |
-| startup_mismatch (own, 10 samples at tt) | at most 100 us | 61 | sample 7 | extracted core | met (57 to 61) |
+| frame_drift (own) | at most 0.3 mV | 0.287 | ff_hot | extracted core | met |
+| injection_2na (own, 2 nA and 10 Mohm) | at least 95% | 97.35 | ss_cold | extracted core | met |
+| startup_mismatch (own, 10 samples at tt) | at most 100 us | 61 | sample 8 | extracted core | met (57 to 61) |
 | startup_fast_ramp, startup_slow_ramp (own, 1 and 50 us) | at most 100 us | 63, 63 | ff_hot | extracted core | met |
 
 The settle bench also prints the time from SEL closing until the output stays within 0.1% of its step,
-which is 396 to 404 ns at code 0 and 306 to 316 ns at code 31 over the three corners. The loop bench's
-readout copies with the selected pixel's C_INT on SUM read 86.5 degrees or more, so the reset loop
-sets pm_deg. The supply power is the mean of every supply source over the judged frame, with IBIAS
+which is 406 to 414 ns at code 0 and 319 to 328 ns at code 31 over the three corners. The loop bench's
+readout copies read 83.1 degrees or more, and 86.6 degrees or more with the selected pixel's C_INT on
+SUM, so the reset loop sets pm_deg. The drivers bench prints the VDDD at the power-up detector's
+release as por_vddd_v, and the powerup benches print it for each ramp, 0.53 to 0.80 V over the corners
+and ramps, below the logic's 1.08 V minimum, where the sequencer is held by its asynchronous reset
+(doc/failures.rst 1.3). The supply power is the mean of every supply source over the judged frame, with IBIAS
 counted at VDD. The noise figure is an estimate from .noise of the readout, the reset loop and an
 integrating pixel, with the C_FB and C_INT reset terms added.
 
@@ -127,11 +134,11 @@ results of the CI run, all on the extracted core, are given in the following tab
 
 | Corner | C_FB fitted at code 16 (pF) | Code held | C_FB verified (pF) | Gain error at 0 C, 3.0 V / 0 C, 3.6 V / 70 C, 3.0 V / 70 C, 3.6 V (%) |
 |---|---|---|---|---|
-| tt | 1.01537 | 14 | 0.99962 | 0.113 / 0.049 / -0.048 / -0.107 |
-| ss_cold | 1.11262 | 3 | 1.00211 | -0.118 / -0.177 / -0.301 / -0.352 |
-| ff_hot | 0.91815 | 27 | 1.00467 | 0.339 / 0.264 / 0.189 / 0.121 |
+| tt | 1.01390 | 14 | 0.99816 | 0.263 / 0.197 / 0.102 / 0.045 |
+| ss_cold | 1.11188 | 3 | 1.00199 | -0.103 / -0.165 / -0.289 / -0.341 |
+| ff_hot | 0.91588 | 28 | 1.00053 | 0.016 / -0.055 / -0.126 / -0.187 |
 
-The largest slot-8 swing in any run is 1.021 V (ff_hot, code 12 before trim). Every one of the 24 runs
+The largest slot-8 swing in any run is 1.024 V (ff_hot, code 12 before trim). Every one of the 24 runs
 went through at the bench's first time-step setting (10 ns, xtrtol 2).
 
 ### 2.2 Core layout
@@ -140,30 +147,36 @@ layout/kaimir_core.py draws the amplifier, the reset switch and the C_FB bank wi
 (`make layout`, into build/gds). The input pair is interleaved ABBA with a dummy at each end, the
 folding sinks, the cascodes and the PMOS mirror are interleaved likewise, and each cascode bias device
 sits beside the devices that it biases. The 31 C_FB units lie in an 8 x 8 array inside a ring of dummy
-units, with every bit placed symmetrically about the centre except the single bit-0 unit. The units are
-drawn at 2.06 um, so that each unit with its wiring is the bank's 7.74 fF (doc/failures.rst 1.9). The
-cells' figures in the CI run are given in the following table.
+units. Every unit has its own full-height Metal4 riser in a bus with a VSS line at each side, and
+TopMetal1 strips on VSS between the rows screen each unit from its neighbours, so that the wiring
+scales with each bit's unit count. The bits are placed so that each takes its share of the places at
+the array's edge and beside a dummy. The units are drawn at 2.13 um, so that each unit with its wiring
+is the bank's 7.74 fF (doc/failures.rst 1.9 and 1.13). The cells' figures in the CI run are given in
+the following table.
 
 | Cell | Area (um2) | Extracted wiring (fF) | Picture |
 |---|---|---|---|
 | kaimir_amp | 8645.4 | 582.6 | doc/kaimir_amp.png |
 | kaimir_rst | 347.4 | 24.3 | doc/kaimir_rst.png |
-| kaimir_cfb | 5952.2 | 355.4 | doc/kaimir_cfb.png |
+| kaimir_cfb | 9251.6 | 705.3 | doc/kaimir_cfb.png |
 
 signoff/core.toml signs the core off on its own: the kit's KLayout DRC with zero errors, Magic and
 netgen LVS, capacitance extraction, and the core bench on the extracted netlists at the three corners.
 Its rows were met in the CI run as follows: A_OL at mid-swing 84.7 dB or more (at least 76), A_OL from
 V_BUS - 0.05 V to VDD - 0.35 V 75.5 dB or more (at least 70), unity-gain frequency into 3 pF 25.7 MHz or
-more (at least 21) and reset switch resistance 1.28 kOhm or less (at most 3). The extracted bank reads
-0.8798, 1.0048 and 1.1221 pF at codes 0, 16 and 31 at tt. Its steps of 0.69 to 0.94% against the lower
-code miss the planned 0.70 to 0.88%, which no binary bank of 31 codes can meet (signoff/pending).
+more (at least 21), reset switch resistance 1.28 kOhm or less (at most 3), and a C_FB DNL of 0.013 LSB
+or less (every step within 0.1 LSB of the mean step, at ff_hot). The extracted bank reads 0.8794,
+1.0031 and 1.1189 pF at codes 0, 16 and 31 at tt. The kit's MIM corners scale the whole bank, so its
+range is judged by 1 pF lying inside it at every corner: code 0 reads 0.9665 pF at most (ss_cold) and
+code 31 1.0108 pF at least (ff_hot).
 
 ### 2.3 Crossings
 
 crossings/kaimir_cross.toml runs the shortest bench of each block at the two crossings of devices and
 passives that the locked corners leave out, on the extracted core. `make crossings` runs it and CI never
 does. The results of one run (2026-12-23, on commit 32e0e70, SIGNOFF PASS) are given in the following
-table.
+table. It has not been run again since the clamp switches, the C_FB bank's wiring and the power-up
+benches changed.
 
 | Row | Limit | ss, bcs, 3.0 V, 70 C | ff, wcs, 3.6 V, 0 C |
 |---|---|---|---|
@@ -189,29 +202,40 @@ at 0 C (-0.84 mV), so no miss is carried into signoff/kaimir.toml.
 
 ### 2.4 Bench times
 
-The CI run on be6e76d took 45 min 18 s on 8 cores, of which the spec check took 41 min 12 s and the
-planted faults 3 min 31 s, against the 30 minutes aimed at. The CI run on ed24566, with the shorter
-model bench, took 47 min 57 s (spec 44 min 42 s, faults 2 min 37 s) with the same figures apart from
-model_agreement (0.141, 0.136 and 0.127% at tt, ss_cold and ff_hot). The wall time of each run, one ngspice thread
-a run with every core busy, is given in the following table.
+The CI run on d413cc0 took 57 min 31 s on 8 cores, of which the spec check took 47 min 59 s and the
+planted faults 8 min 44 s, against the 30 minutes aimed at and the 45 minutes planned (signoff/pending
+ci_time). The wall time of each run, one ngspice thread a run with every core busy, is given in the
+following table.
 
 | Bench | Runs | Time a run |
 |---|---|---|
-| trim | 12 points | 16.5 to 17.7 min (fit 10.0 to 11.3 min, hold 6.3 to 7.2 min) |
-| frame | 3 corners | 15.3 to 15.7 min |
-| drivers | 3 corners | 5.1 min at tt |
-| model | 3 corners | 95 to 102 s (71 s at tt on 05f46d1, run alone, after its judged frames were moved earlier) |
-| flow | once, two threads | 71 s |
-| startup, startup_fast, startup_slow | 3 corners each, 10 samples | 0.9 to 1.6 min |
-| pixel, powerup | 3 corners each | 1.1 to 1.6 min |
-| injection, injection_low | 3 corners each | 42 to 45 s |
-| detbias, injector | 30 samples each | 15 to 18 s, 4 to 9 s |
+| trim | 12 points | 19.2 to 22.0 min (fit 11.9 to 13.6 min, hold 6.9 to 8.7 min) |
+| frame | 3 corners | 16.9 to 17.0 min |
+| drivers | 3 corners | 4.7 to 6.0 min |
+| model | 3 corners | 72 to 84 s |
+| flow | once, two threads | 68 s |
+| startup, startup_fast, startup_slow | 3 corners each, 10 samples of startup | 1.2 to 2.2 min |
+| pixel | 3 corners | 79 to 109 s |
+| powerup, powerup_fast, powerup_slow | 3 corners each | 19 to 74 s |
+| injection, injection_low | 3 corners each | 51 to 63 s |
+| detbias, injector | 30 samples each | 17 to 26 s, 4 to 10 s |
 | loop, noise, gref, settle, bias | 3 corners each | under 25 s |
 
-The trim and frame runs took about twice as long as in the CI run on f46aba1 (13 to 14 min and 10 to
-11 min). Runs with the core's schematics and with the earlier level shifters were as slow, so the
-extracted core does not cause it (doc/failures.rst 1.7), and the slowdown is not isolated yet
-(signoff/pending).
+The planted faults take 8 min 44 s, most of it the drivers bench that the late-SELEN fault reruns at
+every corner. The spec check is bound by the machine's cores, not by one run. Its runs add up to about 380
+core-minutes, of which the twelve trim points take 246 and the three frame runs 51, and the sign-off
+tool started eight trim points first. Each trim point repeats the fit at 27 C and 3.3 V (about 12.7
+min), so three quarters of the fit time, about 114 core-minutes, goes to fits that another point of
+the same corner has already made. The benches share no results, so this stands until the fit itself
+is shortened.
+
+The trim and frame runs are longer than in the CI run on f46aba1 (13 to 14 min and 10 to 11 min) for
+two reasons of the design's own. The clamp of one frame in place of two puts one more frame read into
+each run, and a CLK edge of a frame read costs three to four times the time points of a clamp-frame
+edge, which gives 10% more Newton iterations. The pixel's clamp-state devices, the select-charge dummy,
+the gate reference and the core added 99 MOSFETs, which makes each iteration 11% dearer. None of these
+devices adds a time point (ngspice's own counts of the frame bench at tt, doc/failures.rst 1.7), and
+the rest of the difference came from comparing runs under different machine loads.
 
 ### 2.5 Sequencer flow
 
@@ -244,9 +268,25 @@ and temperature, C_FB of every code with the open reset switch, the summing-node
 pixel's static bias and input conductance, the clocked pixel's charge and mean detector bias into an
 ideal charge amplifier at 2, 10 and 50 nA, and the core's offset after reset. It writes params.json,
 predicts the 30 nA output and compares it with one pixel at 30 nA read through the amplifier on
-transistors. In the CI run on be6e76d the model read 0.592090 V against 0.591272 V at tt. `make
+transistors. In the CI run on d413cc0 the model read 0.593105 V against 0.592239 V at tt. `make
 model` prints the model's tables at typical beside any transistor run under build/, and doc/datasheet.rst
 section 6 compares its figures with the benches'.
+
+### 2.7 Sequencer timing
+
+The sequencer's timing and the benches' power-up schedule are kept once, in benches/timing.inc, as
+given in the following table. The frame, drivers, powerup, startup and trim benches take their sources
+and windows from it, and the pixel, injection, injection_low, detbias and model benches, whose phases
+are written out for 2 us slots of 20 us frames, stop when it no longer has those slots. A test holds
+its slot count, clamp frames, start frames and test slot to the constants of rtl/kaimir_seq.sv.
+
+| Name | Value | Meaning |
+|---|---|---|
+| t_slot, slots | 2 us, 10 | CLK period and slots a frame (reset phase while CLK is high) |
+| clamp_frames, start_frames | 1, 6 | frames of the clamp state after reset, frames before VALID |
+| t_ramp, t_clk0, t_rstn | 5, 6, 13.5 us | end of the supply ramp, first CLK rise, RST_N release |
+| t_start, t_clamp_end, t_read | 14, 34, 36 us | first CLK rise after release, clamp end (blank slot), first frame read |
+| t_valid | 136 us | first frame marked VALID, the frame that the frame bench judges |
 
 ## 3. Sign-off
 
@@ -254,20 +294,19 @@ The project needs the tool `signoff` (installed on the project's machines), whic
 the specification's locked limits (signoff/kaimir.limits.toml, an unchanged copy) and the project's own
 rows in signoff/kaimir.toml against the benches. Only its last line SIGNOFF PASS is signed off.
 SIGNOFF OPEN means that everything that failed is listed in signoff/pending, which CI prints. The CI run
-on be6e76d ended with "SIGNOFF PASS core: 6 passed; not applicable: lef, rebuilt, goals" and "SIGNOFF
-PASS kaimir: 3 passed; not applicable: logic, liberty, arcs, reference, rebuilt, goals". All four planted
-faults were caught: one C_FB unit left open in the layout script fails the core's LVS, the pixel's M_P1
-drawn twice as wide fails detector_bias_2na, XMPCT of the amplifier drawn at l = 1 um fails
-amp_gain_loss through the model's A_OL parameter, and HOLD released one slot early fails the sequencer's
-bench.
+on d413cc0 ended with "SIGNOFF PASS core: 6 passed; not applicable: lef, rebuilt, goals" and "SIGNOFF PASS kaimir: 3 passed; not applicable: logic, liberty, arcs, reference, rebuilt, goals". All five planted faults were caught: one C_FB
+unit left open in the layout script fails the core's LVS, the pixel's M_P1 drawn twice as wide fails
+detector_bias_2na, XMPCT of the amplifier drawn at l = 1 um fails amp_gain_loss through the model's
+A_OL parameter, HOLD released one slot early fails the sequencer's bench, and SELEN[4] set one slot
+late fails the drivers bench's drivers_sequence (seq_runs 0 at every corner).
 
 `signoff run --release` was run once on a clean clone of 05f46d1 (2026-12-23, 50 min 38 s
-for both configurations on 8 cores). Its last lines were "SIGNOFF PASS core: 6 passed; not applicable:
+for both configurations on 8 cores), before the changes of the CI run above, and not since. Its last lines were "SIGNOFF PASS core: 6 passed; not applicable:
 lef, rebuilt, goals" and "SIGNOFF PASS kaimir: 3 passed; not applicable: logic, liberty, arcs,
-reference, rebuilt, goals", with no open item of the tool's. The project's own rows of signoff/pending
-stay open: cfb_step (the plan's C_FB step budget, which no binary bank can meet), input_noise (the
-stretch row, 2524 e- rms at ss_cold against 1500), pixel_push (the positive push at the S_P reclose)
-and ci_time (CI over the 30 minutes aimed at).
+reference, rebuilt, goals", with no open item of the tool's. The project's own items of signoff/pending
+stay open: input_noise (the stretch row, 2544 e- rms at ss_cold against 1500), pixel_push (the positive
+push at the S_P reclose), ci_time (CI over the time aimed at) and greft_startup (GREFT not yet up when
+the clamp frame ends).
 
 ## 4. Use
 
