@@ -171,7 +171,8 @@ following table. A test named here that is not built yet stands in signoff/pendi
      - The bank is judged by its DNL instead: every step positive and within 0.1 LSB of the mean
        step, with 1 pF inside the bank's range at every corner.
      - core bench on the extracted bank, rows cfb_dnl (0.011, 0.011 and 0.013 LSB at tt, ss_cold
-       and ff_hot), cfb_reach_low and cfb_reach_high in signoff/core.toml; doc/failures.rst 1.13
+       and ff_hot), cfb_reach_low (0.9665 pF at ss_cold) and cfb_reach_high (1.0108 pF at ff_hot) in
+       signoff/core.toml, CI run on d413cc0; doc/failures.rst 1.13
    * - DR22 Positive push at S_P reclose
      - low
      - The pixel bench reads +3.1 to +7.6 mV at 10 and 50 nA at every corner, where the plan asked for
@@ -185,16 +186,16 @@ following table. A test named here that is not built yet stands in signoff/pendi
      - The sequencer's timing is kept in benches/timing.inc, which every bench reads. The drivers
        bench takes its windows from it and stops on a measure that did not run.
      - drivers bench, rows drivers_sequence, sel_glitch and rst_glitch (seq_runs 1, SEL at most
-       1.3 mV and RST below 1 uV off their rails at tt, ss_cold and ff_hot, signoff sim of the
-       drivers bench); planted fault seq_selen_late.patch (seq_runs 0, SEL 3.34 V at tt)
+       1.3 mV and RST below 1 uV off their rails at every corner in the CI run on d413cc0); planted
+       fault seq_selen_late.patch, caught there with seq_runs 0 at every corner
    * - DR24 Test pixel's clamp switch cannot pass GREFT
      - medium
      - XCG2, an NMOS on the VPIX-supplied HOLDN, has about 0.6 V of gate drive at GREFT near 1.5 V
        at ss_cold, and in a run with GREFT from an ideal source G8 left the clamp 5.28 mV low.
      - XCG2 and XCI2 are transmission gates with a PMOS on HOLD. G8 then left the clamp 0.002 mV
        from GREFT in the same run.
-     - startup bench, row clamp_exit (-0.0087 to -0.0096 mV). GREFT itself is not up when the clamp
-       ends (open, signoff/pending greft_startup)
+     - startup bench, row clamp_exit (-0.0087 to -0.0096 mV in the CI run on d413cc0). GREFT itself
+       is not up when the clamp ends (open, signoff/pending greft_startup)
    * - DR25 Gate reference against VSS
      - medium
      - The imaging replica's source is on VSS while each pixel's M_N1 sits on DCOM, so an offset of
@@ -208,7 +209,8 @@ following table. A test named here that is not built yet stands in signoff/pendi
      - Every unit has its own full-height riser in a shielded bus, with the bits placed so that each
        takes its share of the edge places.
      - core bench on the extracted bank, row cfb_dnl (0.091, 0.084 and 0.099 LSB before, 0.011,
-       0.011 and 0.013 LSB after); trim bench at all twelve points
+       0.011 and 0.013 LSB after); trim bench at all twelve points (-0.341 to 0.263% in the CI run
+       on d413cc0)
    * - DR27 Frame bench stops at 1 Gohm
      - medium
      - With 1 Gohm shunts the frame bench stops with 'timestep too small' at 93 us at tt, and the
@@ -228,5 +230,5 @@ following table. A test named here that is not built yet stands in signoff/pendi
      - The powerup benches run the sequencer in reset to 8 us past the end of 1, 5 and 50 us ramps,
        where only the clamp state may appear, and print the VDDD at the release.
      - powerup, powerup_fast and powerup_slow benches, rows power_up_hold, power_up_hold_fast and
-       power_up_hold_slow (0.083 to 0.168 V, release at VDDD of 0.53 to 0.80 V, signoff sim of the
-       three benches at tt, ss_cold and ff_hot); doc/failures.rst 1.3
+       power_up_hold_slow (0.083 to 0.168 V, release at VDDD of 0.53 to 0.80 V, CI run on d413cc0);
+       doc/failures.rst 1.3
