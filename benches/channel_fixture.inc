@@ -36,7 +36,9 @@ RT1   trim1  0      50
 RT0   trim0  0      50
 
 * ---- Detectors -----------------------------------------------------------------
-* Current source, 100 Mohm shunt and 1 pF for each pixel
+* Current source, shunt and 1 pF for each pixel. The shunt is 100 Mohm
+* unless a row sets r_shunt.
+.param r_shunt = 100meg
 ID0   in0 detcom 2n
 ID1   in1 detcom 5n
 ID2   in2 detcom 10n
@@ -45,14 +47,14 @@ ID4   in4 detcom 25n
 ID5   in5 detcom 33n
 ID6   in6 detcom 42n
 ID7   in7 detcom 50n
-RD0   in0 detcom 100meg
-RD1   in1 detcom 100meg
-RD2   in2 detcom 100meg
-RD3   in3 detcom 100meg
-RD4   in4 detcom 100meg
-RD5   in5 detcom 100meg
-RD6   in6 detcom 100meg
-RD7   in7 detcom 100meg
+RD0   in0 detcom {r_shunt}
+RD1   in1 detcom {r_shunt}
+RD2   in2 detcom {r_shunt}
+RD3   in3 detcom {r_shunt}
+RD4   in4 detcom {r_shunt}
+RD5   in5 detcom {r_shunt}
+RD6   in6 detcom {r_shunt}
+RD7   in7 detcom {r_shunt}
 XCD0  in0 detcom cparasitic c=1p
 XCD1  in1 detcom cparasitic c=1p
 XCD2  in2 detcom cparasitic c=1p

@@ -337,6 +337,30 @@ five other runs on the machine).
   frame deck read every signal within 0.010 mV at tt and saved only 6% of the iterations, so it was
   not adopted. The frame and trim benches are allowed 60 minutes a run (signoff/pending ci_time).
 
+With 1 Gohm detector shunts the frame bench ran through at tt (vin_drift_mv 0.108) and at ff_hot,
+where the first valid frame drifted by 0.419 mV against the 0.3 mV of frame_drift (frame bench,
+scratch copy of 73aa70d with the shunts at 1 Gohm). With 990 Mohm the same deck stopped with
+'timestep too small' at 111.016 us, and with the bridge and d_cosim delays raised from 1 ps to 10
+and 100 ps it stopped at 131.016 us with 1 Gohm (frame bench, tt, scratch copies).
+  Cause: a Newton failure at a sharp switching event, from which no smaller step recovers. Both stops
+  fall 16 ns after a CLK fall, where the phase gating's RST delay flips its inverter (RSTD half way
+  down in the node voltages of the failing run). With the truncation tolerance at 7, or reltol at
+  1e-3, the first 60 us stopped at 39.016 us at the same edge, or at the power-up detector's release
+  at 0.68 V of VDDD, where every level shifter resolves. The power-up stop came in 5 of 8 runs with
+  the supply ramp moved by up to 40 ns, and the failing node named was each time a shifter's input
+  or the kit buffer that drives it. None of the suspects of the mixed-signal edges is the cause: the
+  deck as it is ran through with 1 Gohm, 995 Mohm, 1.005 Gohm and 1.01 Gohm and stopped with 990
+  Mohm, and bridge and d_cosim delays of 10 and 100 ps (which remove the steps of 0.3 to 0.7 ps at
+  every CLK rise), a 1 mOhm clock source, an ideal capacitor in the RST delay, the kit's MIM model
+  without its 55 mOhm series resistor, and shifters with an input inverter in place of the input on
+  a source each still stopped in some of the same runs (ngspice's own counts and node voltages,
+  scratch copies of the deck). The shunt moves only where the failure falls, and the loss of a run
+  is a matter of chance at every sharp edge of the phase gating and the shifters.
+  Not removed. The frame deck keeps xtrtol 3 with a 10 ns step limit, at which 4 of the 5 runs
+  of the unchanged deck between 990 Mohm and 1.01 Gohm went through at tt. The 1 Gohm frame is judged by rows of its own (frame_1g_drift and
+  frame_1g_inl at every corner, at = r_shunt 1 Gohm), so a stop fails CI rather than passing
+  unseen (signoff/pending frame_stop).
+
 1.8 Noise
 ---------
 
