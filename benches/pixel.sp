@@ -121,7 +121,9 @@ if va = -1 or vb = -1 or vc = -1 or a5 = -1 or a6 = -1
   quit 1
 end
 
-* Largest excursion of IN after S_P recloses, signed by the larger side
+* Largest excursion of IN after S_P recloses, signed by the larger side. These
+* are printed for information only, since the charge that the push costs is
+* judged by the injection bench's copies with a 10 Mohm shunt.
 let sa = 1e3
 let sb = 1e3
 let sc = 1e3
