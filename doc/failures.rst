@@ -178,6 +178,28 @@ The clocked 2 nA pixel rested at +3.1 mV at tt and +3.7 mV at ff_hot (pixel benc
   at ff_hot, and the 50 nA pixel +0.41, +0.31 and +0.49 mV (pixel bench). Widths of 1, 1.5 and 2 um
   gave +0.92, +0.25 and -0.48 mV at tt, and 2 um gave -1.03 mV at ff_hot.
 
+The reclose of S_P after a select left IN pushed positive at 10 and 50 nA, +4.54 and +5.91 mV at tt,
++3.42 and +4.35 mV at ss_cold and +5.77 and +7.63 mV at ff_hot (pixel bench, vin_push_10na_mv and
+vin_push_50na_mv, CI run on d413cc0), where a negative push had been planned.
+  Cause: the channel charge of S_P itself. As HOLD falls, the channel takes its holes from P and the
+  H-L island, which it has just joined, so P steps down by 18.9 mV at 10 nA and 31.6 mV at 50 nA,
+  and M_P1 over-feeds G until the M_P2 diode has restored P. The current error follows the mirror's
+  transconductance, so the push grows with current. The push is read from the level of IN at the
+  reclose, which the opening of S_P had left 3.1 and 2.1 mV low, so part of it is IN returning to
+  rest. Four scratch copies of the pixel bench, each with its change in all three pixels (pixel
+  bench, tt), isolate it. With an ideal switch (ngspice sw, 10 kOhm) in place of S_P the push read
+  +2.09 and +1.04 mV and the step on P 5.0 and 9.6 mV. S_P at half width (0.3/0.6 um) read +3.23
+  and +3.56 mV. A HOLD fall of 500 ns in place of 2 ns read +4.70 and +6.60 mV, because the channel
+  holds the same charge however slowly it forms. Without the select-charge dummy the push rose to
+  +5.80 and +7.54 mV, and the 2 nA pixel's bias to +2.29 mV, so the dummy lowers the push.
+  Fix: none to the pixel. The push can cost charge only through the detector's shunt, so the rule on
+  its sign is replaced by efficiency rows on copies at 10 and 50 nA with a 10 Mohm shunt in the
+  injection bench (injection_10na and injection_50na, at least 99.5%). They read 99.937 and 99.974%
+  at tt, 99.936 and 99.983% at ss_cold and 99.744 and 99.981% at ff_hot (injection bench, 6210b40).
+  The lowest is a shortfall of current (9.974 nA), so it comes from the mean detector bias and not
+  from the push. Scratch copies of the injection bench at tt read 99.946 and 99.962% with S_P at half
+  width and 99.954 and 99.950% with the ideal switch, so neither is worth a change.
+
 1.5 Bias and start-up
 ---------------------
 
