@@ -16,7 +16,7 @@ XWVP   vpix   0      cparasitic c=0.5p
 
 * ---- Device under test ---------------------------------------------------------
 * Both feedback inputs are reached through the loop probes below
-XGREF  ibias  vtc    gref greft fbg fbt vdd 0 kaimir_gref
+XGREF  ibias  vtc    0      gref greft fbg fbt vdd 0 kaimir_gref
 XWGR   gref   0      cparasitic c=0.3p
 
 * ---- Clamp state ---------------------------------------------------------------

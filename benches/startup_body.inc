@@ -15,7 +15,7 @@ RBUS   vbsrc  vbus   50
 IBIAS  vdd    ibias  5u
 RIBIAS vdd    ibias  10meg
 XBIAS  ibias  vbus   vpix vpix vtc ibamp ibinj vdd 0 kaimir_bias
-XGREF  ibias  vtc    gref greft gref greft vdd 0 kaimir_gref
+XGREF  ibias  vtc    0      gref greft gref greft vdd 0 kaimir_gref
 XWVB   vbus   0      cparasitic c=0.5p
 XWVP   vpix   0      cparasitic c=0.5p
 

@@ -1,7 +1,7 @@
 * ------------------------------------------------------------------------------
 *  kaimir_gref.sp  Pixel gate references for the clamp state
 * ------------------------------------------------------------------------------
-.subckt kaimir_gref IBIAS VTC GREF GREFT FBG FBT VDD VSS
+.subckt kaimir_gref IBIAS VTC DCOM GREF GREFT FBG FBT VDD VSS
 
 * ---- Currents ------------------------------------------------------------------
 * One finger of the bias cell's input diode, 200 nA
@@ -20,8 +20,10 @@ XMTT TT   PB    VDD  VDD  sg13_hv_pmos w=2u   l=8u
 
 * ---- Replicas of M_N1 at 2 nA --------------------------------------------------
 * Same geometry as the pixel's pair, so that GREF is the gate voltage of a
-* 2 nA pixel with its detector at zero bias.
-XMDG RG   RG    VSS  VSS  sg13_hv_nmos w=10u  l=10u ng=2
+* 2 nA pixel with its detector at zero bias. The imaging replica's source is
+* on DCOM and its body on VSS, as each imaging pixel's M_N1, so that an offset
+* of the detector common from VSS moves GREF with it.
+XMDG RG   RG    DCOM VSS  sg13_hv_nmos w=10u  l=10u ng=2
 XMDT RT   RT    VTC  VSS  sg13_hv_nmos w=10u  l=10u ng=2
 
 * ---- Unity-gain buffers ----------------------------------------------------------

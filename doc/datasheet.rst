@@ -40,7 +40,7 @@ are the sequencer's 1.2 V outputs, which the channel shifts to 3.3 V.
      - Detector anodes, one a pixel
    * - DETCOM
      - supply
-     - Detector common (0 V)
+     - Detector common (0 V), to which the imaging pixels' gate reference GREF is also taken
    * - VBUS
      - input
      - V_BUS reference at VDD / 2

@@ -8,7 +8,7 @@
 
 * ---- Bias ----------------------------------------------------------------------
 XBIAS IBIAS VBUS VPIX VPIX VTC IBAMP IBINJ VDD VSS kaimir_bias
-XGREF IBIAS VTC GREF GREFT GREF GREFT VDD VSS kaimir_gref
+XGREF IBIAS VTC DETCOM GREF GREFT GREF GREFT VDD VSS kaimir_gref
 
 * ---- Level shifters ---------------------------------------------------------------
 * One supply detector holds every shifter's output low until VDDD is up.

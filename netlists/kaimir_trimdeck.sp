@@ -9,7 +9,8 @@
 
 * ---- Bias ----------------------------------------------------------------------
 XBIAS IBIAS VBUS VPIX VPIX VTC IBAMP IBINJ VDD VSS kaimir_bias
-XGREF IBIAS VTC GREF GREFT GREF GREFT VDD VSS kaimir_gref
+* GREF drives no pixel here, so its replica's detector common is VSS.
+XGREF IBIAS VTC VSS GREF GREFT GREF GREFT VDD VSS kaimir_gref
 
 * ---- Level shifters ---------------------------------------------------------------
 * One supply detector holds every shifter's output low until VDDD is up.

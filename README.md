@@ -32,7 +32,7 @@ is drawn, and every bench simulates it from its extracted layout.
 | kaimir_cfb | C_FB = 0.88 pF + code x 7.74 fF, binary cap_cmim bank |
 | kaimir_inj | 4-bit binary test-current sink, 4 nA LSB, with the MEAS route to ITEST |
 | kaimir_bias | IBIAS mirrors, VPIX regulator at the 2 nA point with its FB input, VTC |
-| kaimir_gref | buffered M_N1 replicas at 2 nA, the clamp state's gate references GREF and GREFT |
+| kaimir_gref | buffered M_N1 replicas at 2 nA, the clamp state's gate references GREF (against DCOM, the detector common) and GREFT (against VTC) |
 | kaimir_ls, kaimir_por | 1.2 V to 3.3 V level shifter and the shared VDDD power-up detector |
 | kaimir_nov | reset and select phases with break-before-make |
 | rtl/kaimir_seq.sv | slot sequencer, clamp state, test latch and VALID |
