@@ -7,37 +7,40 @@
 * ---- Supplies and bias ---------------------------------------------------------
 * VDD ramps over {ramp} and V_BUS follows at half of it. The sequencer's
 * timing of benches/timing.inc is moved by the ramp's difference from t_ramp.
+* The detector common sits {detcom} above VSS from the start.
 .param shift={ramp-t_ramp}
+.csparam v_detcom = {detcom}
 VRAMP  ramp   0      {ramp}
+VDCOM  detcom 0      {detcom}
 VDD    vdd    0      pwl(0 0 {ramp} {vdd})
 VBSRC  vbsrc  0      pwl(0 0 {ramp} {vdd/2})
 RBUS   vbsrc  vbus   50
 IBIAS  vdd    ibias  5u
 RIBIAS vdd    ibias  10meg
 XBIAS  ibias  vbus   vpix vpix vtc ibamp ibinj vdd 0 kaimir_bias
-XGREF  ibias  vtc    0      gref greft gref greft vdd 0 kaimir_gref
+XGREF  ibias  vtc    detcom gref greft gref greft vdd 0 kaimir_gref
 XWVB   vbus   0      cparasitic c=0.5p
 XWVP   vpix   0      cparasitic c=0.5p
 
 * ---- Detectors -----------------------------------------------------------------
-IDET0  in0    0      2n
-IDET1  in1    0      5n
-IDET7  in7    0      50n
-RSH0   in0    0      100meg
-RSH1   in1    0      100meg
-RSH7   in7    0      100meg
-XCD0   in0    0      cparasitic c=1p
-XCD1   in1    0      cparasitic c=1p
-XCD7   in7    0      cparasitic c=1p
+IDET0  in0    detcom 2n
+IDET1  in1    detcom 5n
+IDET7  in7    detcom 50n
+RSH0   in0    detcom 100meg
+RSH1   in1    detcom 100meg
+RSH7   in7    detcom 100meg
+XCD0   in0    detcom cparasitic c=1p
+XCD1   in1    detcom cparasitic c=1p
+XCD7   in7    detcom cparasitic c=1p
 
 * Test pixel input as the injector loads it at its 4 nA step
 IINJ8  in8    0      4n
 XCD8   in8    0      cparasitic c=50f
 
 * ---- Pixels, bus and charge amplifier at trim code 16 --------------------------
-XPIX0  in0    0      vpix bus vbus sel0 hold0 gref 0 kaimir_pixel
-XPIX1  in1    0      vpix bus vbus sel1 hold1 gref 0 kaimir_pixel
-XPIX7  in7    0      vpix bus vbus sel7 hold7 gref 0 kaimir_pixel
+XPIX0  in0    detcom vpix bus vbus sel0 hold0 gref 0 kaimir_pixel
+XPIX1  in1    detcom vpix bus vbus sel1 hold1 gref 0 kaimir_pixel
+XPIX7  in7    detcom vpix bus vbus sel7 hold7 gref 0 kaimir_pixel
 XPIX8  in8    vtc    vpix bus vbus sel8 hold8 greft 0 kaimir_pixel
 XBUS   bus    0      cparasitic c=5p
 XAMP   vbus   bus    out ibamp vdd 0 kaimir_amp
@@ -149,12 +152,17 @@ let greft_exit_mv = (lvt - st) * 1e3
 echo "gref_exit_mv = $&gref_exit_mv"
 echo "greft_exit_mv = $&greft_exit_mv"
 
+* The 2 nA pixel's settled G against GREF, the clamp point's error
+let gpoint = (v(xpix0.g)[last] - sg) * 1e3
+echo "info: G0 $&gpoint mV against GREF at the end of the run"
+
 * The timing vectors stay with the transient's plot, so linearize's plot
 * reads them from variables.
 set tslot  = $&t_slot
 set tframe1 = $&t_frame1
 set tramp  = $&t_ramp
 set nslots = $&slots
+set vdetcom = $&v_detcom
 linearize v(in0) v(in1) v(in7) v(ramp)
 let shift = v(ramp)[0] - $tramp
 
@@ -207,9 +215,9 @@ if lastbad >= 8 * $nslots
 end
 
 let tsettle = ($tframe1 + (lastbad + 1) * $tslot - $tramp) * 1e6
-let vin0 = v(in0)[reference] * 1e3
-let vin1 = v(in1)[reference] * 1e3
-let vin7 = v(in7)[reference] * 1e3
+let vin0 = (v(in0)[reference] - $vdetcom) * 1e3
+let vin1 = (v(in1)[reference] - $vdetcom) * 1e3
+let vin7 = (v(in7)[reference] - $vdetcom) * 1e3
 echo "time_us = $&tsettle"
 echo "vin_2na_mv = $&vin0"
 echo "vin_5na_mv = $&vin1"
