@@ -320,6 +320,10 @@ core in its bench (bias, gate reference, injector, drivers and power-up benches)
      - tt sample 8, ff_hot, ff_hot
      - extracted core
 
+The startup_detcom row holds the detector nodes' settling to 100 us with DETCOM 100 mV above VSS and
+the 5 us ramp. It was added after the CI run, and `signoff sim` runs of its bench on commit bbaf753 read
+57, 55 and 63 us at tt, ss_cold and ff_hot on the extracted core.
+
 The core's own rows (signoff/core.toml) were met in the same run on the extracted cells, as given in
 the following table.
 

@@ -201,7 +201,8 @@ following table. A test named here that is not built yet stands in signoff/pendi
      - The imaging replica's source is on VSS while each pixel's M_N1 sits on DCOM, so an offset of
        DETCOM moves the clamp point one to one.
      - A DCOM port on kaimir_gref for the imaging replica, tied to DETCOM.
-     - open
+     - startup_detcom bench (DETCOM 100 mV above VSS), row startup_detcom: 57, 55 and 63 us at tt,
+       ss_cold and ff_hot on bbaf753, against 133, 131 and 147 us with the replica on VSS (scratch copy)
    * - DR26 C_FB wiring not binary-weighted
      - medium
      - The risers of one bit in one column merged, so the wiring added 1.04 to 1.17 fF a unit

@@ -255,6 +255,18 @@ The gate-reference followers' loops gave no gain margin (gref bench, tt).
   Fix: the gref bench sweeps to 10 GHz. The followers cross over at 200 to 600 kHz with 80.7 degrees
   of phase margin or more and 39.1 dB of gain margin or more (gref bench, tt, ss_cold and ff_hot).
 
+With the detector common 100 mV above VSS, the 2 nA pixel settled 132 mV above GREF at tt, and the
+detector nodes settled 133, 131 and 147 us after the supply ramp at tt, ss_cold and ff_hot (startup_detcom
+bench on a scratch copy of bbaf753 with the earlier kaimir_gref).
+  Cause: the imaging replica's source was on VSS while each imaging pixel's M_N1 sits on DCOM, so GREF
+  sat below the pixels' 2 nA gate level by the 100 mV offset plus the body effect, and every loop left
+  the clamp far below its 2 nA point.
+  Fix: the replica's source is on a DCOM port of kaimir_gref, tied to DETCOM in the channel, its body
+  staying on VSS as in the pixel. At tt GREF then reads 0.537 V at clamp exit against 0.403 V with
+  DETCOM on VSS, the 2 nA pixel settles
+  2.2 mV below it, and the detector nodes settle in 57, 55 and 63 us at tt, ss_cold and ff_hot, as with
+  DETCOM on VSS (startup_detcom and startup benches on bbaf753).
+
 1.6 Trim
 --------
 

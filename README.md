@@ -111,6 +111,11 @@ core, schematic where it holds none (bias, gate reference, injector, drivers and
 | startup_mismatch (own, 10 samples at tt) | at most 100 us | 61 | sample 8 | extracted core | met (57 to 61) |
 | startup_fast_ramp, startup_slow_ramp (own, 1 and 50 us) | at most 100 us | 63, 63 | ff_hot | extracted core | met |
 
+The startup_detcom row (own, DETCOM 100 mV above VSS with the 5 us ramp, at most 100 us) was added after
+that run. `signoff sim` runs of its bench on commit bbaf753 read 57, 55 and 63 us at tt, ss_cold and ff_hot,
+the same as the startup bench with DETCOM on VSS, because GREF is taken against DETCOM
+(doc/failures.rst 1.5).
+
 The settle bench also prints the time from SEL closing until the output stays within 0.1% of its step,
 which is 406 to 414 ns at code 0 and 319 to 328 ns at code 31 over the three corners. The loop bench's
 readout copies read 83.1 degrees or more, and 86.6 degrees or more with the selected pixel's C_INT on
