@@ -40,6 +40,17 @@ XMBT GREFT FBT  TT   TT   sg13_hv_pmos w=20u  l=4u
 XMLT DT   DT    VSS  VSS  sg13_hv_nmos w=4u   l=8u
 XMOT GREFT DT   VSS  VSS  sg13_hv_nmos w=4u   l=8u
 
+* ---- GREFT start-up ---------------------------------------------------------------
+* RT has to rise to VTC plus a gate-source voltage on 2 nA, far slower than one
+* clamp frame. A replica-size sense device on GREFT pulls SN low against a 1.8 nA
+* load once GREFT is within about 4 mV of its level. Until then SN holds the
+* switch on and about 250 nA charges RT. Settled, SN sits near VTC and the
+* switch is off.
+XMSS SN   GREFT VTC  VSS  sg13_hv_nmos w=10u  l=10u ng=2
+XMSL SN   PC    VDD  VDD  sg13_hv_pmos w=0.9u l=10u
+XMBC BC   PB    VDD  VDD  sg13_hv_pmos w=1u   l=16u
+XMBS RT   SN    BC   VSS  sg13_hv_nmos w=1u   l=1u
+
 * Output capacitors, 1 pF
 XCG  GREF  VSS  cap_cmim w=25.8u l=25.8u
 XCT  GREFT VSS  cap_cmim w=25.8u l=25.8u
