@@ -43,9 +43,10 @@ XMOT GREFT DT   VSS  VSS  sg13_hv_nmos w=4u   l=8u
 * ---- GREFT start-up ---------------------------------------------------------------
 * RT has to rise to VTC plus a gate-source voltage on 2 nA, far slower than one
 * clamp frame. A replica-size sense device on GREFT pulls SN low against a 1.8 nA
-* load once GREFT is within about 4 mV of its level. Until then SN holds the
-* switch on and about 250 nA charges RT. Settled, SN sits near VTC and the
-* switch is off.
+* load as GREFT nears its level. Until then SN holds the switch on and some tens
+* of nA charge RT. The follower's delay lets RT pass its level by tens of mV,
+* which the replica discharges within a few us. Settled, SN sits near VTC and
+* the switch is off.
 XMSS SN   GREFT VTC  VSS  sg13_hv_nmos w=10u  l=10u ng=2
 XMSL SN   PC    VDD  VDD  sg13_hv_pmos w=0.9u l=10u
 XMBC BC   PB    VDD  VDD  sg13_hv_pmos w=1u   l=16u

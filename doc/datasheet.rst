@@ -288,7 +288,7 @@ core in its bench (bias, gate reference, injector, drivers and power-up benches)
      - within 5
      - -0.0096
      - ff_hot
-     - extracted core (GREFT not yet up, see below)
+     - extracted core (GREFT not yet up in that run, see below)
    * - cint_leakage_h, cint_leakage_l (own, pA)
      - at most 10
      - 0.40, 5.20
@@ -368,11 +368,12 @@ are 0.038120, 0.097207, 0.196195, 0.334790, 0.493170, 0.651534, 0.829690 and 0.9
 17, 25, 33, 42 and 50 nA. The error is a gain error of about -1.2%, of which 0.76% is the untrimmed
 C_FB of 1.0076 pF at code 16 with the open reset switch in parallel (model bench).
 
-The clamp_exit row compares each pixel's G with the reference that its clamp switch passes. GREF is
-within 0.07 mV of its settled level when the clamp frame ends, but GREFT has reached only 0.44 V at tt
-and ss_cold and 0.56 V at ff_hot, 578 to 1074 mV below its own (startup bench), because its replica
-charges on its own 2 nA. The test pixel therefore leaves the clamp far from its 2 nA point, which
-signoff/pending lists as greft_startup.
+The clamp_exit row compares each pixel's G with the reference that its clamp switch passes. In the CI
+run GREF was within 0.07 mV of its settled level when the clamp frame ended, but GREFT had reached only
+0.44 V at tt and ss_cold and 0.56 V at ff_hot, 578 to 1074 mV below its own (startup bench), because
+its replica charged on its own 2 nA. A start-up path in kaimir_gref now charges the replica until
+GREFT nears its level, and GREFT is within 0.20, 0.20 and 0.21 mV of it at the clamp's end at tt,
+ss_cold and ff_hot (startup bench on eef8a42).
 
 5. Typical performance curves
 =============================

@@ -195,7 +195,8 @@ following table. A test named here that is not built yet stands in signoff/pendi
      - XCG2 and XCI2 are transmission gates with a PMOS on HOLD. G8 then left the clamp 0.002 mV
        from GREFT in the same run.
      - startup bench, row clamp_exit (-0.0087 to -0.0096 mV in the CI run on d413cc0). GREFT itself
-       is not up when the clamp ends (open, signoff/pending greft_startup)
+       was not up when the clamp ended in that run, and is within 0.21 mV of its level since eef8a42
+       (startup bench, greft_exit_mv)
    * - DR25 Gate reference against VSS
      - medium
      - The imaging replica's source is on VSS while each pixel's M_N1 sits on DCOM, so an offset of

@@ -439,11 +439,28 @@ clamp frame.
   (startup bench), because GREFT itself has reached only 0.44, 0.44 and 0.56 V when the clamp frame
   ends, 908, 1074 and 578 mV below its level at the end of the run (greft_exit_mv), while GREF is
   within 0.07 mV of its own. The replica that sets GREFT is charged by its own 2 nA from 0 V to
-  VTC plus one gate-source voltage. The row therefore guards the imaging pixels and the switch, but
-  the test pixel still leaves the clamp far from its 2 nA point. This is not fixed (signoff/pending
-  greft_startup).
+  VTC plus one gate-source voltage. The row therefore guarded the imaging pixels and the switch, but
+  the test pixel still left the clamp far from its 2 nA point.
   The PMOS's edge on GX reaches G when SEL next closes, and it moved the 2 nA efficiency with a
   10 Mohm shunt from 99.54 to 99.10% at tt (injection_low bench).
+
+GREFT was 908, 1074 and 578 mV below its settled level when the clamp frame ended at tt, ss_cold and
+ff_hot (startup bench, greft_exit_mv, CI run on d413cc0 and again on bbaf753).
+  Cause: the test replica's node RT rises from 0 V to VTC plus one gate-source voltage, 1.35 V at tt,
+  on its own 2 nA, far slower than the clamp frame.
+  Fix: a start-up path in kaimir_gref. A replica-size NMOS senses GREFT against VTC with a 1.8 nA load,
+  and until GREFT nears its level the sense node holds an NMOS switch on that feeds RT from a mirror
+  of the buffer tails. In a scratch deck of kaimir_bias and kaimir_gref at tt the switch carried at
+  most 49 nA, RT stood 82 mV above its level 5 us after the ramp, and SN fell below 1.5 V 5.1 us after
+  the ramp. GREFT is then 0.20, 0.20 and 0.21 mV below its level at the clamp's end at tt, ss_cold
+  and ff_hot (startup bench on eef8a42), and 0.20 and 0.23 mV below it with the 1 and 50 us ramps at
+  tt (startup_fast and startup_slow benches on eef8a42). The settled GREFT rose by 0.1 mV, and by less
+  than 1 uV against the gref bench's pixel-size replica on the same VTC, and the follower loops read
+  81.8 degrees and 40.0 dB or more (gref bench on eef8a42 at the three corners). The start-up times
+  are unchanged. Over ten mismatch samples at tt GREFT is 0.17 to 1.26 mV below its level at the
+  clamp's end and the start-up takes 57 to 61 us (startup bench on eef8a42), and the frame bench meets
+  its rows at tt with a 1.19% FS error (frame bench on eef8a42). The trim bench, whose test pixel now
+  leaves the clamp at its 2 nA point, has not been run on it.
 
 1.13 C_FB bank wiring
 ---------------------

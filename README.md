@@ -96,7 +96,7 @@ core, schematic where it holds none (bias, gate reference, injector, drivers and
 | vpix_phase_margin, vpix_gain_margin (own) | at least 60 deg, 10 dB | 82.5, 22.9 | tt, ss_cold | schematic | met |
 | gref_phase_margin, gref_gain_margin (own) | at least 60 deg, 10 dB | 81.5, 39.1 | ss_cold, ff_hot | schematic | met |
 | gref_error (own) | within 5 mV | 4.73 | ff_hot | schematic | met |
-| clamp_exit (own, G against GREF or GREFT at the clamp's end) | within 5 mV | -0.0096 | ff_hot | extracted core | met, with GREFT not yet up (signoff/pending greft_startup) |
+| clamp_exit (own, G against GREF or GREFT at the clamp's end) | within 5 mV | -0.0096 | ff_hot | extracted core | met, with GREFT not yet up in that run (within 0.21 mV of its level since eef8a42, doc/failures.rst 1.12) |
 | vpix_error (own) | at most 20 mV | 4.28 | ff_hot | schematic | met |
 | vtc_level (own) | 0.6 to 0.8 V | 0.794 | ss_cold | schematic | met |
 | detector_bias_2na, detector_bias_50na (own) | within 1 mV | -0.59, 0.49 | ff_hot | extracted core | met |
@@ -310,8 +310,8 @@ for both configurations on 8 cores), before the changes of the CI run above, and
 lef, rebuilt, goals" and "SIGNOFF PASS kaimir: 3 passed; not applicable: logic, liberty, arcs,
 reference, rebuilt, goals", with no open item of the tool's. The project's own items of signoff/pending
 stay open: input_noise (the stretch row, 2544 e- rms at ss_cold against 1500), pixel_push (the positive
-push at the S_P reclose), ci_time (CI over the time aimed at) and greft_startup (GREFT not yet up when
-the clamp frame ends).
+push at the S_P reclose) and ci_time (CI over the time aimed at). Its fourth item then, greft_startup
+(GREFT not yet up when the clamp frame ends), is closed by the start-up path of doc/failures.rst 1.12.
 
 ## 4. Use
 
