@@ -1,7 +1,7 @@
 * ------------------------------------------------------------------------------
 *  kaimir_gref.sp  Pixel gate references for the clamp state
 * ------------------------------------------------------------------------------
-.subckt kaimir_gref IBIAS VTC GREF GREFT FBG FBT VDD VSS
+.subckt kaimir_gref IBIAS VTC DCOM GREF GREFT FBG FBT VDD VSS
 
 * ---- Currents ------------------------------------------------------------------
 * One finger of the bias cell's input diode, 200 nA
@@ -20,8 +20,10 @@ XMTT TT   PB    VDD  VDD  sg13_hv_pmos w=2u   l=8u
 
 * ---- Replicas of M_N1 at 2 nA --------------------------------------------------
 * Same geometry as the pixel's pair, so that GREF is the gate voltage of a
-* 2 nA pixel with its detector at zero bias.
-XMDG RG   RG    VSS  VSS  sg13_hv_nmos w=10u  l=10u ng=2
+* 2 nA pixel with its detector at zero bias. The imaging replica's source is
+* on DCOM and its body on VSS, as each imaging pixel's M_N1, so that an offset
+* of the detector common from VSS moves GREF with it.
+XMDG RG   RG    DCOM VSS  sg13_hv_nmos w=10u  l=10u ng=2
 XMDT RT   RT    VTC  VSS  sg13_hv_nmos w=10u  l=10u ng=2
 
 * ---- Unity-gain buffers ----------------------------------------------------------
@@ -37,6 +39,18 @@ XMAT DT   RT    TT   TT   sg13_hv_pmos w=20u  l=4u
 XMBT GREFT FBT  TT   TT   sg13_hv_pmos w=20u  l=4u
 XMLT DT   DT    VSS  VSS  sg13_hv_nmos w=4u   l=8u
 XMOT GREFT DT   VSS  VSS  sg13_hv_nmos w=4u   l=8u
+
+* ---- GREFT start-up ---------------------------------------------------------------
+* RT has to rise to VTC plus a gate-source voltage on 2 nA, far slower than one
+* clamp frame. A replica-size sense device on GREFT pulls SN low against a 1.8 nA
+* load as GREFT nears its level. Until then SN holds the switch on and some tens
+* of nA charge RT. The follower's delay lets RT pass its level by tens of mV,
+* which the replica discharges within a few us. Settled, SN sits near VTC and
+* the switch is off.
+XMSS SN   GREFT VTC  VSS  sg13_hv_nmos w=10u  l=10u ng=2
+XMSL SN   PC    VDD  VDD  sg13_hv_pmos w=0.9u l=10u
+XMBC BC   PB    VDD  VDD  sg13_hv_pmos w=1u   l=16u
+XMBS RT   SN    BC   VSS  sg13_hv_nmos w=1u   l=1u
 
 * Output capacitors, 1 pF
 XCG  GREF  VSS  cap_cmim w=25.8u l=25.8u

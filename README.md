@@ -32,7 +32,7 @@ is drawn, and every bench simulates it from its extracted layout.
 | kaimir_cfb | C_FB = 0.88 pF + code x 7.74 fF, binary cap_cmim bank |
 | kaimir_inj | 4-bit binary test-current sink, 4 nA LSB, with the MEAS route to ITEST |
 | kaimir_bias | IBIAS mirrors, VPIX regulator at the 2 nA point with its FB input, VTC |
-| kaimir_gref | buffered M_N1 replicas at 2 nA, the clamp state's gate references GREF and GREFT |
+| kaimir_gref | buffered M_N1 replicas at 2 nA, the clamp state's gate references GREF (against DCOM, the detector common) and GREFT (against VTC) |
 | kaimir_ls, kaimir_por | 1.2 V to 3.3 V level shifter and the shared VDDD power-up detector |
 | kaimir_nov | reset and select phases with break-before-make |
 | rtl/kaimir_seq.sv | slot sequencer, clamp state, test latch and VALID |
@@ -96,7 +96,7 @@ core, schematic where it holds none (bias, gate reference, injector, drivers and
 | vpix_phase_margin, vpix_gain_margin (own) | at least 60 deg, 10 dB | 82.5, 22.9 | tt, ss_cold | schematic | met |
 | gref_phase_margin, gref_gain_margin (own) | at least 60 deg, 10 dB | 81.5, 39.1 | ss_cold, ff_hot | schematic | met |
 | gref_error (own) | within 5 mV | 4.73 | ff_hot | schematic | met |
-| clamp_exit (own, G against GREF or GREFT at the clamp's end) | within 5 mV | -0.0096 | ff_hot | extracted core | met, with GREFT not yet up (signoff/pending greft_startup) |
+| clamp_exit (own, G against GREF or GREFT at the clamp's end) | within 5 mV | -0.0096 | ff_hot | extracted core | met, with GREFT not yet up in that run (within 0.21 mV of its level since eef8a42, doc/failures.rst 1.12) |
 | vpix_error (own) | at most 20 mV | 4.28 | ff_hot | schematic | met |
 | vtc_level (own) | 0.6 to 0.8 V | 0.794 | ss_cold | schematic | met |
 | detector_bias_2na, detector_bias_50na (own) | within 1 mV | -0.59, 0.49 | ff_hot | extracted core | met |
@@ -110,6 +110,11 @@ core, schematic where it holds none (bias, gate reference, injector, drivers and
 | injection_2na (own, 2 nA and 10 Mohm) | at least 95% | 97.35 | ss_cold | extracted core | met |
 | startup_mismatch (own, 10 samples at tt) | at most 100 us | 61 | sample 8 | extracted core | met (57 to 61) |
 | startup_fast_ramp, startup_slow_ramp (own, 1 and 50 us) | at most 100 us | 63, 63 | ff_hot | extracted core | met |
+
+The startup_detcom row (own, DETCOM 100 mV above VSS with the 5 us ramp, at most 100 us) was added after
+that run. `signoff sim` runs of its bench on commit bbaf753 read 57, 55 and 63 us at tt, ss_cold and ff_hot,
+the same as the startup bench with DETCOM on VSS, because GREF is taken against DETCOM
+(doc/failures.rst 1.5).
 
 The settle bench also prints the time from SEL closing until the output stays within 0.1% of its step,
 which is 406 to 414 ns at code 0 and 319 to 328 ns at code 31 over the three corners. The loop bench's
@@ -305,8 +310,8 @@ for both configurations on 8 cores), before the changes of the CI run above, and
 lef, rebuilt, goals" and "SIGNOFF PASS kaimir: 3 passed; not applicable: logic, liberty, arcs,
 reference, rebuilt, goals", with no open item of the tool's. The project's own items of signoff/pending
 stay open: input_noise (the stretch row, 2544 e- rms at ss_cold against 1500), pixel_push (the positive
-push at the S_P reclose), ci_time (CI over the time aimed at) and greft_startup (GREFT not yet up when
-the clamp frame ends).
+push at the S_P reclose) and ci_time (CI over the time aimed at). Its fourth item then, greft_startup
+(GREFT not yet up when the clamp frame ends), is closed by the start-up path of doc/failures.rst 1.12.
 
 ## 4. Use
 
