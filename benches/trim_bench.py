@@ -16,8 +16,7 @@ sys.path.insert(0, str(ROOT))
 sys.path.insert(0, str(ROOT / "benches"))
 
 from seq_timing import TIMING, TimingError, read_timing  # noqa: E402,F401
-from trim import (T_INT, TrimFileError, fit_gain, pick_code, read_samples,  # noqa: E402
-                  verify_step)
+from trim import T_INT, TrimFileError, fit_gain, pick_code, read_samples  # noqa: E402
 
 # ---- Plan ------------------------------------------------------------------------
 FIT_VDD     = 3.3
@@ -52,10 +51,8 @@ INPUTS_UP   = round(_TIMING["t_rstn"] * 1e6 - 3.5, 6)
 EDGE        = 0.002
 THRESHOLD   = 0.6
 
-# Samples are taken 50 ns before select ends. The fit run pauses 10 ns later,
-# so the new TRIM pins are up a step or more ahead of the latching CLK edge.
+# Samples are taken 50 ns before select ends
 SAMPLE_LEAD = 0.05
-PAUSE_LEAD  = 0.04
 
 
 class BenchError(RuntimeError):
@@ -77,18 +74,13 @@ def sample_time(frame):
 
 # ---- Schedules -------------------------------------------------------------------
 class Schedule:
-    """Test settings by latch frame, the ITEST windows and the slot-8 samples.
-
-    A schedule with a pause frame gets its trim code changed at that frame's
-    latch, so the one frame after it is read at the new code.
-    """
+    """Test settings by latch frame, the ITEST windows and the slot-8 samples."""
 
     def __init__(self):
         self.latches = {}
         self.windows = []
         self.valid_frames = []
         self.last_frame = 0
-        self.pause_frame = None
 
     def latch(self, frame, test, meas, code):
         self.latches[frame] = (test, meas, code)
@@ -101,23 +93,9 @@ class Schedule:
     def samples(self):
         return range(VALID_FRAME - 2, self.last_frame + 1)
 
-    def before_pause(self):
-        if self.pause_frame is None:
-            return list(self.samples())
-        return [frame for frame in self.samples() if frame <= self.pause_frame]
-
-    def after_pause(self):
-        return [frame for frame in self.samples() if frame not in self.before_pause()]
-
-    def pause_time(self):
-        return latch_time(self.pause_frame) - PAUSE_LEAD
-
 
 def fit_schedule(codes=FIT_CODES):
-    """ITEST at every code with MEAS, then the pixel at each code, lowest first.
-
-    The last code is read once more after the pause, at the picked trim code.
-    """
+    """ITEST at every code with MEAS, then the pixel at each code, lowest first."""
     schedule = Schedule()
     for index, code in enumerate(codes):
         frame = index + 1
@@ -132,9 +110,7 @@ def fit_schedule(codes=FIT_CODES):
         schedule.latch(valid, 1, 0, code)
         valid += 3
         schedule.valid_frames.append(valid)
-    schedule.pause_frame = valid
-    schedule.valid_frames.append(valid + 1)
-    schedule.last_frame = valid + 1
+    schedule.last_frame = valid
     return schedule
 
 
@@ -163,11 +139,6 @@ def input_pwl(schedule, bit):
         points.append(f"{start}u {old} {start + EDGE:.3f}u {new}")
         level = value
     return "pwl(" + " ".join(points) + ")"
-
-
-def trim_levels(code, vddd):
-    """alter lines that put a trim code on the TRIM pins."""
-    return [f"alter vtr{bit} dc = {vddd if (code >> bit) & 1 else 0}" for bit in range(5)]
 
 
 def deck(title, header, netlist, sequencer, schedule, trim_code):
@@ -342,7 +313,7 @@ def mean_bus(rows):
 
 
 def single_sample(rows):
-    """The one VALID slot-8 row of a hold or verify step, as (current, swing)."""
+    """The one VALID slot-8 row of a hold run, as (current, swing)."""
     valid = [row for row in rows if row[5]]
     if len(valid) != 1:
         raise BenchError(f"{len(valid)} VALID slot-8 samples, expected 1")
@@ -383,7 +354,7 @@ def header_at(text, vdd, temp, vddd=None):
     return text
 
 
-# ngspice's own failure lines; a paused analysis prints none of them
+# ngspice's own failure lines
 FAILURE = re.compile(r"timestep too small|simulation\(s\) aborted|interrupted due to error|"
                      r"^\s*error\b(?!: measure)|^\s*fatal", re.IGNORECASE | re.MULTILINE)
 
@@ -444,25 +415,18 @@ class Session:
             raise BenchError(f"{self.name}: ngspice exited with {code}")
 
 
-def start(session, deck_name, schedule, numerics):
-    """Load a deck and simulate it to the pause, or to the end."""
+def simulate(session, deck_name, schedule, numerics):
+    """Load a deck, simulate it to its last sample and return the measures."""
     max_step, xtrtol = numerics
     stop = sample_time(schedule.last_frame) + 0.1
-    commands = [f"source {deck_name}",
-                f"set xtrtol={xtrtol}",
-                "save v(vout) v(vbus) i(vit) v(d_valid) v(d_pix0) v(d_pix1) v(d_pix2)"
-                " v(d_pix3) v(d_measen) v(d_injen) v(d_trim0) v(d_trim1) v(d_trim2)"
-                " v(d_trim3) v(d_trim4)"]
-    if schedule.pause_frame is not None:
-        commands.append(f"stop when time > {schedule.pause_time():.3f}u")
-    commands.append(f"tran {STEP} {stop:.3f}u 0 {max_step}")
-    session.run(commands)
-
-
-def measure(session, schedule, frames, windows):
-    commands = sample_measures(frames) + (window_measures(schedule) if windows else [])
-    names = sample_names(frames) + (window_names(schedule) if windows else [])
-    return parse_measures(session.run(commands), names)
+    session.run([f"source {deck_name}",
+                 f"set xtrtol={xtrtol}",
+                 "save v(vout) v(vbus) i(vit) v(d_valid) v(d_pix0) v(d_pix1) v(d_pix2)"
+                 " v(d_pix3) v(d_measen) v(d_injen) v(d_trim0) v(d_trim1) v(d_trim2)"
+                 " v(d_trim3) v(d_trim4)",
+                 f"tran {STEP} {stop:.3f}u 0 {max_step}"])
+    commands = sample_measures(schedule.samples()) + window_measures(schedule)
+    return parse_measures(session.run(commands), expected_names(schedule))
 
 
 def attempts(name, simulation):
@@ -478,36 +442,38 @@ def attempts(name, simulation):
     raise failed
 
 
-def fit_and_verify(folder, header, netlist, sequencer, place, name, numerics):
-    """Fit at trim code 16, pick the code, and verify it in the same power-up.
+def settle_step(rows):
+    """Largest change in volts from the frame before to a VALID frame at one code."""
+    frames = {row[0]: row for row in rows}
+    steps = []
+    for frame, code, _, vout, _, valid in rows:
+        before = frames.get(frame - 1)
+        if valid and before is not None and before[1] == code:
+            steps.append(abs(vout - before[3]))
+    if not steps:
+        raise BenchError("no slot-8 sample a frame ahead of a VALID one at its code")
+    return max(steps)
 
-    Returns the code held, C_FB fitted and verified, and the largest swing.
+
+def fit(folder, header, netlist, sequencer, place, name, numerics):
+    """Fit C_FB at trim code 16 and pick the code.
+
+    Returns the code, C_FB, the output offset, the settle step and the largest swing.
     """
     schedule = fit_schedule()
-    (folder / "fit.sp").write_text(deck(f"Kaimir trim fit and verify at {place}", header,
-                                        netlist, sequencer, schedule, FIT_TRIM))
+    (folder / "fit.sp").write_text(deck(f"Kaimir trim fit at {place}", header, netlist,
+                                        sequencer, schedule, FIT_TRIM))
     session = Session(name, folder)
     try:
-        # Fit
-        start(session, "fit.sp", schedule, numerics)
-        measures = measure(session, schedule, schedule.before_pause(), True)
-        currents = itest_currents(measures, schedule)
-        rows = sample_rows(measures, schedule, currents, schedule.before_pause(), FIT_TRIM)
-        write_samples(folder / "trim_fit.csv", rows)
-        c_fitted, _ = fit_gain(read_samples(folder / "trim_fit.csv"), mean_bus(rows))
-        picked = pick_code(c_fitted, FIT_TRIM)
-
-        # Verify at the picked code
-        session.run(trim_levels(picked, FIT_VDDD) + ["delete all", "resume"])
-        measures = measure(session, schedule, schedule.after_pause(), False)
-        verify = sample_rows(measures, schedule, currents, schedule.after_pause(), picked)
-        write_samples(folder / "trim_verify.csv", verify)
-        c_verified, _ = fit_gain(read_samples(folder / "trim_verify.csv"), mean_bus(verify))
-        code = verify_step(picked, c_verified)
+        measures = simulate(session, "fit.sp", schedule, numerics)
     finally:
         session.close()
-    largest = max(row[3] - row[4] for row in rows + verify if row[5])
-    return picked, code, c_fitted, c_verified, largest
+    _, rows = readings(measures, schedule, FIT_TRIM)
+    write_samples(folder / "trim_fit.csv", rows)
+    c_fitted, offset = fit_gain(read_samples(folder / "trim_fit.csv"), mean_bus(rows))
+    code = pick_code(c_fitted, FIT_TRIM)
+    largest = max(row[3] - row[4] for row in rows if row[5])
+    return code, c_fitted, offset, settle_step(rows), largest
 
 
 def hold(folder, header, netlist, sequencer, place, code, name, numerics):
@@ -517,8 +483,7 @@ def hold(folder, header, netlist, sequencer, place, code, name, numerics):
                                          sequencer, schedule, code))
     session = Session(name, folder)
     try:
-        start(session, "hold.sp", schedule, numerics)
-        measures = measure(session, schedule, schedule.samples(), True)
+        measures = simulate(session, "hold.sp", schedule, numerics)
     finally:
         session.close()
     _, rows = readings(measures, schedule, code)
@@ -549,9 +514,9 @@ def main():
         fit_header.write_text(header_at(header.read_text(), FIT_VDD, FIT_TEMP, FIT_VDDD))
 
         fit_place = f"{corner}, {FIT_VDD} V, {FIT_TEMP} C"
-        (picked, code, c_fitted, c_verified, largest), fit_setting = attempts(
-            "fit", lambda name, numerics: fit_and_verify(folder, fit_header, netlist, sequencer,
-                                                         fit_place, name, numerics))
+        (code, c_fitted, offset, settle, largest), fit_setting = attempts(
+            "fit", lambda name, numerics: fit(folder, fit_header, netlist, sequencer, fit_place,
+                                              name, numerics))
         hold_place = f"{corner}, {vdd} V, {temp} C"
         (current, sample), hold_setting = attempts(
             "hold", lambda name, numerics: hold(folder, header, netlist, sequencer, hold_place,
@@ -564,10 +529,10 @@ def main():
 
     print(f"fit_setting = {fit_setting}")
     print(f"hold_setting = {hold_setting}")
-    print(f"trim_code_picked = {picked}")
     print(f"trim_code = {code}")
     print(f"cfb_fit_pf = {c_fitted * 1e12:.5f}")
-    print(f"cfb_verify_pf = {c_verified * 1e12:.5f}")
+    print(f"offset_fit_mv = {offset * 1e3:.3f}")
+    print(f"settle_step_uv = {settle * 1e6:.1f}")
     print(f"itest_hold_na = {current:.4f}")
     print(f"largest_sample_v = {largest:.5f}")
     print(f"gain_error_pct = {error_pct:.4f}")

@@ -60,28 +60,22 @@ def measures(schedule, text):
 def test_fit_schedule_timing():
     schedule = bench.fit_schedule((4, 8, 12))
     assert bench.latch_time(1) == pytest.approx(34.0)
-    assert schedule.valid_frames == [7, 10, 13, 14]
+    assert schedule.valid_frames == [7, 10, 13]
     assert schedule.setting(7) == (1, 0, 4)
     assert schedule.setting(10) == (1, 0, 8)
     assert schedule.setting(13) == (1, 0, 12)
-    assert schedule.setting(14) == (1, 0, 12)
     assert [code for code, _, _ in schedule.windows] == [4, 8, 12]
-    assert schedule.pause_frame == 13 and schedule.after_pause() == [14]
+    assert schedule.last_frame == 13
 
 
-def test_fit_pause_ahead_of_latch():
+# The fit run ends at the code-12 sample, 20 us short of the run with a
+# verify frame.
+def test_fit_ends_at_last_code():
     schedule = bench.fit_schedule()
-    assert schedule.valid_frames == [7, 10, 11]
-    assert schedule.before_pause() == [5, 6, 7, 8, 9, 10]
-    assert schedule.after_pause() == [11]
-    assert bench.sample_time(10) < schedule.pause_time() < bench.latch_time(10)
-    assert bench.hold_schedule().after_pause() == []
-
-
-def test_trim_levels():
-    assert bench.trim_levels(22, 1.2) == ["alter vtr0 dc = 0", "alter vtr1 dc = 1.2",
-                                          "alter vtr2 dc = 1.2", "alter vtr3 dc = 0",
-                                          "alter vtr4 dc = 1.2"]
+    assert schedule.valid_frames == [7, 10]
+    assert list(schedule.samples()) == [5, 6, 7, 8, 9, 10]
+    assert bench.sample_time(schedule.last_frame) == pytest.approx(213.95)
+    assert bench.hold_schedule().last_frame == 7
 
 
 def test_input_pwl_changes_mid_frame():
@@ -95,15 +89,42 @@ def test_known_answer(tmp_path):
     schedule = bench.fit_schedule()
     cfb = 0.95 * capacitance(16)
     values = measures(schedule, log_text(schedule, cfb))
-    currents = bench.itest_currents(values, schedule)
-    rows = bench.sample_rows(values, schedule, currents, schedule.before_pause(), 16)
+    currents, rows = bench.readings(values, schedule, 16)
     assert currents[12] == pytest.approx(49.2)
     assert [row[5] for row in rows] == [0, 0, 1, 0, 0, 1]
     path = tmp_path / "fit.csv"
     bench.write_samples(path, rows)
-    c_measured, _ = fit_gain(read_samples(path), bench.mean_bus(rows))
+    c_measured, offset = fit_gain(read_samples(path), bench.mean_bus(rows))
     assert c_measured == pytest.approx(cfb, rel=1e-5)
+    assert offset == pytest.approx(0.0, abs=1e-6)
     assert pick_code(c_measured, 16) == 22
+
+
+# An output offset moves every sample alike and leaves C_FB.
+def test_known_answer_with_offset(tmp_path):
+    schedule = bench.fit_schedule()
+    cfb = 0.95 * capacitance(16)
+    shifted = {}
+    for frame in schedule.samples():
+        _, _, code = schedule.setting(frame)
+        shifted[f"out_f{frame}"] = VBUS + 4.1e-9 * code * 20e-6 / cfb - 0.004
+    values = measures(schedule, log_text(schedule, cfb, override=shifted))
+    _, rows = bench.readings(values, schedule, 16)
+    path = tmp_path / "fit.csv"
+    bench.write_samples(path, rows)
+    c_measured, offset = fit_gain(read_samples(path), bench.mean_bus(rows))
+    assert c_measured == pytest.approx(cfb, rel=1e-5)
+    assert offset == pytest.approx(-0.004, abs=1e-6)
+    assert pick_code(c_measured, 16) == 22
+
+
+def test_settle_step():
+    rows = [(5, 4, 16.0, 1.90, 1.65, 0), (6, 4, 16.0, 1.9804, 1.65, 0),
+            (7, 4, 16.0, 1.9801, 1.65, 1), (8, 12, 48.0, 2.3, 1.65, 0),
+            (9, 12, 48.0, 2.6102, 1.65, 0), (10, 12, 48.0, 2.6100, 1.65, 1)]
+    assert bench.settle_step(rows) == pytest.approx(3e-4)
+    with pytest.raises(bench.BenchError, match="frame ahead"):
+        bench.settle_step([rows[2], rows[5]])
 
 
 def test_gain_error_sign():
@@ -197,7 +218,7 @@ def test_sequencer_pruned():
         bench.sequencer_text(text.replace("XSB_valid", "* XSB_valid"), ROOT, "/kit")
 
 
-# Hold and verify sample
+# Hold sample
 def test_single_sample():
     rows = [(5, 12, 48.0, 3.0, 1.65, 0), (6, 12, 48.0, 2.3, 1.65, 0),
             (7, 12, 48.0, 2.61, 1.65, 1)]
@@ -210,22 +231,22 @@ def test_single_sample():
 
 
 # ngspice session
-# An RC whose source is switched off at the pause: the known answer after
-# resuming is 1 V times exp(-1) one time constant later.
-def test_session_pause_and_resume(tmp_path):
+# An RC run twice in one session: from its operating point it holds 1 V, and
+# from 0 V (uic) it reaches 1 - exp(-1) one time constant in.
+def test_session_two_runs(tmp_path):
     (tmp_path / "rc.sp").write_text((CASES / "trim_session_rc.sp").read_text())
     session = bench.Session("rc", tmp_path)
     try:
-        session.run(["source rc.sp", "stop when time > 5u", "tran 10n 20u"])
+        session.run(["source rc.sp", "tran 10n 20u"])
         first = bench.parse_measures(session.run(["meas tran before find v(b) at=4.9u"]),
                                      ["before"])
-        session.run(["alter vin dc = 0", "delete all", "resume"])
-        second = bench.parse_measures(session.run(["meas tran later find v(b) at=15u"]),
+        session.run(["tran 10n 20u uic"])
+        second = bench.parse_measures(session.run(["meas tran later find v(b) at=10u"]),
                                       ["later"])
     finally:
         session.close()
     assert first["before"] == pytest.approx(1.0, abs=1e-3)
-    assert second["later"] == pytest.approx(math.exp(-1.0), rel=0.02)
+    assert second["later"] == pytest.approx(1.0 - math.exp(-1.0), rel=0.02)
 
 
 def test_session_error_fails(tmp_path):

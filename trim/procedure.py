@@ -11,11 +11,15 @@ C_LSB    = 7.74e-15
 C_TARGET = 1.000e-12
 T_INT    = 20e-6
 CODES    = range(32)
-SPREAD   = 0.02
 I_LSB    = 4.0
 I_TOL    = 0.10
 I_OFF    = 0.01
 COLUMNS  = ["frame", "code", "itest_na", "sample_v", "valid"]
+
+# Largest rms noise of a tester sample, from the tester's digitiser and probe
+# card. A fit is rejected only where its residuals exceed it, because a test
+# pixel still recovering or an output out of range leaves tens of mV.
+TESTER_NOISE = 5e-3
 
 
 class TrimFileError(ValueError):
@@ -73,8 +77,12 @@ def check_currents(valid):
 
 
 # Gain fit
-def fit_gain(table, vbus):
-    """Return (C_FB from all valid rows, {injector code: C_FB of its group})."""
+def fit_gain(table, vbus, offset=None):
+    """Return (C_FB, output offset) from sample = V_BUS + offset + Q / C_FB.
+
+    The offset is fitted over all valid rows unless it is given, as for a
+    verify frame at one injector code.
+    """
     valid = table[table[:, 4] == 1.0]
     if len(valid) == 0:
         raise TrimFileError("no valid samples")
@@ -82,28 +90,32 @@ def fit_gain(table, vbus):
     charge = valid[:, 2] * 1e-9 * T_INT
     swing = valid[:, 3] - vbus
 
-    # Through-origin least squares, volts a coulomb
-    groups = {}
-    for code in np.unique(valid[:, 1]):
-        member = valid[:, 1] == code
-        energy = np.sum(charge[member] ** 2)
-        if energy > 0.0:
-            groups[int(code)] = energy / np.sum(charge[member] * swing[member])
-    if not groups:
-        raise TrimFileError("no injected charge in the valid samples")
-
-    # Groups that disagree by more than twice the trim tolerance mean a test
-    # pixel still recovering or out of range, and no code could be trusted.
-    values = np.array(list(groups.values()))
-    if np.any(values <= 0.0):
-        raise TrimFileError("output falls with injected charge at some code")
-    if (values.max() - values.min()) / np.median(values) > SPREAD:
-        raise TrimFileError(f"injector codes disagree on C_FB "
-                            f"({values.min() * 1e12:.4f} to {values.max() * 1e12:.4f} pF)")
-    gain = np.sum(charge * swing) / np.sum(charge * charge)
+    # Least squares, volts a coulomb
+    if offset is None:
+        codes = np.unique(valid[:, 1])
+        if len(codes) < 2:
+            raise TrimFileError(f"valid samples at injector code {int(codes[0])} only, "
+                                f"the fit needs two injected charges")
+        design = np.column_stack([np.ones_like(charge), charge])
+        (offset, gain), *_ = np.linalg.lstsq(design, swing, rcond=None)
+        parameters = 2
+    else:
+        if not np.any(charge > 0.0):
+            raise TrimFileError("no injected charge in the valid samples")
+        gain = np.sum(charge * (swing - offset)) / np.sum(charge * charge)
+        parameters = 1
     if gain <= 0.0:
         raise TrimFileError("output falls with injected charge")
-    return 1.0 / gain, groups
+
+    # Residuals against the tester's noise
+    residual = swing - offset - gain * charge
+    spare = len(valid) - parameters
+    if spare > 0:
+        rms = np.sqrt(np.sum(residual ** 2) / spare)
+        if rms > TESTER_NOISE:
+            raise TrimFileError(f"samples disagree with a straight line by {rms * 1e3:.1f} mV "
+                                f"rms, above the tester's {TESTER_NOISE * 1e3:g} mV")
+    return 1.0 / gain, float(offset)
 
 
 # Code choice
@@ -138,17 +150,20 @@ def fit_file(path, trim_code=16, vbus=1.65, verify=None, verify_code=None):
     """Return (chosen code, C_FB measured at trim_code).
 
     The sample file holds no trim code, so the verify samples are taken to be
-    at the picked code unless verify_code says otherwise.
+    at the picked code unless verify_code says otherwise. Verify samples at
+    one injector code are fitted with the offset of the first fit.
     """
     if trim_code not in CODES:
         raise TrimFileError(f"trim code {trim_code} outside 0..{CODES[-1]}")
-    c_measured, _ = fit_gain(read_samples(path), vbus)
+    c_measured, offset = fit_gain(read_samples(path), vbus)
     code = pick_code(c_measured, trim_code)
     if verify is not None:
         if verify_code is None:
             verify_code = code
         if verify_code not in CODES:
             raise TrimFileError(f"verify code {verify_code} outside 0..{CODES[-1]}")
-        c_verified, _ = fit_gain(read_samples(verify), vbus)
+        table = read_samples(verify)
+        codes = np.unique(table[table[:, 4] == 1.0][:, 1])
+        c_verified, _ = fit_gain(table, vbus, None if len(codes) > 1 else offset)
         code = verify_step(verify_code, c_verified)
     return code, c_measured

@@ -1,6 +1,6 @@
 RC for the trim bench's ngspice session
 * ------------------------------------------------------------------------------
-*  trim_session_rc.sp  RC step for pausing and resuming
+*  trim_session_rc.sp  RC step for the ngspice session test
 * ------------------------------------------------------------------------------
 VIN   a  0  dc 1
 R1    a  b  10k
