@@ -8,7 +8,8 @@ import sys
 import numpy as np
 import pytest
 
-from trim import C0, C_LSB, TrimFileError, capacitance, fit_file, verify_step
+from trim import (C0, C_LSB, TrimFileError, capacitance, fit_file, fit_gain, read_samples,
+                  verify_step)
 from trim.procedure import check_currents
 
 CASES = pathlib.Path(__file__).parent / "cases"
@@ -62,6 +63,18 @@ def test_verify_keeps_code():
     assert code == 4
 
 
+# trim_low_offset.csv is trim_low.csv 4 mV low, and trim_verify_code12.csv the
+# code-12 rows of trim_verify.csv 4 mV low. One injector code cannot give an
+# offset, so the first fit's is taken.
+def test_verify_one_code_takes_fit_offset():
+    code, _ = fit_file(CASES / "trim_low_offset.csv", verify=CASES / "trim_verify_code12.csv",
+                       verify_code=5)
+    assert code == 4
+    _, offset = fit_gain(read_samples(CASES / "trim_low_offset.csv"), 1.65)
+    c_verified, _ = fit_gain(read_samples(CASES / "trim_verify_code12.csv"), 1.65, offset)
+    assert c_verified == pytest.approx(1.1 * capacitance(5), rel=1e-3)
+
+
 def test_verify_steps_up():
     assert verify_step(29, 0.9 * capacitance(29)) == 30
     assert verify_step(30, 0.9 * capacitance(30)) == 30
@@ -79,6 +92,38 @@ def test_invalid_rows_ignored():
 def test_spread_fails():
     with pytest.raises(TrimFileError, match="disagree"):
         fit_file(CASES / "trim_spread.csv")
+
+
+# Output offset and sample noise
+# trim_offset.csv is trim_known.csv with every sample 4 mV low. trim_noise.csv
+# is trim_known.csv with normal noise of 3 mV rms added (numpy default_rng(7),
+# 2.46 mV rms drawn). Both must trim to the code of trim_known.csv.
+def test_offset_trims_as_without():
+    code, c_measured = fit_file(CASES / "trim_offset.csv")
+    known_code, known_c = fit_file(CASES / "trim_known.csv")
+    assert code == known_code == 22
+    assert c_measured == pytest.approx(known_c, rel=1e-6)
+    _, offset = fit_gain(read_samples(CASES / "trim_offset.csv"), 1.65)
+    assert offset == pytest.approx(-0.004, abs=1e-4)
+
+
+def test_noise_trims_as_without():
+    code, c_measured = fit_file(CASES / "trim_noise.csv")
+    assert code == fit_file(CASES / "trim_known.csv")[0] == 22
+    assert c_measured == pytest.approx(0.95 * capacitance(16), rel=5e-3)
+
+
+# trim_clipped.csv is trim_known.csv with its output held at 2.45 V, a part
+# out of range at the top codes.
+def test_clipped_fails():
+    with pytest.raises(TrimFileError, match=r"disagree .* above the tester's 5 mV"):
+        fit_file(CASES / "trim_clipped.csv")
+
+
+# trim_onecode.csv is trim_known.csv with only the code-12 rows valid.
+def test_one_charge_fails():
+    with pytest.raises(TrimFileError, match="code 12 only, the fit needs two injected charges"):
+        fit_file(CASES / "trim_onecode.csv")
 
 
 # Bad files
