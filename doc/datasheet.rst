@@ -510,8 +510,11 @@ the select phase.
 =======
 
 The trim bench fits C_FB at 27 C and 3.3 V from the test pixel's samples at injector codes 4 and 12,
-picks the code ratiometrically, verifies it in the same power-up, and holds it at the four points. The
-results of the CI run on d413cc0, all on the extracted core, are given in the following table.
+picks the code ratiometrically, and holds it at the four points. C_FB is the least-squares slope of
+sample against injected charge with an offset term, and a part is rejected only where the residuals
+exceed the tester's 5 mV rms. The CI run on d413cc0 still fitted through the origin and verified the
+code with one frame at the picked code. Its results, all on the extracted core, are given in the
+following table.
 
 .. list-table::
    :header-rows: 1

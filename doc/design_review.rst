@@ -221,8 +221,10 @@ following table. A test named here that is not built yet stands in signoff/pendi
      - high
      - Codes taken one by one must agree, so a constant offset of a few mV makes the low codes
        disagree and the part is rejected.
-     - Least-squares slope with an offset term, rejection only on residuals above the tester's noise.
-     - open
+     - Least-squares slope with an offset term, rejection only on residuals above the tester's 5 mV
+       rms.
+     - trim tests (tests/test_trim.py): a part 4 mV low and a part with 3 mV rms of seeded noise trim
+       to the code of the same part without it, and a clipped output is rejected; doc/failures.rst 1.6
    * - DR29 Power-up hold judged only to the release
      - medium
      - power_up_hold stopped at the power-up detector's release, near one NMOS threshold of VDDD and

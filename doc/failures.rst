@@ -294,6 +294,21 @@ C_FB is 25% high (trim tests).
   that need codes -0.3 and 31.3 still trim to 0 and 31. The trim bench calls the same fit_gain and
   pick_code, so its simulated ITEST currents are held to the same tolerance.
 
+The trim fit rejected a part whose every sample was 4 mV low ("injector codes disagree on C_FB",
+0.9575 to 0.9993 pF), and 604 of 1000 seeded draws of the same part with 3 mV rms of sample noise
+(trim tests, trim_offset.csv and test_noise_draws_pass, with the earlier fit on a scratch copy).
+  Cause: C_FB was fitted through the origin code by code, and the codes had to agree within 2%. An
+  offset of 4 mV is 4.6% of the code-1 swing of 86 mV, and the mean of three code-1 samples with
+  3 mV rms is off by about 2%.
+  Fix: C_FB is the least-squares slope of sample against injected charge over all valid rows with an
+  offset term, and a fit is rejected only where its residuals exceed the tester's 5 mV rms. Both parts
+  now trim to code 22, as the part without them does. A clipped output (43.7 mV rms) and a code-12
+  group 5% low (12.4 mV rms) are still rejected, and a fit needs valid rows at two injector codes. The
+  slope takes the noise that the offset no longer absorbs: of the 1000 draws none is rejected, 797
+  trim to code 22, 201 to 23 and 2 to 21 (trim tests, a listed miss), for a part at code 22.30. One
+  sample at the picked code cannot give an offset, so the trim bench's verify frame could no longer be
+  fitted on its own. It is dropped (README 2.1), and the fit run ends 20 us earlier.
+
 1.7 Whole channel
 -----------------
 

@@ -8,8 +8,8 @@ import sys
 import numpy as np
 import pytest
 
-from trim import (C0, C_LSB, TrimFileError, capacitance, fit_file, fit_gain, read_samples,
-                  verify_step)
+from trim import (C0, C_LSB, TrimFileError, capacitance, fit_file, fit_gain, pick_code,
+                  read_samples, verify_step)
 from trim.procedure import check_currents
 
 CASES = pathlib.Path(__file__).parent / "cases"
@@ -111,6 +111,31 @@ def test_noise_trims_as_without():
     code, c_measured = fit_file(CASES / "trim_noise.csv")
     assert code == fit_file(CASES / "trim_known.csv")[0] == 22
     assert c_measured == pytest.approx(0.95 * capacitance(16), rel=5e-3)
+
+
+# 1000 seeded draws of 3 mV rms on trim_known.csv, a part at code 22.30
+def noisy_codes():
+    table = read_samples(CASES / "trim_known.csv")
+    noise = np.random.default_rng(28).normal(0.0, 3e-3, (1000, len(table)))
+    codes = []
+    for draw in noise:
+        noisy = table.copy()
+        noisy[:, 3] += draw
+        codes.append(pick_code(fit_gain(noisy, 1.65)[0], 16))
+    return codes
+
+
+def test_noise_draws_pass():
+    codes = noisy_codes()
+    assert len(codes) == 1000
+    assert codes.count(22) > 700
+
+
+# Listed miss. Two draws pick code 21, 1.3 codes from the part's 22.30, because
+# the slope of 36 samples at 3 mV rms spreads by about 0.2 of a code.
+@pytest.mark.xfail(strict=True, reason="2 of 1000 draws at 3 mV rms pick code 21")
+def test_noise_draws_within_a_code():
+    assert set(noisy_codes()) <= {22, 23}
 
 
 # trim_clipped.csv is trim_known.csv with its output held at 2.45 V, a part

@@ -14,8 +14,8 @@ def main(argv=None):
     fit.add_argument("file")
     fit.add_argument("--trim-code", type=int, default=16, help="trim code during the samples")
     fit.add_argument("--vbus", type=float, default=1.65)
-    fit.add_argument("--verify", help="samples taken at the chosen code; at one injector "
-                     "code they take the offset of the first fit")
+    fit.add_argument("--verify", help="samples taken at the chosen code (at one injector "
+                     "code they take the offset of the first fit)")
     fit.add_argument("--verify-code", type=int, help="trim code of the verify samples")
     arguments = parser.parse_args(argv)
 

@@ -126,11 +126,14 @@ integrating pixel, with the C_FB and C_INT reset terms added.
 The trim bench runs the production test on a reduced deck (amplifier, reset switch, C_FB, test pixel,
 injector, bias, gate reference, level shifters, phase gating and the sequencer, with no imaging pixels).
 At 27 C and 3.3 V the injector's current is read at the ITEST pad at codes 4 and 12 with MEAS set, and
-the test pixel's slot-8 samples at both codes are fitted by trim/. The code is picked ratiometrically,
-and the same power-up continues at that code for one more frame, from which the code is kept or stepped
-by one. At each of the row's four supply and temperature points a new power-up reads ITEST and the
-slot-8 sample at code 12, and gain_error_pct compares that sample with the injected charge on 1 pF. The
-results of the CI run, all on the extracted core, are given in the following table.
+the test pixel's slot-8 samples at both codes are fitted by trim/. The fit takes C_FB from the
+least-squares slope of sample against injected charge with an offset term, so the amplifier's reset
+offset does not enter the gain, and it rejects a part only where the residuals exceed the tester's
+5 mV rms. The code is picked ratiometrically from the slope and held. At each of the row's four supply
+and temperature points a new power-up reads ITEST and the slot-8 sample at code 12, and gain_error_pct
+compares that sample with the injected charge on 1 pF. The CI run on d413cc0 still fitted through the
+origin and verified the code with one frame at the picked code. Its results, all on the extracted core,
+are given in the following table.
 
 | Corner | C_FB fitted at code 16 (pF) | Code held | C_FB verified (pF) | Gain error at 0 C, 3.0 V / 0 C, 3.6 V / 70 C, 3.0 V / 70 C, 3.6 V (%) |
 |---|---|---|---|---|
@@ -140,6 +143,13 @@ results of the CI run, all on the extracted core, are given in the following tab
 
 The largest slot-8 swing in any run is 1.024 V (ff_hot, code 12 before trim). Every one of the 24 runs
 went through at the bench's first time-step setting (10 ns, xtrtol 2).
+
+The fit run ends at the code-12 sample, with no frame at the picked code. Such a frame can step the
+code only for a part that lies within the bank's ratio error of a half-way point between two codes, and
+then it gains at most twice that error. The extracted bank's ratios of codes 0 and 31 to code 16 are
+within 0.02% of nominal (core bench, tt, doc/failures.rst 1.13). The bench prints the fitted offset
+(offset_fit_mv) and the largest change of a VALID sample from the frame before it at the same code
+(settle_step_uv).
 
 ### 2.2 Core layout
 
