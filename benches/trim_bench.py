@@ -54,6 +54,11 @@ THRESHOLD   = 0.6
 # Samples are taken 50 ns before select ends
 SAMPLE_LEAD = 0.05
 
+# A VALID sample that still moves from the frame before means a pixel still
+# recovering, which the fit would take as offset and gain. 0.5 mV is a fifth
+# of a trim step at code 4.
+SETTLE_LIMIT = 0.5e-3
+
 
 class BenchError(RuntimeError):
     pass
@@ -452,6 +457,8 @@ def settle_step(rows):
             steps.append(abs(vout - before[3]))
     if not steps:
         raise BenchError("no slot-8 sample a frame ahead of a VALID one at its code")
+    if max(steps) > SETTLE_LIMIT:
+        raise BenchError(f"a VALID sample moved {max(steps) * 1e3:.2f} mV from the frame before")
     return max(steps)
 
 

@@ -125,6 +125,9 @@ def test_settle_step():
     assert bench.settle_step(rows) == pytest.approx(3e-4)
     with pytest.raises(bench.BenchError, match="frame ahead"):
         bench.settle_step([rows[2], rows[5]])
+    rows[4] = (9, 12, 48.0, 2.6112, 1.65, 0)
+    with pytest.raises(bench.BenchError, match="moved 1.20 mV"):
+        bench.settle_step(rows)
 
 
 def test_gain_error_sign():

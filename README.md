@@ -149,7 +149,7 @@ code only for a part that lies within the bank's ratio error of a half-way point
 then it gains at most twice that error. The extracted bank's ratios of codes 0 and 31 to code 16 are
 within 0.02% of nominal (core bench, tt, doc/failures.rst 1.13). The bench prints the fitted offset
 (offset_fit_mv) and the largest change of a VALID sample from the frame before it at the same code
-(settle_step_uv).
+(settle_step_uv), and it stops when that change exceeds 0.5 mV, a fifth of a trim step at code 4.
 
 ### 2.2 Core layout
 
