@@ -174,6 +174,10 @@ if tpor < 0
 end
 let por_vddd = -1
 meas tran por_vddd find v(vddd) at=$&tpor
+if por_vddd < 0
+  echo "error: the VDDD at the release was not measured"
+  quit 1
+end
 let ramp_out = 0
 foreach n RST SEL0 SEL1 SEL2 SEL3 SEL4 SEL5 SEL6 SEL7 SEL8 HOLD0 HOLD1 HOLD2 HOLD3 HOLD4 HOLD5 HOLD6 HOLD7 HOLD8 INJENH MEASENH INJCH0 INJCH1 INJCH2 INJCH3 TRIMH0 TRIMH1 TRIMH2 TRIMH3 TRIMH4
   let omax = -99
@@ -221,6 +225,10 @@ if sel_on < 0
 end
 let sel_on_vddd = -1
 meas tran sel_on_vddd find v(vddd) at=$&sel_on
+if sel_on_vddd < 0
+  echo "error: the VDDD at the first SEL was not measured"
+  quit 1
+end
 
 * ---- Sequencer order -----------------------------------------------------------
 * CLAMP falls at the first read, every SELEN at the clamp's end, and in each
