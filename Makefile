@@ -5,7 +5,7 @@ CONFIGS := $(wildcard signoff/*.toml)
 RUNS    := $(filter-out %.limits.toml,$(CONFIGS))
 PYTHON  ?= python3
 
-.PHONY: all rtl frame logic flow model layout layout-png extract crossings test pytest signoff pending plots clean
+.PHONY: all rtl frame shunts logic flow model layout layout-png extract crossings test pytest signoff pending plots clean
 
 all: frame
 
@@ -19,6 +19,10 @@ build/kaimir_seq_cosim.vvp: rtl/kaimir_seq.sv rtl/kaimir_seq_cosim.sv
 # Channel at typical
 frame: rtl extract
 	signoff sim signoff/kaimir.toml frame --corner tt
+
+# Channel with the detector model's heaviest shunt, outside CI
+shunts: rtl extract
+	signoff sim signoff/kaimir.toml frame --corner tt,ss_cold,ff_hot --at r_shunt=10meg -j 3
 
 # Sequencer bench in Icarus
 build/kaimir_seq_tb.vvp: rtl/kaimir_seq.sv tests/logic/kaimir_seq_tb.sv

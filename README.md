@@ -303,6 +303,32 @@ its slot count, clamp frames, start frames and test slot to the constants of rtl
 | t_start, t_clamp_end, t_read | 14, 34, 36 us | first CLK rise after release, clamp end (blank slot), first frame read |
 | t_valid | 136 us | first frame marked VALID, the frame that the frame bench judges |
 
+### 2.8 Detector shunt range
+
+The frame bench's detectors carry a 100 Mohm shunt unless a row sets r_shunt, and the detector model
+spans 10 Mohm to 1 Gohm. The 1 Gohm frame is judged in CI by the rows frame_1g_drift and frame_1g_inl,
+and the 10 Mohm frame is recorded outside CI (`make shunts`). The frame bench's figures at both ends of
+the range, from `signoff sim` runs of the frame bench with r_shunt at 10 Mohm and 1 Gohm on commit
+8c17222, are given in the following table.
+
+| Shunt | Corner | error_pct (% FS) | inl_pct (% FS) | vin_drift_mv (pixel) | Pixel 0 reading (V) |
+|---|---|---|---|---|---|
+| 10 Mohm | tt | 1.168 | 0.104 | 0.0095 (0) | 0.03974 |
+| 10 Mohm | ss_cold | 9.871 | 0.097 | 0.0086 (3) | 0.03709 |
+| 10 Mohm | ff_hot | 9.380 | 0.123 | 0.0097 (0) | 0.04290 |
+| 1 Gohm | tt | 1.191 | 0.012 | 0.117 (0) | 0.03805 |
+| 1 Gohm | ss_cold | 9.888 | 0.006 | 0.121 (0) | 0.03517 |
+| 1 Gohm | ff_hot | 9.356 | 0.032 | 0.419 (0) | 0.04145 |
+
+The error at ss_cold and ff_hot is the untrimmed C_FB at code 16, which the trim removes, and only the
+error at tt is a row. With 10 Mohm the shunt current that each pixel's detector bias sets (0.1 nA a
+mV) enters the reading, which bends the line to 0.12% FS at most, and the fast loops settle within 0.01 mV by the first valid frame.
+With 1 Gohm the 2 nA loop is least damped, and at ff_hot its detector node still moves 0.419 mV over
+the first valid frame, against the 0.3 mV of frame_drift (signoff/pending frame_1g_drift). Runs of
+the frame deck near 1 Gohm can also stop with 'timestep too small' at a sharp edge of the phase gating
+or the level shifters, a Newton failure whose cause is isolated in doc/failures.rst 1.7 and not yet
+removed (signoff/pending frame_stop). All six runs above went through.
+
 ## 3. Sign-off
 
 The project needs the tool `signoff` (installed on the project's machines), which judges every row of
