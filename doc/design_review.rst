@@ -177,8 +177,10 @@ following table. A test named here that is not built yet stands in signoff/pendi
      - low
      - The pixel bench reads +3.1 to +7.6 mV at 10 and 50 nA at every corner, where the plan asked for
        a negative push.
-     - The rule is to be replaced by efficiency rows at 10 and 50 nA with a 10 Mohm shunt.
-     - open (signoff/pending pixel_push)
+     - The rule is replaced by what it protects, efficiency at 10 and 50 nA with a 10 Mohm shunt.
+       Scratch runs trace the push to S_P's own channel charge at reclose (doc/failures.rst 1.4).
+     - injection bench, rows injection_10na and injection_50na: 99.744 to 99.937% and 99.974 to
+       99.983% over tt, ss_cold and ff_hot (signoff sim runs on 6210b40)
    * - DR23 Drivers bench checks nothing of the sequence
      - high
      - Its windows assumed two clamp frames after the sequencer moved to one, so seq_runs printed 0
@@ -217,8 +219,12 @@ following table. A test named here that is not built yet stands in signoff/pendi
      - medium
      - With 1 Gohm shunts the frame bench stops with 'timestep too small' at 93 us at tt, and the
        first valid frame drifts 0.42 mV at ff_hot.
-     - Cause to be isolated at the mixed-signal edges, and the start-up held at the lightest damping.
-     - open
+     - The stop is a Newton failure at a sharp edge of the RST delay or the level shifters, from
+       which no smaller step recovers. Bridge and d_cosim delays, the clock source, the MIM model's
+       series resistor and the shifters' input were each ruled out, and the cause is not removed.
+     - frame bench at r_shunt 1 Gohm, rows frame_1g_drift and frame_1g_inl: every run went through
+       on 8c17222, with drift 0.117, 0.121 and 0.419 mV at tt, ss_cold and ff_hot, so ff_hot stays
+       open (signoff/pending frame_1g_drift and frame_stop, doc/failures.rst 1.7, README 2.8)
    * - DR28 Trim rejects a part with an output offset
      - high
      - Codes taken one by one must agree, so a constant offset of a few mV makes the low codes
