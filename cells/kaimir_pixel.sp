@@ -43,6 +43,15 @@ XIHN HOLDN HOLD VSS  VSS  sg13_hv_nmos w=0.6u l=0.45u
 XCG1 G     SEL  GX   VSS  sg13_hv_nmos w=0.6u l=0.45u
 XCI1 IN    SEL  IX   VSS  sg13_hv_nmos w=0.6u l=0.45u
 
+* Dummies on G and IN, driven by the inverse select
+* As SEL falls at clamp exit, XCG1 and XCI1 leave their channel charge on G and
+* IN, about -9 mV and -3 mV at ff_hot, and the 2 nA loop carries that error
+* into the first valid frame. Each dummy takes the charge back as SELN rises.
+* At the switch's own size, SELN's lower swing on the dummy's whole channel
+* leaves under 0.2 mV on either node.
+XDG  G     SELN G    VSS  sg13_hv_nmos w=0.6u l=0.45u
+XDI  IN    SELN IN   VSS  sg13_hv_nmos w=0.6u l=0.45u
+
 * HOLD-side transmission gates
 * HOLDN swings only to VPIX, so an NMOS alone passes the test pixel's GREFT
 * (1.5 V at ss_cold) with about 0.6 V of gate drive. A PMOS on HOLD, its well
