@@ -5,11 +5,24 @@
 
 * ---- Currents ------------------------------------------------------------------
 * One finger of the bias cell's input diode, 200 nA
-XMN0 PC   IBIAS VSS  VSS  sg13_hv_nmos w=2u   l=10u
+* Cascoded, so that its drain sits at the diode's own voltage. Uncascoded at
+* VDD less a PMOS diode it ran 1.6 to 3.0% high with the supply.
+XMN0 NC   IBIAS VSS  VSS  sg13_hv_nmos w=2u   l=10u
+XMNC PC   KC    NC   VSS  sg13_hv_nmos w=2u   l=2u
 XMN1 PB   IBIAS VSS  VSS  sg13_hv_nmos w=10u  l=10u ng=5
 
-* PMOS diode at 200 nA, 2 nA a finger
-XMPC PC   PC    VDD  VDD  sg13_hv_pmos w=100u l=10u ng=100
+* Cascode bias, 1 uA from PB
+* KB copies the input diode's voltage, and KC adds the cascode's own
+* gate-source voltage at the same density and body bias.
+XMPK KC   PB    VDD  VDD  sg13_hv_pmos w=2u   l=8u
+XMKC KC   KC    KB   VSS  sg13_hv_nmos w=10u  l=2u  ng=5
+XMKB KB   KB    VSS  VSS  sg13_hv_nmos w=10u  l=10u ng=5
+
+* PMOS diode at 200 nA, 2 nA on 108 fingers
+* The bias input arrives 4.4 to 5.9% above 5 uA through its 10 Mohm from VDD.
+* 108 fingers take that out, with the followers' offsets, and leave GREF and
+* GREFT within 0.7 mV of a 2 nA pixel's gate at every corner.
+XMPC PC   PC    VDD  VDD  sg13_hv_pmos w=108u l=10u ng=108
 XMRG RG   PC    VDD  VDD  sg13_hv_pmos w=1u   l=10u
 XMRT RT   PC    VDD  VDD  sg13_hv_pmos w=1u   l=10u
 
@@ -32,13 +45,22 @@ XMDT RT   RT    VTC  VSS  sg13_hv_nmos w=10u  l=10u ng=2
 * and GREFT, so that the gref bench can open each loop there.
 XMAG DG   RG    TG   TG   sg13_hv_pmos w=20u  l=4u
 XMBG GREF FBG   TG   TG   sg13_hv_pmos w=20u  l=4u
-XMLG DG   DG    VSS  VSS  sg13_hv_nmos w=4u   l=8u
-XMOG GREF DG    VSS  VSS  sg13_hv_nmos w=4u   l=8u
+
+* Loads in weak inversion
+* Five times the former 4u/8u, so that DG sits nearer GREF and the offset from
+* their unequal drain voltages drops from 0.87 to 0.73 mV at ff_hot.
+XMLG DG   DG    VSS  VSS  sg13_hv_nmos w=20u  l=8u  ng=2
+XMOG GREF DG    VSS  VSS  sg13_hv_nmos w=20u  l=8u  ng=2
 
 XMAT DT   RT    TT   TT   sg13_hv_pmos w=20u  l=4u
 XMBT GREFT FBT  TT   TT   sg13_hv_pmos w=20u  l=4u
-XMLT DT   DT    VSS  VSS  sg13_hv_nmos w=4u   l=8u
-XMOT GREFT DT   VSS  VSS  sg13_hv_nmos w=4u   l=8u
+
+* Loads lifted by a diode
+* DT then sits near GREFT (1.1 to 1.5 V) and not 0.5 to 0.7 V below it, which
+* put -0.7 mV on GREFT.
+XMLT DT   DT    ST   VSS  sg13_hv_nmos w=4u   l=8u
+XMOT GREFT DT   ST   VSS  sg13_hv_nmos w=4u   l=8u
+XMST ST   ST    VSS  VSS  sg13_hv_nmos w=4u   l=2u
 
 * ---- GREFT start-up ---------------------------------------------------------------
 * RT has to rise to VTC plus a gate-source voltage on 2 nA, far slower than one
