@@ -523,6 +523,56 @@ ff_hot (startup bench, greft_exit_mv, CI run on d413cc0 and again on bbaf753).
   its rows at tt with a 1.19% FS error (frame bench on eef8a42). The trim bench, whose test pixel now
   leaves the clamp at its 2 nA point, has not been run on it.
 
+GREF stood 4.73, 3.25 and 2.49 mV above the gate of a pixel-size M_N1 on an exact 2 nA at ff_hot, tt
+and ss_cold, and GREFT 2.74, 1.70 and 1.07 mV above its own (gref bench, gref_err_mv, on 8c17222).
+  Cause: the replicas ran 9.8, 7.8 and 6.4% above 2 nA (operating points of a scratch copy of the gref
+  bench with ammeters). The bias input arrives 4.4 to 5.9% above 5 uA through its 10 Mohm from VDD,
+  XMN0 carried 1.6 to 3.0% more than its share with its drain at VDD less a PMOS diode against the
+  input diode's 0.63 to 0.78 V, and the replica PMOS 0.3 to 0.6% more than its diode. The followers
+  added 0.48 to 0.87 mV on GREF and -0.69 to -0.76 mV on GREFT, from the unequal drain voltages of
+  their NMOS loads, whose diode side sat near 0.63 V against outputs of 0.29 and 1.14 V at ff_hot (0.91
+  and -0.69 mV in a scratch deck of the follower alone).
+  Fix: XMN0 is cascoded from a stacked copy of the input diode, so that its drain sits at the diode's
+  voltage, and the 200 nA PMOS diode has 108 fingers in place of 100. The GREF follower's loads are
+  20/8 um, and the GREFT follower's loads stand on a 4/2 um diode, so that DT sits near GREFT.
+  gref_err_mv now reads 0.25, -0.41 and -0.64 mV at ff_hot, tt and ss_cold (GREF 0.25, -0.25 and -0.51
+  mV), with phase margins of 82.3, 81.9 and 81.4 degrees against 82.8, 82.3 and 81.8 before, and gain
+  margins of 39.4, 39.9 and 40.5 dB against 40.0, 40.5 and 41.1 (gref bench on 37257e3 and 8c17222).
+  The cascode bias draws 1 uA more. In the startup bench at ff_hot the 2 nA pixel's settled G at the
+  clamp's end now sits 0.1 to 0.2 mV from GREF, against 4.5 to 4.7 mV below it before (node voltages,
+  scratch copies). GREF did not set the drift of the next entry. Without the pixel's dummies this
+  change raised it from 0.419 to 0.464 mV at ff_hot with 1 Gohm shunts, and with them it reads 0.206 mV
+  against 0.171 mV with the old GREF (frame bench, scratch copies of 8c17222 with one or both changes,
+  and 37257e3), because the old GREF's error had partly made up for the clamp switches' charge.
+
+With 1 Gohm shunts the first valid frame drifted 0.419 mV at ff_hot against 0.3 mV (frame bench at
+r_shunt 1 Gohm, scratch copy of 73aa70d), and 0.453 mV with GREF from an ideal 2 nA replica and
+follower (frame bench, ff_hot, 1 Gohm, scratch copy of 8c17222). With the 100 Mohm shunts it drifted
+0.287 mV.
+  Cause: the clamp switches' channel charge. As SEL falls at the clamp's end, XCG1 and XCI1 leave their
+  charge on G and IN. In the frame deck IN0 stepped by -3.1 mV and G0 by -9.5 mV within 10 ns of the
+  clamp's end, and the 2 nA pixel's level at its select end then moved by +5.10, -0.08, -1.47, +0.02
+  and +0.45 mV from frame to frame, the last in the judged frame (node voltages of in0 and xch.xpix0.g,
+  frame bench, ff_hot, 1 Gohm, the scratch copy with the ideal GREF). The startup bench shows the same
+  steps at ff_hot (-2.8 and -8.5 mV).
+  Fix: NMOS dummies of the switches' size on G and IN, gated by SELN, which take the charge back as SEL
+  falls. At the clamp's end IN0 now steps by +0.19 mV and G0 by +0.10 mV, and the steps on IN0 at every
+  select edge fall from 5.2 to 2.1 mV (startup bench, ff_hot, scratch copy of 37257e3). With the old
+  GREF the first valid frame drifts 0.171 mV at ff_hot with 1 Gohm shunts (frame bench, scratch copy of
+  8c17222 with the dummies). With the gate reference of the entry above as well the first valid frame
+  drifts 0.206 mV at ff_hot and 0.205 mV at ss_cold with 1 Gohm shunts (inl_pct 0.018 and 0.011), and
+  0.126 mV at ff_hot with 100 Mohm (inl_pct 0.025) (frame bench on 37257e3). Start-up takes 63 us at
+  ff_hot, as before, also with DETCOM 100 mV up (startup and startup_detcom benches on 37257e3 and on a
+  scratch copy of 8c17222).
+  The dummies move the clocked 2 nA detector bias by about +0.3 mV. At ff_hot it goes from -0.62 to
+  -0.31 mV and the 2 nA efficiency with a 10 Mohm shunt from 98.27 to 99.36%, and at ss_cold from +0.41
+  to +0.68 mV and from 97.57 to 96.70%, within the 1 mV and 95% of their rows (pixel and injection_low
+  benches, schematic, scratch copy of 8c17222 and 37257e3). The G dummy causes the shift: with the IN
+  dummy alone the 2 nA bias reads +0.35 mV at ss_cold and -0.64 mV at ff_hot and the efficiency 97.51%
+  at ss_cold, but G still steps by -8.5 mV at the clamp's end and start-up takes 75 us at ff_hot
+  (pixel, injection_low and startup benches, scratch copy of 37257e3 without XDG). Both dummies are
+  kept, because start-up is the tighter budget (DR18).
+
 1.13 C_FB bank wiring
 ---------------------
 
