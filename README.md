@@ -26,13 +26,13 @@ is drawn, and every bench simulates it from its extracted layout.
 
 | Cell | Function |
 |---|---|
-| kaimir_pixel | CMDI pixel: NMOS pair 100 um2, PMOS mirror 50 um2, hold switch S_P, 2 pF C_INT, select switches with a select-charge dummy, clamp switches to GREF and DCOM |
+| kaimir_pixel | CMDI pixel: NMOS pair 100 um2, PMOS mirror 50 um2, hold switch S_P, 2 pF C_INT, select switches with a select-charge dummy, clamp switches to GREF and DCOM with dummies that take back their charge at the clamp's end |
 | kaimir_amp | folded-cascode charge amplifier with its cascode bias |
 | kaimir_rst | reset switch |
 | kaimir_cfb | C_FB = 0.88 pF + code x 7.74 fF, binary cap_cmim bank |
 | kaimir_inj | 4-bit binary test-current sink, 4 nA LSB, with the MEAS route to ITEST |
 | kaimir_bias | IBIAS mirrors, VPIX regulator at the 2 nA point with its FB input, VTC |
-| kaimir_gref | buffered M_N1 replicas at 2 nA, the clamp state's gate references GREF (against DCOM, the detector common) and GREFT (against VTC) |
+| kaimir_gref | buffered M_N1 replicas at 2 nA, the clamp state's gate references GREF (against DCOM, the detector common) and GREFT (against VTC, with a start-up path) |
 | kaimir_ls, kaimir_por | 1.2 V to 3.3 V level shifter and the shared VDDD power-up detector |
 | kaimir_nov | reset and select phases with break-before-make |
 | rtl/kaimir_seq.sv | slot sequencer, clamp state, test latch and VALID |
@@ -344,10 +344,11 @@ late fails the drivers bench's drivers_sequence (seq_runs 0 at every corner).
 `signoff run --release` was run once on a clean clone of 05f46d1 (2026-12-23, 50 min 38 s
 for both configurations on 8 cores), before the changes of the CI run above, and not since. Its last lines were "SIGNOFF PASS core: 6 passed; not applicable:
 lef, rebuilt, goals" and "SIGNOFF PASS kaimir: 3 passed; not applicable: logic, liberty, arcs,
-reference, rebuilt, goals", with no open item of the tool's. The project's own items of signoff/pending
-stay open: input_noise (the stretch row, 2544 e- rms at ss_cold against 1500), pixel_push (the positive
-push at the S_P reclose) and ci_time (CI over the time aimed at). Its fourth item then, greft_startup
-(GREFT not yet up when the clamp frame ends), is closed by the start-up path of doc/failures.rst 1.12.
+reference, rebuilt, goals", with no open item of the tool's. Of the project's own items of
+signoff/pending then, pixel_push is replaced by the rows injection_10na and injection_50na and
+greft_startup is closed by the start-up path of doc/failures.rst 1.12. The items open now are
+input_noise (the stretch row), ci_time (CI over the 45 minutes planned) and frame_stop (the frame deck
+can stop at a sharp edge, doc/failures.rst 1.7).
 
 ## 4. Use
 
