@@ -405,6 +405,8 @@ and 100 ps it stopped at 131.016 us with 1 Gohm (frame bench, tt, scratch copies
   a source each still stopped in some of the same runs (ngspice's own counts and node voltages,
   scratch copies of the deck). The shunt moves only where the failure falls, and the loss of a run
   is a matter of chance at every sharp edge of the phase gating and the shifters.
+  With the truncation tolerance at 7, 100 ps bridge delays and a 1 mOhm clock source the first 60 us
+  took 12784 accepted points against 15097 with the deck as it is, 15% fewer.
   Not removed. The frame deck keeps xtrtol 3 with a 10 ns step limit, at which 4 of the 5 runs
   of the unchanged deck between 990 Mohm and 1.01 Gohm went through at tt. The 1 Gohm frame is judged by rows of its own (frame_1g_drift and
   frame_1g_inl at every corner, at = r_shunt 1 Gohm), so a stop fails CI rather than passing

@@ -39,9 +39,10 @@ is drawn, and every bench simulates it from its extracted layout.
 
 ## 2. Results
 
-Every figure below comes from one run of `bash .ci/run` on a clean clone of commit d413cc0 (`signoff run`
-on signoff/core.toml and signoff/kaimir.toml, 2026-12-23, 57 min 31 s on 8 cores, with an empty HOME),
-unless a section names another run. The datasheet (doc/datasheet.rst) states every figure with its
+Every figure below comes from the spec check of one run of `bash .ci/run` on a clean clone of commit
+35f565e (`signoff run` on signoff/core.toml and signoff/kaimir.toml, 2026-12-24, with an empty HOME, the
+spec check of signoff/kaimir.toml taking 66 min 48 s on 8 cores), unless a section names another run.
+That run was stopped during its planted faults, and section 3 gives the CI run that followed. The datasheet (doc/datasheet.rst) states every figure with its
 source and carries the main curves. The amplifier, the reset switch and the C_FB bank are simulated from
 their extracted layouts (capacitance only, parallel fingers merged by `make extract`), and every other
 block from its schematic. The sign-off tool labels a row "met on the schematic" whenever its bench holds
@@ -54,19 +55,19 @@ following table, with the ideal I x T_INT / 1 pF.
 
 | Pixel | Detector current (nA) | Reading (V) | Ideal (V) |
 |---|---|---|---|
-| 0 | 2  | 0.038120 | 0.04 |
-| 1 | 5  | 0.097207 | 0.10 |
-| 2 | 10 | 0.196195 | 0.20 |
-| 3 | 17 | 0.334790 | 0.34 |
-| 4 | 25 | 0.493170 | 0.50 |
-| 5 | 33 | 0.651534 | 0.66 |
-| 6 | 42 | 0.829690 | 0.84 |
-| 7 | 50 | 0.988054 | 1.00 |
+| 0 | 2  | 0.038157 | 0.04 |
+| 1 | 5  | 0.097304 | 0.10 |
+| 2 | 10 | 0.196265 | 0.20 |
+| 3 | 17 | 0.334815 | 0.34 |
+| 4 | 25 | 0.493168 | 0.50 |
+| 5 | 33 | 0.651516 | 0.66 |
+| 6 | 42 | 0.829665 | 0.84 |
+| 7 | 50 | 0.988028 | 1.00 |
 
-The worst error is 1.19% of full scale (pixel 7) and the readings lie within 0.020% of full scale of a
+The worst error is 1.19% of full scale (pixel 7) and the readings lie within 0.016% of full scale of a
 straight line, so the error is a gain error, of which 0.76% is the untrimmed C_FB of 1.0076 pF at code
 16 with the open reset switch in parallel (model bench). The largest change of any detector node
-between the frame's two select ends is 0.081 mV at tt, 0.087 mV at ss_cold and 0.287 mV at ff_hot (row
+between the frame's two select ends is 0.047 mV at tt, 0.139 mV at ss_cold and 0.126 mV at ff_hot (row
 frame_drift, at most 0.3 mV).
 
 The rows of the specification and of the project's own configuration are listed in the following
@@ -75,46 +76,46 @@ core, schematic where it holds none (bias, gate reference, injector, drivers and
 
 | Row | Limit | Worst | Where | Source | Status |
 |---|---|---|---|---|---|
-| frame_typical, error_pct | at most 2% FS | 1.195 | tt | extracted core | met |
-| inl, inl_pct | at most 0.5% FS | 0.033 | ff_hot | extracted core | met |
-| power, power_mw | at most 1.3 mW | 0.464 | tt | extracted core | met |
+| frame_typical, error_pct | at most 2% FS | 1.197 | tt | extracted core | met |
+| inl, inl_pct | at most 0.5% FS | 0.025 | ff_hot | extracted core | met |
+| power, power_mw | at most 1.3 mW | 0.467 | tt | extracted core | met |
 | gain_error_trimmed, gain_error_pct | within 1% | -0.341 | ss_cold, 70 C, 3.6 V | extracted core | met at all 12 points |
-| injection_efficiency, eta_pct | at least 95% | 99.964 | ss_cold | extracted core | met |
-| detector_bias_sigma, vdet_mv | at most 2 mV | 0.935 | 30 samples, tt | extracted core | met |
-| settling, error_pct | at most 0.1% | 0.0027 | ff_hot | extracted core | met |
+| injection_efficiency, eta_pct | at least 95% | 99.969 | ss_cold | extracted core | met |
+| detector_bias_sigma, vdet_mv | at most 2 mV | 1.136 | 30 samples, tt | extracted core | met |
+| settling, error_pct | at most 0.1% | 0.0024 | ff_hot | extracted core | met |
 | phase_margin, pm_deg | at least 60 deg | 67.48 | ff_hot (reset loop) | extracted core | met |
 | startup, time_us | at most 100 us | 63 | ff_hot | extracted core | met (59 at tt, 55 at ss_cold) |
 | logic_bench, logic_reset | 0 | 0 | Icarus | logic | met |
-| input_noise, electrons_rms (stretch) | at most 1500 e- | 2544 | ss_cold | extracted core | missed |
+| input_noise, electrons_rms (stretch) | at most 1500 e- | 2543 | ss_cold | extracted core | missed |
 | injector_dnl, dnl_lsb (stretch) | at most 0.5 LSB | 0.279 | 30 samples, tt | schematic | met |
-| model_agreement, error_pct | at most 1.5% | 0.150 | ss_cold | model against extracted core | met (0.146 at tt, 0.138 at ff_hot) |
+| model_agreement, error_pct | at most 1.5% | 0.157 | ss_cold | model against extracted core | met (0.149 at tt, 0.140 at ff_hot) |
 | flow_violations, violations | 0 | 0 | routed sequencer | ORFS | met |
 | setup_slack, setup_slack_ns | at least 0 ns | 1598.218 | slow, 5% derate | ORFS | met |
 | hold_slack, hold_slack_ns | at least 0 ns | 0.091 | fast, 5% derate | ORFS | met |
 | amp_gain_loss (own, 1 / (A_OL beta) at VDD - 0.35 V) | at most 0.15% | 0.142 | ff_hot | model parameter, extracted amplifier | met |
-| detector_bias_mean (own) | within 5 mV | 0.010 | 30 samples, tt | extracted core | met |
+| detector_bias_mean (own) | within 5 mV | 0.172 | 30 samples, tt | extracted core | met |
 | vpix_phase_margin, vpix_gain_margin (own) | at least 60 deg, 10 dB | 82.5, 22.9 | tt, ss_cold | schematic | met |
-| gref_phase_margin, gref_gain_margin (own) | at least 60 deg, 10 dB | 81.5, 39.1 | ss_cold, ff_hot | schematic | met |
-| gref_error (own) | within 5 mV | 4.73 | ff_hot | schematic | met |
-| clamp_exit (own, G against GREF or GREFT at the clamp's end) | within 5 mV | -0.0096 | ff_hot | extracted core | met, with GREFT not yet up in that run (within 0.21 mV of its level since eef8a42, doc/failures.rst 1.12) |
+| gref_phase_margin, gref_gain_margin (own) | at least 60 deg, 10 dB | 81.4, 39.4 | ss_cold, ff_hot | schematic | met |
+| gref_error (own) | within 5 mV | -0.64 | ss_cold | schematic | met |
+| clamp_exit (own, G against GREF or GREFT at the clamp's end) | within 5 mV | 0.0061 | ss_cold | extracted core | met, with GREFT up at the clamp's end |
 | vpix_error (own) | at most 20 mV | 4.28 | ff_hot | schematic | met |
 | vtc_level (own) | 0.6 to 0.8 V | 0.794 | ss_cold | schematic | met |
-| detector_bias_2na, detector_bias_50na (own) | within 1 mV | -0.59, 0.49 | ff_hot | extracted core | met |
+| detector_bias_2na, detector_bias_50na (own) | within 1 mV | 0.68, 0.45 | ss_cold, ff_hot | extracted core | met |
 | cint_leakage_h, cint_leakage_l (own) | at most 10 pA | 0.40, 5.20 | ff_hot | extracted core | met |
 | drivers_gap (own) | at least 5 ns | 14.1 | ff_hot | schematic | met |
 | drivers_sequence (own) | 1 | 1 | every corner | schematic | met |
 | sel_glitch, rst_glitch (own) | at most 0.3 V | 0.0013, 0.0000004 | ss_cold, tt | schematic | met |
 | power_up_hold, power_up_hold_fast, power_up_hold_slow (own, 5, 1 and 50 us ramps) | at most 0.3 V | 0.151, 0.168, 0.137 | ss_cold | schematic | met |
 | rst_sel_gap (own) | at least 5 ns | 14.1 | ff_hot | extracted core | met |
-| frame_drift (own) | at most 0.3 mV | 0.287 | ff_hot | extracted core | met |
-| injection_2na (own, 2 nA and 10 Mohm) | at least 95% | 97.35 | ss_cold | extracted core | met |
-| startup_mismatch (own, 10 samples at tt) | at most 100 us | 61 | sample 8 | extracted core | met (57 to 61) |
+| frame_drift (own) | at most 0.3 mV | 0.139 | ss_cold | extracted core | met |
+| injection_2na (own, 2 nA and 10 Mohm) | at least 95% | 96.70 | ss_cold | extracted core | met |
+| startup_mismatch (own, 10 samples at tt) | at most 100 us | 61 | samples 2 and 7 | extracted core | met (57 to 61) |
 | startup_fast_ramp, startup_slow_ramp (own, 1 and 50 us) | at most 100 us | 63, 63 | ff_hot | extracted core | met |
+| startup_detcom (own, DETCOM 100 mV above VSS) | at most 100 us | 63 | ff_hot | extracted core | met (59 at tt, 55 at ss_cold) |
+| injection_10na, injection_50na (own, 10 Mohm) | at least 99.5% | 99.854, 99.982 | ff_hot, tt | extracted core | met |
+| frame_1g_drift (own, 1 Gohm shunts) | at most 0.3 mV | 0.206 | ff_hot | extracted core | met at ss_cold (0.205) and ff_hot; no figure at tt, where the run stopped (signoff/pending) |
+| frame_1g_inl (own, 1 Gohm shunts) | at most 0.5% FS | 0.018 | ff_hot | extracted core | met at ss_cold (0.011) and ff_hot; no figure at tt (signoff/pending) |
 
-The startup_detcom row (own, DETCOM 100 mV above VSS with the 5 us ramp, at most 100 us) was added after
-that run. `signoff sim` runs of its bench on commit bbaf753 read 57, 55 and 63 us at tt, ss_cold and ff_hot,
-the same as the startup bench with DETCOM on VSS, because GREF is taken against DETCOM
-(doc/failures.rst 1.5).
 
 The settle bench also prints the time from SEL closing until the output stays within 0.1% of its step,
 which is 406 to 414 ns at code 0 and 319 to 328 ns at code 31 over the three corners. The loop bench's
@@ -136,18 +137,19 @@ least-squares slope of sample against injected charge with an offset term, so th
 offset does not enter the gain, and it rejects a part only where the residuals exceed the tester's
 5 mV rms. The code is picked ratiometrically from the slope and held. At each of the row's four supply
 and temperature points a new power-up reads ITEST and the slot-8 sample at code 12, and gain_error_pct
-compares that sample with the injected charge on 1 pF. The CI run on d413cc0 still fitted through the
-origin and verified the code with one frame at the picked code. Its results, all on the extracted core,
-are given in the following table.
+compares that sample with the injected charge on 1 pF. The results, all on the extracted core, are
+given in the following table.
 
-| Corner | C_FB fitted at code 16 (pF) | Code held | C_FB verified (pF) | Gain error at 0 C, 3.0 V / 0 C, 3.6 V / 70 C, 3.0 V / 70 C, 3.6 V (%) |
+| Corner | C_FB fitted at code 16 (pF) | Fitted offset (mV) | Code held | Gain error at 0 C, 3.0 V / 0 C, 3.6 V / 70 C, 3.0 V / 70 C, 3.6 V (%) |
 |---|---|---|---|---|
-| tt | 1.01390 | 14 | 0.99816 | 0.263 / 0.197 / 0.102 / 0.045 |
-| ss_cold | 1.11188 | 3 | 1.00199 | -0.103 / -0.165 / -0.289 / -0.341 |
-| ff_hot | 0.91588 | 28 | 1.00053 | 0.016 / -0.055 / -0.126 / -0.187 |
+| tt | 1.01250 | -1.070 | 14 | 0.263 / 0.196 / 0.102 / 0.044 |
+| ss_cold | 1.11075 | -0.721 | 3 | -0.103 / -0.165 / -0.289 / -0.341 |
+| ff_hot | 0.91426 | -1.518 | 28 | 0.016 / -0.055 / -0.126 / -0.188 |
 
-The largest slot-8 swing in any run is 1.024 V (ff_hot, code 12 before trim). Every one of the 24 runs
-went through at the bench's first time-step setting (10 ns, xtrtol 2).
+The codes held are those that the earlier fit through the origin, with its verify frame, held in the CI
+run on d413cc0. The largest slot-8 swing in any run is 1.024 V (ff_hot, code 12 before trim), the largest
+settle_step_uv is 5 uV, and every one of the 24 runs went through at the bench's first time-step setting
+(10 ns, xtrtol 2).
 
 The fit run ends at the code-12 sample, with no frame at the picked code. Such a frame can step the
 code only for a part that lies within the bank's ratio error of a half-way point between two codes, and
@@ -217,40 +219,32 @@ at 0 C (-0.84 mV), so no miss is carried into signoff/kaimir.toml.
 
 ### 2.4 Bench times
 
-The CI run on d413cc0 took 57 min 31 s on 8 cores, of which the spec check took 47 min 59 s and the
-planted faults 8 min 44 s, against the 30 minutes aimed at and the 45 minutes planned (signoff/pending
-ci_time). The wall time of each run, one ngspice thread a run with every core busy, is given in the
-following table.
+The spec check of signoff/kaimir.toml took 66 min 48 s on 8 cores in the CI run on 35f565e, against
+the 45 minutes planned for the whole of CI (signoff/pending ci_time). The wall time of each run, one
+ngspice thread a run with every core busy, from the start and end times of its files in that run, is
+given in the following table.
 
-| Bench | Runs | Time a run |
-|---|---|---|
-| trim | 12 points | 19.2 to 22.0 min (fit 11.9 to 13.6 min, hold 6.9 to 8.7 min) |
-| frame | 3 corners | 16.9 to 17.0 min |
-| drivers | 3 corners | 4.7 to 6.0 min |
-| model | 3 corners | 72 to 84 s |
-| flow | once, two threads | 68 s |
-| startup, startup_fast, startup_slow | 3 corners each, 10 samples of startup | 1.2 to 2.2 min |
-| pixel | 3 corners | 79 to 109 s |
-| powerup, powerup_fast, powerup_slow | 3 corners each | 19 to 74 s |
-| injection, injection_low | 3 corners each | 51 to 63 s |
-| detbias, injector | 30 samples each | 17 to 26 s, 4 to 10 s |
-| loop, noise, gref, settle, bias | 3 corners each | under 25 s |
+| Bench | Runs | Time a run | Core-minutes |
+|---|---|---|---|
+| trim | 12 points | 19.6 to 22.2 min (fit 11.4 to 13.1 min, hold 8.1 to 9.1 min) | 246 |
+| frame | 3 corners at 100 Mohm, 3 at 1 Gohm | 19.9 to 22.4 min (6.4 min to the stop at tt, 1 Gohm) | 112 |
+| startup, startup_detcom, startup_fast, startup_slow | 3 corners each, 10 samples of startup | 1.6 to 3.1 min | 48 |
+| drivers | 3 corners | 4.9 to 6.4 min | 16 |
+| detbias, injector | 30 samples each | 0.3 to 0.5 min, 0.1 min | 13 |
+| pixel, injection, injection_low, model | 3 corners each | 0.9 to 2.3 min | 18 |
+| powerup, powerup_fast, powerup_slow | 3 corners each | 0.3 to 1.0 min | 5 |
+| flow | once, two threads | 1.5 min | 2 |
+| loop, noise, gref, settle, bias | 3 corners each | under 0.5 min | 2 |
 
-The planted faults take 8 min 44 s, most of it the drivers bench that the late-SELEN fault reruns at
-every corner. The spec check is bound by the machine's cores, not by one run. Its runs add up to about 380
-core-minutes, of which the twelve trim points take 246 and the three frame runs 51, and the sign-off
-tool started eight trim points first. Each trim point repeats the fit at 27 C and 3.3 V (about 12.7
-min), so three quarters of the fit time, about 114 core-minutes, goes to fits that another point of
-the same corner has already made. The benches share no results, so this stands until the fit itself
-is shortened.
-
-The trim and frame runs are longer than in the CI run on f46aba1 (13 to 14 min and 10 to 11 min) for
-two reasons of the design's own. The clamp of one frame in place of two puts one more frame read into
-each run, and a CLK edge of a frame read costs three to four times the time points of a clamp-frame
-edge, which gives 10% more Newton iterations. The pixel's clamp-state devices, the select-charge dummy,
-the gate reference and the core added 99 MOSFETs, which makes each iteration 11% dearer. None of these
-devices adds a time point (ngspice's own counts of the frame bench at tt, doc/failures.rst 1.7), and
-the rest of the difference came from comparing runs under different machine loads.
+The runs add up to about 463 core-minutes, so the check is bound by the cores, and no order of the
+runs brings it under 58 minutes on 8 cores. The twelve trim points take 246 core-minutes, because each
+point repeats the fit at 27 C and 3.3 V (11.4 to 13.1 min) before its own hold, and the benches share no
+results. The 1 Gohm frames add 44 core-minutes and started last. Both benches are long for reasons of
+the design's own (doc/failures.rst 1.7): the clamp of one frame puts one more frame read into each run,
+a CLK edge of a frame read costs about 250 accepted time points against 70 to 85 in a clamp frame, and
+the pixel's clamp-state devices, the select-charge dummy, the gate reference and the core added 99
+MOSFETs. A truncation tolerance of 7, with bridge delays of 100 ps and a 1 mOhm clock source, saved only
+15% of the time points of the first 60 us of the frame, and at 7 the frame stopped more often (doc/failures.rst 1.7), so it was not adopted.
 
 ### 2.5 Sequencer flow
 
@@ -308,26 +302,28 @@ its slot count, clamp frames, start frames and test slot to the constants of rtl
 The frame bench's detectors carry a 100 Mohm shunt unless a row sets r_shunt, and the detector model
 spans 10 Mohm to 1 Gohm. The 1 Gohm frame is judged in CI by the rows frame_1g_drift and frame_1g_inl,
 and the 10 Mohm frame is recorded outside CI (`make shunts`). The frame bench's figures at both ends of
-the range, from `signoff sim` runs of the frame bench with r_shunt at 10 Mohm and 1 Gohm on commit
-8c17222, are given in the following table.
+the range are given in the following table, for 1 Gohm from the CI run on 35f565e and for 10 Mohm from
+`signoff sim` runs on commit 8c17222, which came before the pixel's clamp dummies and the gate
+reference's correction and have not been repeated since.
 
-| Shunt | Corner | error_pct (% FS) | inl_pct (% FS) | vin_drift_mv (pixel) | Pixel 0 reading (V) |
+| Shunt | Corner | Run | error_pct (% FS) | inl_pct (% FS) | vin_drift_mv (pixel) |
 |---|---|---|---|---|---|
-| 10 Mohm | tt | 1.168 | 0.104 | 0.0095 (0) | 0.03974 |
-| 10 Mohm | ss_cold | 9.871 | 0.097 | 0.0086 (3) | 0.03709 |
-| 10 Mohm | ff_hot | 9.380 | 0.123 | 0.0097 (0) | 0.04290 |
-| 1 Gohm | tt | 1.191 | 0.012 | 0.117 (0) | 0.03805 |
-| 1 Gohm | ss_cold | 9.888 | 0.006 | 0.121 (0) | 0.03517 |
-| 1 Gohm | ff_hot | 9.356 | 0.032 | 0.419 (0) | 0.04145 |
+| 10 Mohm | tt | 8c17222 | 1.168 | 0.104 | 0.0095 (0) |
+| 10 Mohm | ss_cold | 8c17222 | 9.871 | 0.097 | 0.0086 (3) |
+| 10 Mohm | ff_hot | 8c17222 | 9.380 | 0.123 | 0.0097 (0) |
+| 1 Gohm | tt | 35f565e | stopped at 61.016 us | | |
+| 1 Gohm | ss_cold | 35f565e | 9.897 | 0.011 | 0.205 (0) |
+| 1 Gohm | ff_hot | 35f565e | 9.349 | 0.018 | 0.206 (0) |
 
 The error at ss_cold and ff_hot is the untrimmed C_FB at code 16, which the trim removes, and only the
 error at tt is a row. With 10 Mohm the shunt current that each pixel's detector bias sets (0.1 nA a
-mV) enters the reading, which bends the line to 0.12% FS at most, and the fast loops settle within 0.01 mV by the first valid frame.
-With 1 Gohm the 2 nA loop is least damped, and at ff_hot its detector node still moves 0.419 mV over
-the first valid frame, against the 0.3 mV of frame_drift (signoff/pending frame_1g_drift). Runs of
-the frame deck near 1 Gohm can also stop with 'timestep too small' at a sharp edge of the phase gating
-or the level shifters, a Newton failure whose cause is isolated in doc/failures.rst 1.7 and not yet
-removed (signoff/pending frame_stop). All six runs above went through.
+mV) enters the reading, which bends the line to 0.12% FS at most, and the fast loops settle within
+0.01 mV by the first valid frame. With 1 Gohm the 2 nA loop is least damped. On 8c17222 its detector
+node still moved 0.419 mV over the first valid frame at ff_hot, from the clamp switches' charge at the
+clamp's end, and the dummies that take it back bring that to 0.206 mV (doc/failures.rst 1.12). The 1
+Gohm run at tt stopped with 'timestep too small' 16 ns after a CLK fall, a Newton failure at a sharp
+edge whose cause is isolated in doc/failures.rst 1.7 and not removed, so both 1 Gohm rows stand in
+signoff/pending at tt (frame_stop). On 8c17222 the same deck ran through at tt with 0.117 mV.
 
 ## 3. Sign-off
 
