@@ -179,8 +179,8 @@ following table. A test named here that is not built yet stands in signoff/pendi
        a negative push.
      - The rule is replaced by what it protects, efficiency at 10 and 50 nA with a 10 Mohm shunt.
        Scratch runs trace the push to S_P's own channel charge at reclose (doc/failures.rst 1.4).
-     - injection bench, rows injection_10na and injection_50na: 99.744 to 99.937% and 99.974 to
-       99.983% over tt, ss_cold and ff_hot (signoff sim runs on 6210b40)
+     - injection bench, rows injection_10na and injection_50na: 99.854 to 99.992% and 99.982 to
+       99.984% over tt, ss_cold and ff_hot (CI run on 35f565e)
    * - DR23 Drivers bench checks nothing of the sequence
      - high
      - Its windows assumed two clamp frames after the sequencer moved to one, so seq_runs printed 0
@@ -205,7 +205,8 @@ following table. A test named here that is not built yet stands in signoff/pendi
        DETCOM moves the clamp point one to one.
      - A DCOM port on kaimir_gref for the imaging replica, tied to DETCOM.
      - startup_detcom bench (DETCOM 100 mV above VSS), row startup_detcom: 57, 55 and 63 us at tt,
-       ss_cold and ff_hot on bbaf753, against 133, 131 and 147 us with the replica on VSS (scratch copy)
+       ss_cold and ff_hot on bbaf753 and in the CI run on 35f565e, against 133, 131 and 147 us with the
+       replica on VSS (scratch copy)
    * - DR26 C_FB wiring not binary-weighted
      - medium
      - The risers of one bit in one column merged, so the wiring added 1.04 to 1.17 fF a unit
@@ -222,9 +223,10 @@ following table. A test named here that is not built yet stands in signoff/pendi
      - The stop is a Newton failure at a sharp edge of the RST delay or the level shifters, from
        which no smaller step recovers. Bridge and d_cosim delays, the clock source, the MIM model's
        series resistor and the shifters' input were each ruled out, and the cause is not removed.
-     - frame bench at r_shunt 1 Gohm, rows frame_1g_drift and frame_1g_inl: every run went through
-       on 8c17222, with drift 0.117, 0.121 and 0.419 mV at tt, ss_cold and ff_hot, so ff_hot stays
-       open (signoff/pending frame_1g_drift and frame_stop, doc/failures.rst 1.7, README 2.8)
+     - frame bench at r_shunt 1 Gohm, rows frame_1g_drift and frame_1g_inl: 0.205 and 0.206 mV,
+       0.011 and 0.018% FS at ss_cold and ff_hot in the CI run on 35f565e, after the clamp dummies of
+       doc/failures.rst 1.12 (0.419 mV at ff_hot before); the run at tt stopped at 61.016 us, so both
+       rows stand open there (signoff/pending, frame_stop, doc/failures.rst 1.7, README 2.8)
    * - DR28 Trim rejects a part with an output offset
      - high
      - Codes taken one by one must agree, so a constant offset of a few mV makes the low codes
@@ -232,7 +234,8 @@ following table. A test named here that is not built yet stands in signoff/pendi
      - Least-squares slope with an offset term, rejection only on residuals above the tester's 5 mV
        rms.
      - trim tests (tests/test_trim.py): a part 4 mV low and a part with 3 mV rms of seeded noise trim
-       to the code of the same part without it, and a clipped output is rejected; doc/failures.rst 1.6
+       to the code of the same part without it, and a clipped output is rejected; doc/failures.rst 1.6;
+       trim bench at all twelve points with the new fit, -0.341 to 0.263% (CI run on 35f565e)
    * - DR29 Power-up hold judged only to the release
      - medium
      - power_up_hold stopped at the power-up detector's release, near one NMOS threshold of VDDD and
