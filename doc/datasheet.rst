@@ -148,8 +148,9 @@ with bcs passives at 3.6 V and 70 C (ff_hot), beside tt at 3.3 V and 27 C.
 4. Electrical characteristics
 =============================
 
-The figures in the following table come from the CI run of `bash .ci/run` on a clean clone of commit
-d413cc0 (2026-12-23, empty HOME, 57 min 31 s on 8 cores), unless the row names another run. The source
+The figures in the following table come from the spec check of the CI run of `bash .ci/run` on a clean
+clone of commit 35f565e (2026-12-24, empty HOME, 66 min 48 s for the spec check on 8 cores), unless the
+row names another run. The core's own rows and the curves of section 5 are from the CI run on d413cc0. The source
 column states whether a figure comes from the model, from the schematic, or from the extracted layout.
 A row marked "extracted core" simulates the amplifier, the reset switch and the C_FB bank from their
 extracted layouts (capacitance only) with every other block from its schematic, which the sign-off tool
@@ -166,12 +167,12 @@ core in its bench (bias, gate reference, injector, drivers and power-up benches)
      - Source
    * - injection_efficiency, 10 nA, 100 Mohm (%)
      - at least 95
-     - 99.964
+     - 99.969
      - ss_cold
      - extracted core
    * - detector_bias_sigma, 10 nA (mV)
      - at most 2
-     - 0.935
+     - 1.136
      - tt, 30 samples
      - extracted core, mismatch in the schematic pixel
    * - gain_error_trimmed (%)
@@ -181,12 +182,12 @@ core in its bench (bias, gate reference, injector, drivers and power-up benches)
      - extracted core, 12 points
    * - inl, 2 to 50 nA (% FS)
      - at most 0.5
-     - 0.033
+     - 0.025
      - ff_hot
      - extracted core
    * - settling, 1 us after select (%)
      - at most 0.1
-     - 0.0027
+     - 0.0024
      - ff_hot
      - extracted core
    * - phase_margin (deg)
@@ -196,12 +197,12 @@ core in its bench (bias, gate reference, injector, drivers and power-up benches)
      - extracted core
    * - power (mW)
      - at most 1.3
-     - 0.464
+     - 0.467
      - tt
      - extracted core
    * - frame_typical (% FS)
      - at most 2
-     - 1.195
+     - 1.197
      - tt
      - extracted core
    * - startup (us)
@@ -211,7 +212,7 @@ core in its bench (bias, gate reference, injector, drivers and power-up benches)
      - extracted core
    * - model_agreement, 30 nA (%)
      - at most 1.5
-     - 0.150
+     - 0.157
      - ss_cold
      - model against extracted core
    * - logic_bench, logic_reset
@@ -231,7 +232,7 @@ core in its bench (bias, gate reference, injector, drivers and power-up benches)
      - OpenROAD
    * - input_noise, stretch (e- rms)
      - at most 1500
-     - 2544 (missed)
+     - 2543 (missed)
      - ss_cold
      - estimate from .noise and kT/C, extracted core
    * - injector_dnl, stretch (LSB)
@@ -246,23 +247,23 @@ core in its bench (bias, gate reference, injector, drivers and power-up benches)
      - model parameter from the extracted amplifier
    * - detector_bias_mean (own, mV)
      - within 5
-     - 0.010
+     - 0.172
      - tt, 30 samples
      - extracted core
    * - detector_bias_2na, detector_bias_50na (own, mV)
      - within 1
-     - -0.59, 0.49
-     - ff_hot
+     - 0.68, 0.45
+     - ss_cold, ff_hot
      - extracted core
    * - injection_2na, 2 nA, 10 Mohm (own, %)
      - at least 95
-     - 97.35
+     - 96.70
      - ss_cold
      - extracted core
    * - frame_drift (own, mV)
      - at most 0.3
-     - 0.287
-     - ff_hot
+     - 0.139
+     - ss_cold
      - extracted core
    * - rst_sel_gap, drivers_gap (own, ns)
      - at least 5
@@ -286,9 +287,9 @@ core in its bench (bias, gate reference, injector, drivers and power-up benches)
      - schematic
    * - clamp_exit, G against its reference at the clamp's end (own, mV)
      - within 5
-     - -0.0096
-     - ff_hot
-     - extracted core (GREFT not yet up in that run, see below)
+     - 0.0061
+     - ss_cold
+     - extracted core
    * - cint_leakage_h, cint_leakage_l (own, pA)
      - at most 10
      - 0.40, 5.20
@@ -301,13 +302,13 @@ core in its bench (bias, gate reference, injector, drivers and power-up benches)
      - schematic
    * - gref_phase_margin, gref_gain_margin (own)
      - at least 60 deg, 10 dB
-     - 81.5, 39.1
+     - 81.4, 39.4
      - ss_cold, ff_hot
      - schematic
    * - gref_error, vpix_error (own, mV)
      - within 5, at most 20
-     - 4.73, 4.28
-     - ff_hot
+     - -0.64, 4.28
+     - ss_cold, ff_hot
      - schematic
    * - vtc_level (own, V)
      - 0.6 to 0.8
@@ -317,12 +318,24 @@ core in its bench (bias, gate reference, injector, drivers and power-up benches)
    * - startup_mismatch, startup_fast_ramp, startup_slow_ramp (own, us)
      - at most 100
      - 61, 63, 63
-     - tt sample 8, ff_hot, ff_hot
+     - tt samples 2 and 7, ff_hot, ff_hot
+     - extracted core
+   * - startup_detcom, DETCOM 100 mV above VSS (own, us)
+     - at most 100
+     - 63
+     - ff_hot
+     - extracted core
+   * - injection_10na, injection_50na, 10 Mohm (own, %)
+     - at least 99.5
+     - 99.854, 99.982
+     - ff_hot, tt
+     - extracted core
+   * - frame_1g_drift, frame_1g_inl, 1 Gohm shunts (own, mV, % FS)
+     - at most 0.3, at most 0.5
+     - 0.206, 0.018
+     - ff_hot (no figure at tt, where the run stopped)
      - extracted core
 
-The startup_detcom row holds the detector nodes' settling to 100 us with DETCOM 100 mV above VSS and
-the 5 us ramp. It was added after the CI run, and `signoff sim` runs of its bench on commit bbaf753 read
-57, 55 and 63 us at tt, ss_cold and ff_hot on the extracted core.
 
 The core's own rows (signoff/core.toml) were met in the same run on the extracted cells, as given in
 the following table.
@@ -364,16 +377,14 @@ the following table.
      - ff_hot
 
 The eight readings of the judged frame at tt (trim code 16, VOUT - V_BUS at the end of each select)
-are 0.038120, 0.097207, 0.196195, 0.334790, 0.493170, 0.651534, 0.829690 and 0.988054 V for 2, 5, 10,
+are 0.038157, 0.097304, 0.196265, 0.334815, 0.493168, 0.651516, 0.829665 and 0.988028 V for 2, 5, 10,
 17, 25, 33, 42 and 50 nA. The error is a gain error of about -1.2%, of which 0.76% is the untrimmed
 C_FB of 1.0076 pF at code 16 with the open reset switch in parallel (model bench).
 
-The clamp_exit row compares each pixel's G with the reference that its clamp switch passes. In the CI
-run GREF was within 0.07 mV of its settled level when the clamp frame ended, but GREFT had reached only
-0.44 V at tt and ss_cold and 0.56 V at ff_hot, 578 to 1074 mV below its own (startup bench), because
-its replica charged on its own 2 nA. A start-up path in kaimir_gref now charges the replica until
-GREFT nears its level, and GREFT is within 0.20, 0.20 and 0.21 mV of it at the clamp's end at tt,
-ss_cold and ff_hot (startup bench on eef8a42).
+The clamp_exit row compares each pixel's G with the reference that its clamp switch passes. A start-up
+path in kaimir_gref charges the test replica until GREFT nears its level, so GREFT is up when the clamp
+frame ends, within 0.20, 0.20 and 0.21 mV of its level at tt, ss_cold and ff_hot (startup bench on
+eef8a42). In the CI run on d413cc0, before that path, GREFT was still 578 to 1074 mV short.
 
 5. Typical performance curves
 =============================
