@@ -13,15 +13,16 @@ amplifier with a 5-bit trimmed feedback capacitor C_FB converts it to VOUT = V_B
 with T_INT = 20 us and C_FB = 1 pF, which is 1.0 V at 50 nA. A ninth pixel takes a 4-bit test current
 for production trim, and a SystemVerilog sequencer times select, hold, reset and test injection.
 
-The channel's features are listed below, with the figures of the CI run on d413cc0 (section 4).
+The channel's features are listed below, with the figures of the CI run on 35f565e (section 4).
 
-- Detector held at zero bias, injection efficiency 99.96% or more at 10 nA and 100 Mohm
+- Detector held at zero bias, injection efficiency 99.96% or more at 10 nA and 100 Mohm, and 99.85%
+  or more at 10 and 50 nA with a 10 Mohm shunt
 - Gain set by C_FB alone, since C_INT, the bus and the parasitics drop out in periodic steady state
 - Trimmed gain within 0.35% over 3.0 to 3.6 V and 0 to 70 C at every process corner
-- Integral nonlinearity 0.033% of full scale or less from 2 to 50 nA
-- 0.46 mW at 3.3 V, 500 kHz pixel clock, 10 slots of 2 us a frame
+- Integral nonlinearity 0.025% of full scale or less from 2 to 50 nA
+- 0.47 mW at 3.3 V, 500 kHz pixel clock, 10 slots of 2 us a frame
 - Core (amplifier, reset switch and C_FB bank) drawn with the kit's PCells, DRC and LVS clean
-- Behavioural model in Python that matches the transistors within 0.15% at 30 nA
+- Behavioural model in Python that matches the transistors within 0.16% at 30 nA
 
 2. Pins
 =======
@@ -150,7 +151,8 @@ with bcs passives at 3.6 V and 70 C (ff_hot), beside tt at 3.3 V and 27 C.
 
 The figures in the following table come from the spec check of the CI run of `bash .ci/run` on a clean
 clone of commit 35f565e (2026-12-24, empty HOME, 66 min 48 s for the spec check on 8 cores), unless the
-row names another run. The core's own rows and the curves of section 5 are from the CI run on d413cc0. The source
+row names another run. The core's own rows are from the CI run on d413cc0, and the core has not
+changed since. The source
 column states whether a figure comes from the model, from the schematic, or from the extracted layout.
 A row marked "extracted core" simulates the amplifier, the reset switch and the C_FB bank from their
 extracted layouts (capacitance only) with every other block from its schematic, which the sign-off tool
@@ -390,7 +392,7 @@ eef8a42). In the CI run on d413cc0, before that path, GREFT was still 578 to 107
 =============================
 
 The curves below are drawn by doc/plots.py (`make plots RUN=... LABEL=...`) from the logs of the CI
-run on d413cc0 and from the model's parameter files of the same run, and each names that run in its
+run on 35f565e and from the model's parameter files of the same run, and each names that run in its
 footer.
 
 .. figure:: plot_output.png
@@ -482,9 +484,9 @@ netlists as the channel's benches, as listed in the following table.
      - 339
 
 The model is compared with the transistors on one pixel at 30 nA read through the amplifier at code
-16 (the row model_agreement). In the CI run on d413cc0 it read 0.593105 V against 0.592239 V at tt
-(0.146%), 0.541259 V against 0.540450 V at ss_cold (0.150%) and 0.655911 V against 0.655005 V at
-ff_hot (0.138%).
+16 (the row model_agreement). In the CI run on 35f565e it read 0.593061 V against 0.592182 V at tt
+(0.149%), 0.541249 V against 0.540401 V at ss_cold (0.157%) and 0.655861 V against 0.654944 V at
+ff_hot (0.140%).
 
 The model's other figures at tt (same run, `python3 -m model table`) are given in the following table
 beside the transistors.
@@ -528,33 +530,32 @@ the select phase.
 The trim bench fits C_FB at 27 C and 3.3 V from the test pixel's samples at injector codes 4 and 12,
 picks the code ratiometrically, and holds it at the four points. C_FB is the least-squares slope of
 sample against injected charge with an offset term, and a part is rejected only where the residuals
-exceed the tester's 5 mV rms. The CI run on d413cc0 still fitted through the origin and verified the
-code with one frame at the picked code. Its results, all on the extracted core, are given in the
-following table.
+exceed the tester's 5 mV rms. The results of the CI run on 35f565e, all on the extracted core, are
+given in the following table.
 
 .. list-table::
    :header-rows: 1
 
    * - Corner
      - C_FB fitted at code 16 (pF)
+     - Fitted offset (mV)
      - Code held
-     - C_FB verified (pF)
      - Gain error at 0 C, 3.0 V / 0 C, 3.6 V / 70 C, 3.0 V / 70 C, 3.6 V (%)
    * - tt
-     - 1.01390
+     - 1.01250
+     - -1.070
      - 14
-     - 0.99816
-     - 0.263 / 0.197 / 0.102 / 0.045
+     - 0.263 / 0.196 / 0.102 / 0.044
    * - ss_cold
-     - 1.11188
+     - 1.11075
+     - -0.721
      - 3
-     - 1.00199
      - -0.103 / -0.165 / -0.289 / -0.341
    * - ff_hot
-     - 0.91588
+     - 0.91426
+     - -1.518
      - 28
-     - 1.00053
-     - 0.016 / -0.055 / -0.126 / -0.187
+     - 0.016 / -0.055 / -0.126 / -0.188
 
 8. Layout
 =========
