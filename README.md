@@ -330,8 +330,15 @@ signoff/pending at tt (frame_stop). On 8c17222 the same deck ran through at tt w
 The project needs the tool `signoff` (installed on the project's machines), which judges every row of
 the specification's locked limits (signoff/kaimir.limits.toml, an unchanged copy) and the project's own
 rows in signoff/kaimir.toml against the benches. Only its last line SIGNOFF PASS is signed off.
-SIGNOFF OPEN means that everything that failed is listed in signoff/pending, which CI prints. The CI run
-on d413cc0 ended with "SIGNOFF PASS core: 6 passed; not applicable: lef, rebuilt, goals" and "SIGNOFF PASS kaimir: 3 passed; not applicable: logic, liberty, arcs, reference, rebuilt, goals". All five planted faults were caught: one C_FB
+SIGNOFF OPEN means that everything that failed is listed in signoff/pending, which CI prints. In the CI
+run on 35f565e the core check passed, and the spec check of signoff/kaimir.toml ended "ERROR spec 45 of
+47 items passed", because the 1 Gohm frame at tt stopped with 'timestep too small' at 61.016 us and
+left frame_1g_drift and frame_1g_inl without a figure there. That run was stopped during its planted
+faults. The two rows stand in signoff/pending at tt since 009c949 (frame_stop). A CI run on a clean clone of
+009c949, the same design and benches, was started after it.
+The CI run on d413cc0 ended with "SIGNOFF PASS core: 6 passed; not applicable: lef, rebuilt, goals" and
+"SIGNOFF PASS kaimir: 3 passed; not applicable: logic, liberty, arcs, reference, rebuilt, goals", and
+in it all five planted faults were caught: one C_FB
 unit left open in the layout script fails the core's LVS, the pixel's M_P1 drawn twice as wide fails
 detector_bias_2na, XMPCT of the amplifier drawn at l = 1 um fails amp_gain_loss through the model's
 A_OL parameter, HOLD released one slot early fails the sequencer's bench, and SELEN[4] set one slot
@@ -343,8 +350,9 @@ lef, rebuilt, goals" and "SIGNOFF PASS kaimir: 3 passed; not applicable: logic, 
 reference, rebuilt, goals", with no open item of the tool's. Of the project's own items of
 signoff/pending then, pixel_push is replaced by the rows injection_10na and injection_50na and
 greft_startup is closed by the start-up path of doc/failures.rst 1.12. The items open now are
-input_noise (the stretch row), ci_time (CI over the 45 minutes planned) and frame_stop (the frame deck
-can stop at a sharp edge, doc/failures.rst 1.7).
+input_noise (the stretch row), ci_time (CI over the 45 minutes planned), frame_stop (the frame deck
+can stop at a sharp edge, doc/failures.rst 1.7) and the two 1 Gohm rows at tt that it leaves without
+a figure.
 
 ## 4. Use
 
