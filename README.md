@@ -334,8 +334,9 @@ SIGNOFF OPEN means that everything that failed is listed in signoff/pending, whi
 run on 35f565e the core check passed, and the spec check of signoff/kaimir.toml ended "ERROR spec 45 of
 47 items passed", because the 1 Gohm frame at tt stopped with 'timestep too small' at 61.016 us and
 left frame_1g_drift and frame_1g_inl without a figure there. That run was stopped during its planted
-faults. The two rows stand in signoff/pending at tt since 009c949 (frame_stop). A CI run on a clean clone of
-009c949, the same design and benches, was started after it.
+faults. The two rows stand in signoff/pending at tt since 009c949 (frame_stop). In the CI run on a clean clone of
+009c949, the same design and benches with an empty HOME, the spec check ended "OPEN spec 45 of 47
+items passed" in 65 min 23 s, the two rows stopping the same way and standing in signoff/pending.
 The CI run on d413cc0 ended with "SIGNOFF PASS core: 6 passed; not applicable: lef, rebuilt, goals" and
 "SIGNOFF PASS kaimir: 3 passed; not applicable: logic, liberty, arcs, reference, rebuilt, goals", and
 in it all five planted faults were caught: one C_FB
