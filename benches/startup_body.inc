@@ -143,6 +143,39 @@ echo "clamp_exit_mv = $&gexit"
 echo "info: clamp exit G0 $&eg0 mV G8 $&eg8 mV IN8 $&ei8 mV against their references"
 echo "info: GREF $&lvg V GREFT $&lvt V at clamp exit"
 
+* ---- Clamp-exit step ---------------------------------------------------------------
+* The charge that the clamp switches leave on G and IN as SEL falls
+* The loops move on their own once the clamp opens, the 50 nA pixel's IN by
+* about 5 mV in 100 ns. The step is therefore the post-edge trend, fitted by a
+* parabola through 100, 200 and 300 ns after the edge and extrapolated back to
+* it (weights 3, -3, 1), less the clamped level just before the edge.
+let tpost1 = tclamp + 100n
+let tpost2 = tclamp + 200n
+let tpost3 = tclamp + 300n
+let cstep = 0
+set stepline = ""
+foreach node xpix0.g xpix1.g xpix7.g xpix8.g in0 in1 in7 in8
+  let vpre = 1e3
+  let vpost1 = 1e3
+  let vpost2 = 1e3
+  let vpost3 = 1e3
+  meas tran vpre   find v($node) at=$&tclamp
+  meas tran vpost1 find v($node) at=$&tpost1
+  meas tran vpost2 find v($node) at=$&tpost2
+  meas tran vpost3 find v($node) at=$&tpost3
+  if vpre = 1e3 or vpost1 = 1e3 or vpost2 = 1e3 or vpost3 = 1e3
+    echo "error: a clamp-step measure did not run"
+    quit 1
+  end
+  let nodestep = (3 * vpost1 - 3 * vpost2 + vpost3 - vpre) * 1e3
+  if abs(nodestep) > abs(cstep)
+    let cstep = nodestep
+  end
+  set stepline = "$stepline $node $&nodestep"
+end
+echo "clamp_step_mv = $&cstep"
+echo "info: clamp step in mV:$stepline"
+
 * The references themselves against their levels at the end of the run
 let last = length(time) - 1
 let sg = v(gref)[last]
