@@ -196,12 +196,13 @@ set tframe1 = $&t_frame1
 set tramp  = $&t_ramp
 set nslots = $&slots
 set vdetcom = $&v_detcom
-linearize v(in0) v(in1) v(in7) v(ramp)
+linearize v(in0) v(in1) v(in7) v(in8) v(ramp)
 let shift = v(ramp)[0] - $tramp
 
 * ---- Frame-aligned comparison ------------------------------------------------------
 * Every slot of the first nine frames is compared with the same slot of the
-* tenth, the settled reference. The last piece more than 2 mV off sets the time,
+* tenth, the settled reference, on the three imaging pixels' and the test
+* pixel's detector nodes. The last piece more than 2 mV off sets the time,
 * counted from the end of the supply ramp.
 let step      = time[1] - time[0]
 let perslot   = floor($tslot / step + 0.5)
@@ -214,7 +215,7 @@ end
 
 let lastbad = -1
 let k = 0
-while k < 3
+while k < 4
   if k = 0
     let x = v(in0)
   end
@@ -223,6 +224,9 @@ while k < 3
   end
   if k = 2
     let x = v(in7)
+  end
+  if k = 3
+    let x = v(in8)
   end
   let piece = 0
   while piece < 9 * $nslots
