@@ -2,14 +2,17 @@
 # ------------------------------------------------------------------------------
 #  trim_bench.py  Trim fit and trimmed gain error
 # ------------------------------------------------------------------------------
+import concurrent.futures
+import functools
 import math
 import os
 import pathlib
 import re
-import resource
 import subprocess
 import sys
 import time
+
+import numpy as np
 
 ROOT = pathlib.Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
@@ -24,9 +27,12 @@ FIT_VDDD    = 1.2
 FIT_TEMP    = 27
 FIT_TRIM    = 16
 FIT_CODES   = (4, 12)
-HOLD_CODE   = 12
+HOLD_CODES  = FIT_CODES
 C_NOMINAL   = 1e-12
 STEP        = "5n"
+
+# Hold points as (VDD, temperature), each at the corner's own VDDD
+HOLD_POINTS = ((3.0, 0), (3.0, 70), (3.6, 0), (3.6, 70))
 
 # Step limit and truncation tolerance, tried in turn. SG13G2's MOS can stop a
 # run with 'timestep too small' at a phase edge, and another setting gets
@@ -116,16 +122,6 @@ def fit_schedule(codes=FIT_CODES):
         valid += 3
         schedule.valid_frames.append(valid)
     schedule.last_frame = valid
-    return schedule
-
-
-def hold_schedule(code=HOLD_CODE):
-    schedule = Schedule()
-    schedule.latch(1, 1, 1, code)
-    schedule.windows.append((code, latch_time(1) + 4.0, latch_time(2) - 2.0))
-    schedule.latch(2, 1, 0, code)
-    schedule.valid_frames.append(VALID_FRAME)
-    schedule.last_frame = VALID_FRAME
     return schedule
 
 
@@ -307,23 +303,30 @@ def write_samples(path, rows):
             handle.write(f"{frame},{code},{current:.6f},{vout:.7f},{valid}\n")
 
 
-def gain_error_pct(sample_v, itest_na):
-    """Error of a slot-8 swing against the charge on the nominal 1 pF."""
-    return 100.0 * (sample_v / (itest_na * 1e-9 * T_INT / C_NOMINAL) - 1.0)
-
-
 def mean_bus(rows):
     buses = [row[4] for row in rows if row[5]]
     return sum(buses) / len(buses)
 
 
-def single_sample(rows):
-    """The one VALID slot-8 row of a hold run, as (current, swing)."""
+def hold_gain(rows):
+    """Gain error in % and output offset in V of a hold run.
+
+    The gain is the slope between the VALID samples at two injected charges,
+    against the nominal 1 pF, so a reset offset moves only the offset.
+    """
     valid = [row for row in rows if row[5]]
-    if len(valid) != 1:
-        raise BenchError(f"{len(valid)} VALID slot-8 samples, expected 1")
-    _, _, current, vout, vbus, _ = valid[0]
-    return current, vout - vbus
+    codes = {row[1] for row in valid}
+    if len(valid) != 2 or len(codes) != 2:
+        raise BenchError(f"{len(valid)} VALID slot-8 samples at {len(codes)} codes, "
+                         f"expected one at each of two codes")
+    table = np.array([[frame, code, current, vout, 1.0]
+                      for frame, code, current, vout, _, _ in valid])
+    c_hold, offset = fit_gain(table, mean_bus(rows))
+    return float(100.0 * (C_NOMINAL / c_hold - 1.0)), offset
+
+
+def largest_swing(rows):
+    return max(row[3] - row[4] for row in rows if row[5])
 
 
 # ---- Runs ------------------------------------------------------------------------
@@ -400,9 +403,18 @@ class Session:
             lines.append(line)
         raise BenchError(f"{self.name}: ngspice ended in step {self.steps}")
 
+    def cpu_seconds(self):
+        """CPU time of this ngspice alone, which other sessions running beside it leave out."""
+        try:
+            fields = pathlib.Path(f"/proc/{self.process.pid}/stat").read_text().rsplit(")", 1)[1]
+        except OSError:
+            return math.nan
+        user, system = fields.split()[11:13]
+        return (int(user) + int(system)) / os.sysconf("SC_CLK_TCK")
+
     def close(self):
-        """Quit ngspice and print its CPU time."""
-        before = resource.getrusage(resource.RUSAGE_CHILDREN)
+        """Quit ngspice and print its CPU and wall time."""
+        cpu = self.cpu_seconds()
         try:
             self.process.stdin.write("quit\n")
             self.process.stdin.flush()
@@ -411,11 +423,9 @@ class Session:
         for line in self.process.stdout:
             self.log.write(line)
         code = self.process.wait()
-        after = resource.getrusage(resource.RUSAGE_CHILDREN)
         self.log.close()
-        cpu = after.ru_utime + after.ru_stime - before.ru_utime - before.ru_stime
-        print(f"{self.name}_cpu_s = {cpu:.0f}")
-        print(f"{self.name}_wall_s = {time.time() - self.started:.0f}", flush=True)
+        print(f"{self.name}_cpu_s = {cpu:.0f}\n"
+              f"{self.name}_wall_s = {time.time() - self.started:.0f}", flush=True)
         if code != 0:
             raise BenchError(f"{self.name}: ngspice exited with {code}")
 
@@ -462,40 +472,107 @@ def settle_step(rows):
     return max(steps)
 
 
+def run_plan(folder, stem, title, header, netlist, sequencer, trim_code, name, numerics):
+    """Simulate the fit's plan at one trim code; returns the slot-8 rows.
+
+    A hold takes its second code no sooner than the fit does, because VALID
+    stays low for two frames after a change.
+    """
+    schedule = fit_schedule()
+    (folder / f"{stem}.sp").write_text(deck(title, header, netlist, sequencer, schedule,
+                                            trim_code))
+    session = Session(name, folder)
+    try:
+        measures = simulate(session, f"{stem}.sp", schedule, numerics)
+    finally:
+        session.close()
+    _, rows = readings(measures, schedule, trim_code)
+    write_samples(folder / f"trim_{stem}.csv", rows)
+    return rows
+
+
 def fit(folder, header, netlist, sequencer, place, name, numerics):
     """Fit C_FB at trim code 16 and pick the code.
 
     Returns the code, C_FB, the output offset, the settle step and the largest swing.
     """
-    schedule = fit_schedule()
-    (folder / "fit.sp").write_text(deck(f"Kaimir trim fit at {place}", header, netlist,
-                                        sequencer, schedule, FIT_TRIM))
-    session = Session(name, folder)
-    try:
-        measures = simulate(session, "fit.sp", schedule, numerics)
-    finally:
-        session.close()
-    _, rows = readings(measures, schedule, FIT_TRIM)
-    write_samples(folder / "trim_fit.csv", rows)
+    rows = run_plan(folder, "fit", f"Kaimir trim fit at {place}", header, netlist, sequencer,
+                    FIT_TRIM, name, numerics)
     c_fitted, offset = fit_gain(read_samples(folder / "trim_fit.csv"), mean_bus(rows))
     code = pick_code(c_fitted, FIT_TRIM)
-    largest = max(row[3] - row[4] for row in rows if row[5])
-    return code, c_fitted, offset, settle_step(rows), largest
+    return code, c_fitted, offset, settle_step(rows), largest_swing(rows)
 
 
-def hold(folder, header, netlist, sequencer, place, code, name, numerics):
-    """One power-up at the row's supply and temperature; (ITEST, swing)."""
-    schedule = hold_schedule()
-    (folder / "hold.sp").write_text(deck(f"Kaimir trim hold at {place}", header, netlist,
-                                         sequencer, schedule, code))
-    session = Session(name, folder)
-    try:
-        measures = simulate(session, "hold.sp", schedule, numerics)
-    finally:
-        session.close()
-    _, rows = readings(measures, schedule, code)
-    write_samples(folder / "trim_hold.csv", rows)
-    return single_sample(rows)
+def hold(folder, header, netlist, sequencer, place, label, code, name, numerics):
+    """One power-up at a hold point with the picked code.
+
+    Returns the gain error, the offset, ITEST at each code, the settle step and
+    the largest swing.
+    """
+    rows = run_plan(folder, f"hold_{label}", f"Kaimir trim hold at {place}", header, netlist,
+                    sequencer, code, name, numerics)
+    error_pct, offset = hold_gain(rows)
+    currents = {row[1]: row[2] for row in rows}
+    return error_pct, offset, currents, settle_step(rows), largest_swing(rows)
+
+
+def point_label(vdd, temp):
+    """3v0_0c for 3.0 V and 0 C, as in the figure names."""
+    return f"{vdd:.1f}".replace(".", "v") + f"_{temp:g}c"
+
+
+def hold_all(folder, header_text, netlist, sequencer, corner, code):
+    """The hold points side by side, one ngspice each.
+
+    Returns results and errors by point label.
+    """
+    jobs = {}
+    with concurrent.futures.ThreadPoolExecutor(len(HOLD_POINTS)) as pool:
+        for vdd, temp in HOLD_POINTS:
+            label = point_label(vdd, temp)
+            header = folder / f"header_{label}.spice"
+            header.write_text(header_at(header_text, vdd, temp))
+            simulation = functools.partial(hold, folder, header, netlist, sequencer,
+                                           f"{corner}, {vdd} V, {temp} C", label, code)
+            jobs[label] = pool.submit(attempts, f"hold_{label}_", simulation)
+    results, errors = {}, {}
+    for label, job in jobs.items():
+        try:
+            results[label] = job.result()
+        except (BenchError, TrimFileError, OSError) as error:
+            errors[label] = error
+    return results, errors
+
+
+def report(fitted, fit_setting, results):
+    """Figure lines of the fit and of every hold that ran.
+
+    The settle step and the largest swing are the worst over all runs.
+    """
+    code, c_fitted, offset, settle, largest = fitted
+    lines = [f"fit_setting = {fit_setting}",
+             f"trim_code = {code}",
+             f"cfb_fit_pf = {c_fitted * 1e12:.5f}",
+             f"offset_fit_mv = {offset * 1e3:.3f}"]
+
+    # Holds
+    for vdd, temp in HOLD_POINTS:
+        label = point_label(vdd, temp)
+        if label not in results:
+            continue
+        (error_pct, hold_offset, currents, hold_settle, hold_largest), setting = results[label]
+        settle = max(settle, hold_settle)
+        largest = max(largest, hold_largest)
+        lines.append(f"hold_setting_{label} = {setting}")
+        lines += [f"itest{number}_{label}_na = {currents[number]:.4f}" for number in HOLD_CODES]
+        lines.append(f"settle_{label}_uv = {hold_settle * 1e6:.1f}")
+        lines.append(f"offset_{label}_mv = {hold_offset * 1e3:.3f}")
+        lines.append(f"gain_error_{label}_pct = {error_pct:.4f}")
+
+    # Worst of all runs
+    lines.append(f"settle_step_uv = {settle * 1e6:.1f}")
+    lines.append(f"largest_sample_v = {largest:.5f}")
+    return lines
 
 
 def main():
@@ -503,11 +580,9 @@ def main():
         folder = pathlib.Path(os.environ["SIGNOFF_DIR"])
         header = pathlib.Path(os.environ["SIGNOFF_HEADER"])
         netlist = pathlib.Path(os.environ["SIGNOFF_NETLIST"])
-        vdd = float(os.environ["SIGNOFF_VDD"])
-        temp = float(os.environ["SIGNOFF_TEMP"])
         corner = os.environ["SIGNOFF_CORNER"]
         pdk_root = os.environ["PDK_ROOT"]
-    except (KeyError, ValueError) as error:
+    except KeyError as error:
         print(f"trim_bench: signoff environment missing ({error})", file=sys.stderr)
         return 1
 
@@ -521,29 +596,20 @@ def main():
         fit_header.write_text(header_at(header.read_text(), FIT_VDD, FIT_TEMP, FIT_VDDD))
 
         fit_place = f"{corner}, {FIT_VDD} V, {FIT_TEMP} C"
-        (code, c_fitted, offset, settle, largest), fit_setting = attempts(
+        fitted, fit_setting = attempts(
             "fit", lambda name, numerics: fit(folder, fit_header, netlist, sequencer, fit_place,
                                               name, numerics))
-        hold_place = f"{corner}, {vdd} V, {temp} C"
-        (current, sample), hold_setting = attempts(
-            "hold", lambda name, numerics: hold(folder, header, netlist, sequencer, hold_place,
-                                                code, name, numerics))
-        largest = max(largest, sample)
-        error_pct = gain_error_pct(sample, current)
+        results, errors = hold_all(folder, header.read_text(), netlist, sequencer, corner,
+                                   fitted[0])
     except (BenchError, TrimFileError, OSError) as error:
         print(f"trim_bench: {error}", file=sys.stderr)
         return 1
 
-    print(f"fit_setting = {fit_setting}")
-    print(f"hold_setting = {hold_setting}")
-    print(f"trim_code = {code}")
-    print(f"cfb_fit_pf = {c_fitted * 1e12:.5f}")
-    print(f"offset_fit_mv = {offset * 1e3:.3f}")
-    print(f"settle_step_uv = {settle * 1e6:.1f}")
-    print(f"itest_hold_na = {current:.4f}")
-    print(f"largest_sample_v = {largest:.5f}")
-    print(f"gain_error_pct = {error_pct:.4f}")
-    return 0
+    for line in report(fitted, fit_setting, results):
+        print(line)
+    for label, error in errors.items():
+        print(f"trim_bench: hold at {label}: {error}", file=sys.stderr)
+    return 1 if errors else 0
 
 
 if __name__ == "__main__":

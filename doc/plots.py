@@ -4,8 +4,6 @@
 # ------------------------------------------------------------------------------
 import argparse
 import datetime
-import itertools
-import math
 import pathlib
 import re
 import sys
@@ -59,7 +57,7 @@ NOISE_TERMS = (("kfb_e", "C_FB reset", "C_FB\nreset"),
                ("mirror_e", "pixel mirror on C_INT", "mirror"))
 
 FIGURE = re.compile(r"^\s*([A-Za-z_]\w*)\s*=\s*([-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?)(?:\s|$)")
-POINT_FOLDER = re.compile(r"^(?P<corner>.+?)_temp_(?P<temp>[-+.\d]+)_vdd_(?P<vdd>[-+.\d]+)$")
+TRIM_FIGURE = re.compile(r"^trim\.(gain_error_(\d+)v(\d+)_(\d+)c_pct)$")
 
 
 class PlotError(Exception):
@@ -89,21 +87,6 @@ class Run:
         if folder is None or not (folder / corner).is_dir():
             return None
         return folder / corner
-
-    def point(self, bench, corner, vdd, temp, own):
-        """A corner's folder at one supply and temperature, or None."""
-        folder = self.bench(bench)
-        if folder is None:
-            return None
-        for candidate in sorted(folder.iterdir()):
-            match = POINT_FOLDER.match(candidate.name)
-            if (candidate.is_dir() and match and match["corner"] == corner
-                    and math.isclose(float(match["vdd"]), vdd)
-                    and math.isclose(float(match["temp"]), temp)):
-                return candidate
-        if own == (vdd, temp):
-            return self.corner(bench, corner)
-        return None
 
     def log(self, folder):
         for name in ("run.log", "command.log"):
@@ -174,21 +157,21 @@ class Run:
 
 
 def specification():
-    """Corner supplies and temperatures, and the trimmed gain row's points."""
+    """The trimmed gain rows' figures and their points, as (VDD, temperature, figure)."""
     try:
         limits = tomllib.loads(LIMITS.read_text())
-        corners = {corner["name"]: (float(corner["vdd"]), float(corner["temp"]))
-                   for corner in limits["corner"]}
-        row = next(row for row in limits["spec"] if row["name"] == "gain_error_trimmed")
-        vdds = row["at"]["vdd"]
-        temps = row["at"]["temp"]
-    except (OSError, KeyError, StopIteration, tomllib.TOMLDecodeError) as error:
-        raise PlotError(f"{LIMITS}: corners or trimmed gain points unreadable ({error!r})") from None
-    missing = [corner for corner in CORNERS if corner not in corners]
-    if missing:
-        raise PlotError(f"{LIMITS}: no corner {', '.join(missing)}")
-    points = [(float(vdd), float(temp)) for temp, vdd in itertools.product(temps, vdds)]
-    return corners, points
+        figures = [row["figure"] for row in limits["spec"]]
+    except (OSError, KeyError, tomllib.TOMLDecodeError) as error:
+        raise PlotError(f"{LIMITS}: rows unreadable ({error!r})") from None
+    points = []
+    for figure_name in figures:
+        match = TRIM_FIGURE.match(figure_name)
+        if match:
+            vdd = float(f"{match[2]}.{match[3]}")
+            points.append((vdd, float(match[4]), match[1]))
+    if not points:
+        raise PlotError(f"{LIMITS}: no trimmed gain rows")
+    return sorted(points, key=lambda point: (point[1], point[0]))
 
 
 # ---- Figure ----------------------------------------------------------------------
@@ -284,14 +267,16 @@ def plot_efficiency(run, path):
 
 # ---- Trimmed gain error ----------------------------------------------------------
 def plot_trim(run, path):
-    corners, points = specification()
+    points = specification()
     errors = {}
     for corner in CORNERS:
-        for vdd, temp in points:
-            folder = run.point("trim", corner, vdd, temp, corners[corner])
-            if folder is None:
-                raise PlotError(f"{run.folder}: no trim run at {corner}, {vdd:.1f} V, {temp:g} C")
-            errors[corner, vdd, temp] = run.figures(folder, ["gain_error_pct"])["gain_error_pct"]
+        folder = run.corner("trim", corner)
+        if folder is None:
+            raise PlotError(f"{run.folder}: no trim run at {corner}")
+        figures = run.figures(folder, [name for _, _, name in points])
+        for vdd, temp, name in points:
+            errors[corner, vdd, temp] = figures[name]
+    points = [(vdd, temp) for vdd, temp, _ in points]
 
     fig, axes = figure()
     offsets = dict(zip(CORNERS, (-0.24, 0.0, 0.24)))

@@ -84,11 +84,27 @@ def test_sim_layout(tmp_path):
     assert "kaimir.sim.settle/spec/settle/tt/settle_wave.txt" in result.stdout
 
 
-# Trim point at the corner's own supply and temperature
-def test_trim_at_own_point(tmp_path):
-    run = copy_case(tmp_path)
-    trim = run / "spec" / "trim"
-    shutil.move(trim / "ss_cold_temp_0_vdd_3.0", trim / "ss_cold")
-    result = plots(run, tmp_path / "doc")
+# Trim: four hold figures from one run a corner
+def test_trim_one_run_a_corner(tmp_path):
+    result = plots(CASE, tmp_path / "doc")
     assert result.returncode == 0, result.stderr
-    assert "spec/trim/ss_cold/command.log" in result.stdout
+    for corner in ("tt", "ss_cold", "ff_hot"):
+        assert f"spec/trim/{corner}/command.log" in result.stdout
+
+
+def test_trim_missing_hold_figure_fails(tmp_path):
+    run = copy_case(tmp_path)
+    log = run / "spec" / "trim" / "ff_hot" / "command.log"
+    log.write_text(log.read_text().replace("gain_error_3v6_70c_pct", "trim_bench: hold failed\n#"))
+    result = plots(run, tmp_path / "doc")
+    assert result.returncode != 0
+    assert "no gain_error_3v6_70c_pct" in result.stderr
+    assert not (tmp_path / "doc" / "plot_trim.png").exists()
+
+
+def test_trim_missing_corner_fails(tmp_path):
+    run = copy_case(tmp_path)
+    shutil.rmtree(run / "spec" / "trim" / "ss_cold")
+    result = plots(run, tmp_path / "doc")
+    assert result.returncode != 0
+    assert "no trim run at ss_cold" in result.stderr

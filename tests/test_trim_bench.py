@@ -8,7 +8,7 @@ import re
 
 import pytest
 
-from trim import capacitance, fit_gain, pick_code, read_samples
+from trim import TrimFileError, capacitance, fit_gain, pick_code, read_samples
 
 ROOT = pathlib.Path(__file__).resolve().parent.parent
 CASES = ROOT / "tests" / "cases"
@@ -75,13 +75,12 @@ def test_fit_ends_at_last_code():
     assert schedule.valid_frames == [7, 10]
     assert list(schedule.samples()) == [5, 6, 7, 8, 9, 10]
     assert bench.sample_time(schedule.last_frame) == pytest.approx(213.95)
-    assert bench.hold_schedule().last_frame == 7
 
 
 def test_input_pwl_changes_mid_frame():
-    schedule = bench.hold_schedule(12)
+    schedule = bench.fit_schedule()
     assert bench.input_pwl(schedule, lambda s: s[1]) == \
-        "pwl(0 0 10.0u 0 10.002u {vddd} 39.0u {vddd} 39.002u 0)"
+        "pwl(0 0 10.0u 0 10.002u {vddd} 59.0u {vddd} 59.002u 0)"
 
 
 # Known answer
@@ -130,26 +129,30 @@ def test_settle_step():
         bench.settle_step(rows)
 
 
-def test_gain_error_sign():
-    assert bench.gain_error_pct(0.99, 49.5) == pytest.approx(0.0)
-    assert bench.gain_error_pct(1.0, 49.5) == pytest.approx(1.0101, abs=1e-4)
-    assert bench.gain_error_pct(0.5, 50.0) == pytest.approx(-50.0)
+# The larger step at either code is the one taken
+def test_settle_step_worst_either_code():
+    rows = [(6, 4, 16.0, 1.9804, 1.65, 0), (7, 4, 16.0, 1.9803, 1.65, 1),
+            (9, 12, 48.0, 2.6104, 1.65, 0), (10, 12, 48.0, 2.6100, 1.65, 1)]
+    assert bench.settle_step(rows) == pytest.approx(4e-4)
+    rows[1] = (7, 4, 16.0, 1.9800, 1.65, 1)
+    rows[3] = (10, 12, 48.0, 2.6103, 1.65, 1)
+    assert bench.settle_step(rows) == pytest.approx(4e-4)
 
 
 # Missing and garbled output
 def test_missing_measure_fails():
-    schedule = bench.hold_schedule()
+    schedule = bench.fit_schedule()
     with pytest.raises(bench.BenchError, match="did not run"):
         measures(schedule, log_text(schedule, 1e-12, skip={"out_f7"}))
 
 
 def test_empty_output_fails():
     with pytest.raises(bench.BenchError):
-        measures(bench.hold_schedule(), "")
+        measures(bench.fit_schedule(), "")
 
 
 def test_garbled_value_fails():
-    schedule = bench.hold_schedule()
+    schedule = bench.fit_schedule()
     with pytest.raises(bench.BenchError, match="not a number"):
         measures(schedule, log_text(schedule, 1e-12, override={"out_f7": "2.6x"}))
     with pytest.raises(bench.BenchError, match="not finite"):
@@ -157,7 +160,7 @@ def test_garbled_value_fails():
 
 
 def test_repeated_measure_fails():
-    schedule = bench.hold_schedule()
+    schedule = bench.fit_schedule()
     text = log_text(schedule, 1e-12)
     with pytest.raises(bench.BenchError, match="twice"):
         measures(schedule, text + "out_f7 = 1.0\n")
@@ -165,21 +168,21 @@ def test_repeated_measure_fails():
 
 # Sequencer checks
 def test_valid_against_plan_fails():
-    schedule = bench.hold_schedule()
+    schedule = bench.fit_schedule()
     text = log_text(schedule, 1e-12, valid_frames=[6, 7])
     with pytest.raises(bench.BenchError, match="VALID"):
         bench.readings(measures(schedule, text), schedule, 16)
 
 
 def test_wrong_slot_fails():
-    schedule = bench.hold_schedule()
+    schedule = bench.fit_schedule()
     text = log_text(schedule, 1e-12, override={"pix0_f7": 1.2})
     with pytest.raises(bench.BenchError, match="PIX is 9"):
         bench.readings(measures(schedule, text), schedule, 16)
 
 
 def test_trim_code_not_taken_fails():
-    schedule = bench.hold_schedule()
+    schedule = bench.fit_schedule()
     text = log_text(schedule, 1e-12, trim_code=16)
     with pytest.raises(bench.BenchError, match="TRIM_Q is 16"):
         bench.readings(measures(schedule, text), schedule, 14)
@@ -188,11 +191,11 @@ def test_trim_code_not_taken_fails():
         bench.readings(measures(schedule, text), schedule, 16)
     currents, rows = bench.readings(measures(schedule, log_text(schedule, 1e-12, trim_code=14)),
                                     schedule, 14)
-    assert len(rows) == 3
+    assert len(rows) == 6
 
 
 def test_itest_sign_fails():
-    schedule = bench.hold_schedule()
+    schedule = bench.fit_schedule()
     text = log_text(schedule, 1e-12, override={"itest_c12": 4.9e-8})
     with pytest.raises(bench.BenchError, match="no current"):
         bench.readings(measures(schedule, text), schedule, 16)
@@ -221,16 +224,119 @@ def test_sequencer_pruned():
         bench.sequencer_text(text.replace("XSB_valid", "* XSB_valid"), ROOT, "/kit")
 
 
-# Hold sample
-def test_single_sample():
-    rows = [(5, 12, 48.0, 3.0, 1.65, 0), (6, 12, 48.0, 2.3, 1.65, 0),
-            (7, 12, 48.0, 2.61, 1.65, 1)]
-    current, swing = bench.single_sample(rows)
-    assert current == 48.0 and swing == pytest.approx(0.96)
-    with pytest.raises(bench.BenchError, match="0 VALID"):
-        bench.single_sample(rows[:2])
-    with pytest.raises(bench.BenchError, match="2 VALID"):
-        bench.single_sample(rows + [(8, 12, 48.0, 2.6, 1.65, 1)])
+# Hold figure
+def hold_rows(scale=1.0, shift=0.0, skip=(), override=None, cfb=1e-12):
+    """Rows of a settled hold run, its samples scaled and shifted from a part with C_FB."""
+    schedule = bench.fit_schedule()
+    shifted = {}
+    for frame in schedule.samples():
+        _, _, code = schedule.setting(frame)
+        shifted[f"out_f{frame}"] = VBUS + scale * 4.1e-9 * code * 20e-6 / cfb + shift
+    shifted.update(override or {})
+    values = measures(schedule, log_text(schedule, cfb, skip=skip, override=shifted))
+    _, rows = bench.readings(values, schedule, 16)
+    return rows
+
+
+# An offset moves the intercept and leaves the slope
+def test_hold_offset_part():
+    error_pct, offset = bench.hold_gain(hold_rows(shift=0.010))
+    assert error_pct == pytest.approx(0.0, abs=1e-4)
+    assert offset == pytest.approx(0.010, abs=1e-6)
+
+
+def test_hold_slope_error_with_offset():
+    error_pct, offset = bench.hold_gain(hold_rows(scale=1.011, shift=-0.002))
+    assert error_pct == pytest.approx(1.1, abs=1e-4)
+    assert offset == pytest.approx(-0.002, abs=1e-6)
+    error_pct, _ = bench.hold_gain(hold_rows(scale=0.989, shift=0.002))
+    assert error_pct == pytest.approx(-1.1, abs=1e-4)
+
+
+def test_hold_one_code_fails():
+    rows = hold_rows()
+    with pytest.raises(bench.BenchError, match="one at each of two codes"):
+        bench.hold_gain([row for row in rows if row[1] == 12])
+    with pytest.raises(bench.BenchError, match="1 VALID"):
+        bench.hold_gain(rows[:3])
+
+
+def test_hold_missing_or_garbled_fails():
+    with pytest.raises(bench.BenchError, match="did not run"):
+        hold_rows(skip={"itest_c4"})
+    with pytest.raises(bench.BenchError, match="not a number"):
+        hold_rows(override={"out_f10": "2.6x"})
+    rows = hold_rows()
+    rows[2] = (7, 4, 49.2, rows[2][3], VBUS, 1)
+    with pytest.raises(TrimFileError, match="ITEST"):
+        bench.hold_gain(rows)
+
+
+# Hold points side by side
+def fake_plan(errors):
+    """run_plan stand-in: a hold point's slope error from its stem, or its failure."""
+    def run_plan(folder, stem, title, header, netlist, sequencer, code, name, numerics):
+        assert header.is_file() and code == 14
+        label = stem.removeprefix("hold_")
+        if isinstance(errors[label], Exception):
+            raise errors[label]
+        return hold_rows(scale=1.0 + errors[label] / 100, shift=0.003)
+    return run_plan
+
+
+HEADER = ".lib models mos_ss\n.temp 0\n.param vdd=3.0\n.param vddd=1.08\n"
+FITTED = (14, 0.99e-12, -0.001, 1e-4, 0.98)
+
+
+def test_hold_points(tmp_path, monkeypatch):
+    errors = {"3v0_0c": 0.3, "3v0_70c": -0.2, "3v6_0c": 0.1, "3v6_70c": 1.2}
+    monkeypatch.setattr(bench, "run_plan", fake_plan(errors))
+    results, failed = bench.hold_all(tmp_path, HEADER, None, None, "ss_cold", 14)
+    assert not failed
+    header = (tmp_path / "header_3v6_70c.spice").read_text()
+    assert ".temp 70\n" in header and ".param vdd=3.6\n" in header
+    assert ".param vddd=1.08\n" in header
+    lines = bench.report(FITTED, 1, results)
+    figures = dict(line.split(" = ") for line in lines)
+    for label, error_pct in errors.items():
+        assert float(figures[f"gain_error_{label}_pct"]) == pytest.approx(error_pct, abs=1e-3)
+        assert float(figures[f"offset_{label}_mv"]) == pytest.approx(3.0, abs=1e-3)
+        assert float(figures[f"itest12_{label}_na"]) == pytest.approx(49.2)
+        assert figures[f"hold_setting_{label}"] == "1"
+    assert figures["trim_code"] == "14"
+
+
+def test_hold_point_fails(tmp_path, monkeypatch):
+    errors = {"3v0_0c": 0.3, "3v0_70c": bench.TimestepError("timestep too small"),
+              "3v6_0c": bench.BenchError("measure missing"), "3v6_70c": 0.2}
+    monkeypatch.setattr(bench, "run_plan", fake_plan(errors))
+    results, failed = bench.hold_all(tmp_path, HEADER, None, None, "ss_cold", 14)
+    assert sorted(results) == ["3v0_0c", "3v6_70c"]
+    assert sorted(failed) == ["3v0_70c", "3v6_0c"]
+    figures = dict(line.split(" = ") for line in bench.report(FITTED, 1, results))
+    assert "gain_error_3v0_70c_pct" not in figures and "gain_error_3v6_70c_pct" in figures
+
+
+# Worst settle step and swing over fit and holds, wherever it lies
+def test_report_worst_either_order():
+    def result(settle, largest):
+        return (0.0, 0.0, {4: 16.4, 12: 49.2}, settle, largest), 1
+
+    fitted = (14, 1e-12, 0.0, 2e-4, 0.97)
+    results = {"3v0_0c": result(1e-4, 0.99), "3v6_70c": result(3e-4, 0.98)}
+    figures = dict(line.split(" = ") for line in bench.report(fitted, 1, results))
+    assert figures["settle_step_uv"] == "300.0" and figures["largest_sample_v"] == "0.99000"
+    results = {"3v0_0c": result(3e-4, 0.98), "3v6_70c": result(1e-4, 0.99)}
+    figures = dict(line.split(" = ") for line in bench.report(fitted, 1, results))
+    assert figures["settle_step_uv"] == "300.0" and figures["largest_sample_v"] == "0.99000"
+    fitted = (14, 1e-12, 0.0, 4e-4, 1.01)
+    figures = dict(line.split(" = ") for line in bench.report(fitted, 1, results))
+    assert figures["settle_step_uv"] == "400.0" and figures["largest_sample_v"] == "1.01000"
+
+
+def test_point_label():
+    assert [bench.point_label(vdd, temp) for vdd, temp in bench.HOLD_POINTS] == \
+        ["3v0_0c", "3v0_70c", "3v6_0c", "3v6_70c"]
 
 
 # ngspice session
