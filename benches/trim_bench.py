@@ -404,7 +404,7 @@ class Session:
         raise BenchError(f"{self.name}: ngspice ended in step {self.steps}")
 
     def cpu_seconds(self):
-        """CPU time of this ngspice alone, which other sessions running beside it leave out."""
+        """CPU time of this ngspice alone, read before it quits, since holds run side by side."""
         try:
             fields = pathlib.Path(f"/proc/{self.process.pid}/stat").read_text().rsplit(")", 1)[1]
         except OSError:
@@ -475,8 +475,10 @@ def settle_step(rows):
 def run_plan(folder, stem, title, header, netlist, sequencer, trim_code, name, numerics):
     """Simulate the fit's plan at one trim code; returns the slot-8 rows.
 
-    A hold takes its second code no sooner than the fit does, because VALID
-    stays low for two frames after a change.
+    A hold takes its second code no sooner than the fit does. VALID stays low
+    for two frames after a change, and the first of them still reads 10 to
+    17 mV off at tt and ss_cold, so a sample one frame sooner would fail the
+    settle check against it.
     """
     schedule = fit_schedule()
     (folder / f"{stem}.sp").write_text(deck(title, header, netlist, sequencer, schedule,
