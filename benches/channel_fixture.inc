@@ -36,9 +36,8 @@ RT1   trim1  0      50
 RT0   trim0  0      50
 
 * ---- Detectors -----------------------------------------------------------------
-* Current source, shunt and 1 pF for each pixel. The shunt is 100 Mohm
-* unless a row sets r_shunt.
-.param r_shunt = 100meg
+* Current source, shunt and 1 pF for each pixel. The deck that includes
+* this fixture sets the shunt, r_shunt.
 ID0   in0 detcom 2n
 ID1   in1 detcom 5n
 ID2   in2 detcom 10n
