@@ -16,9 +16,10 @@ build/kaimir_seq_cosim.vvp: rtl/kaimir_seq.sv rtl/kaimir_seq_cosim.sv
 	@mkdir -p build
 	iverilog -g2012 -o $@ rtl/kaimir_seq.sv rtl/kaimir_seq_cosim.sv
 
-# Channel at typical
+# Channel at typical with the specification's shunts, and its eight readings
 frame: rtl extract
 	signoff sim signoff/kaimir.toml frame --corner tt
+	@$(PYTHON) benches/frame_table.py
 
 # Channel with the detector model's heaviest shunt, outside CI
 shunts: rtl extract
