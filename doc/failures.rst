@@ -575,6 +575,48 @@ follower (frame bench, ff_hot, 1 Gohm, scratch copy of 8c17222). With the 100 Mo
   (pixel, injection_low and startup benches, scratch copy of 37257e3 without XDG). Both dummies are
   kept, because start-up is the tighter budget (DR18).
 
+The clamp_exit row could not see the clamp switches' charge. With XDG and XDI deleted, G stepped by
+about -8.5 mV at ff_hot as the clamp ended, and clamp_exit still read 0.0015 mV (startup bench,
+ff_hot, scratch copy of e0969f6).
+  Cause: clamp_exit reads G at t_clamp_end, the instant SEL starts to fall, while the switches are
+  still on.
+  Fix: clamp_exit keeps the pre-edge figure for the test pixel's level, and the startup benches print
+  clamp_step_mv, the step of G and IN of pixels 0, 1, 7 and 8 across the clamp's end. Each node's
+  trend from 100 to 300 ns after the edge, a parabola through three points, is extrapolated back to
+  the edge and its clamped level before the edge is subtracted, so that the loops' own motion after
+  the clamp (about 5 mV in 100 ns on the 50 nA pixel's IN) is not counted. The row clamp_step holds
+  it within 1 mV at every corner. A copy of 4dfcc83 without XDG and XDI reads clamp_step_mv -34.9
+  mV at ff_hot (the test pixel's G), with the imaging pixels' G at -8.55 mV, and fails the row
+  (startup bench, ff_hot, scratch copy).
+
+The test pixel's G stepped by -3.691, -1.107 and -2.717 mV across the clamp's end at tt, ss_cold and
+ff_hot, and its IN by -1.658 mV at ff_hot, while the imaging pixels' G and IN stepped by 0.12 to 0.61
+mV (startup bench, clamp_step_mv, on bab066e).
+  Cause: XCG1 and XCI1 were gated by SEL, which swings to VDD, and their dummies by SELN, which swings
+  only to VPIX. A switch leaves charge in proportion to VDD - V - V_T and its dummy takes back charge
+  in proportion to VPIX - V - V_T, so the two cancel near GREF and DCOM but not at the test pixel's
+  GREFT (1.14 to 1.51 V) and VTC.
+  Fix: the switches on G and IN and their dummies are gated from VPIX. An inverter on VPIX makes SELB
+  from SELN, and a second one makes SELD, so that each dummy closes after its switch opens. SELB's
+  swing passes neither GREFT nor VTC far above 1 V, so G has a PMOS on SELN beside XCG1 (its well on
+  VPIX) with a half-width PMOS dummy on SELB. More than half of a switch's charge reaches G or IN, so
+  the NMOS dummies are 0.36 um on G and 0.34 um on IN, a little over half the switch. At 0.30 um G
+  stepped by -0.7 to -1.0 mV and IN8 by -1.1 to -2.4 mV (scratch copy of the startup deck, three
+  corners). clamp_step_mv then reads -0.237, -0.215 and -0.175 mV at tt, ss_cold and ff_hot, and the
+  startup, pixel, injection and injection_low rows stay met at the three corners (benches on
+  68eed67). detector_bias_sigma reads 1.134 mV over 30 samples at tt (detbias bench on 68eed67).
+
+A dead GREFT start-up path passed every start-up row. With XMBS's gate on VSS, GREFT reached the
+clamp's end 304 mV short of its level at ff_hot, and startup, clamp_exit and startup_mismatch stayed
+met (startup bench, scratch copy of e0969f6).
+  Cause: time_us compared only IN0, IN1 and IN7 with their settled levels, and no row read
+  greft_exit_mv or gref_exit_mv.
+  Fix: rows gref_exit and greft_exit hold GREF and GREFT within 2 mV of their settled levels at the
+  clamp's end in the 5, 1 and 50 us start-up benches, and the test pixel's IN8 joins the settling
+  comparison. The planted fault tests/faults/gref_xmbs_vss.patch puts XMBS's gate on VSS, and
+  greft_exit_fast_ramp reads -450, -551 and -312 mV at tt, ss_cold and ff_hot on the patched copy
+  (startup_fast bench on bab066e), far outside 2 mV.
+
 1.13 C_FB bank wiring
 ---------------------
 
