@@ -407,10 +407,30 @@ and 100 ps it stopped at 131.016 us with 1 Gohm (frame bench, tt, scratch copies
   is a matter of chance at every sharp edge of the phase gating and the shifters.
   With the truncation tolerance at 7, 100 ps bridge delays and a 1 mOhm clock source the first 60 us
   took 12784 accepted points against 15097 with the deck as it is, 15% fewer.
-  Not removed. The frame deck keeps xtrtol 3 with a 10 ns step limit, at which 4 of the 5 runs
-  of the unchanged deck between 990 Mohm and 1.01 Gohm went through at tt. The 1 Gohm frame is judged by rows of its own (frame_1g_drift and
-  frame_1g_inl at every corner, at = r_shunt 1 Gohm), so a stop fails CI rather than passing
-  unseen (signoff/pending frame_stop).
+  Not removed then. The frame deck kept xtrtol 3 with a 10 ns step limit, at which 4 of the 5 runs
+  of the unchanged deck between 990 Mohm and 1.01 Gohm went through at tt, and the 1 Gohm frame was
+  judged by rows of its own, so that a stop failed CI rather than passing unseen.
+
+The stop was not chance. The 1 Gohm frame at tt stopped at exactly 61.0162 us in two CI runs, and the
+frame deck stopped at 45.0162 us with 999 Mohm naming node d_selen8. With the pixel of 68eed67 the 100
+Mohm frame at tt stopped during the supply ramp, at 1.496 us, naming the inner node of the kit buffer
+XSB_selen8 (frame bench, tt, on 3a4fbdb). The three stops came back exactly in short copies of the
+deck run to 4, 46 and 62 us (scratch copies of the frame deck on 3a4fbdb, the two first with the pixel
+of c6fe951).
+  Cause: Newton failed at nodes with almost no capacitance of their own. d_selen8 is the kit buffer's
+  output, loaded only by a level shifter's gate, and the buffer's inner node only by the next gate. At
+  the ramp the phase gating's delay outputs PSD and RSTD fell from 0.92 to 0.48 V in the three last
+  accepted points while VDD stood near 1 V. Such a node holds a few fF in the schematic, against the
+  femtofarads of wire that every node carries once drawn, and a change anywhere in the circuit (the
+  pixel's new VPIX inverters, the shunt, a 20 ns shift of the ramp, the truncation tolerance) moves
+  the stop from one edge to another.
+  Fix: every node of the channel's benches carries 1 fF to ground (cshunt in the [spice] options of
+  signoff/kaimir.toml). The same three short decks then ran through, and so did the 62 us deck with
+  990 Mohm, 999 Mohm and 1.01 Gohm shunts and with 100 Mohm and the ramp 20 ns longer, each at tt with
+  the pixel of 68eed67 (scratch copies of the frame deck on 3a4fbdb). The 62 us run took 319 s against
+  327 s without it. With the truncation tolerance at 7 the 1 Gohm deck still stopped at 37.018 us with
+  1 fF, at 45.021 us with 5 fF, and at 2.87 us with 20 fF on every buffer output, 5 fF on every bridge
+  output and 1 pF on each of the tester's inputs (scratch copies), so the frame deck keeps xtrtol 3.
 
 1.8 Noise
 ---------
