@@ -412,25 +412,36 @@ and 100 ps it stopped at 131.016 us with 1 Gohm (frame bench, tt, scratch copies
   judged by rows of its own, so that a stop failed CI rather than passing unseen.
 
 The stop was not chance. The 1 Gohm frame at tt stopped at exactly 61.0162 us in two CI runs, and the
-frame deck stopped at 45.0162 us with 999 Mohm naming node d_selen8. With the pixel of 68eed67 the 100
-Mohm frame at tt stopped during the supply ramp, at 1.496 us, naming the inner node of the kit buffer
-XSB_selen8 (frame bench, tt, on 3a4fbdb). The three stops came back exactly in short copies of the
-deck run to 4, 46 and 62 us (scratch copies of the frame deck on 3a4fbdb, the two first with the pixel
-of c6fe951).
-  Cause: Newton failed at nodes with almost no capacitance of their own. d_selen8 is the kit buffer's
-  output, loaded only by a level shifter's gate, and the buffer's inner node only by the next gate. At
-  the ramp the phase gating's delay outputs PSD and RSTD fell from 0.92 to 0.48 V in the three last
-  accepted points while VDD stood near 1 V. Such a node holds a few fF in the schematic, against the
-  femtofarads of wire that every node carries once drawn, and a change anywhere in the circuit (the
-  pixel's new VPIX inverters, the shunt, a 20 ns shift of the ramp, the truncation tolerance) moves
-  the stop from one edge to another.
+frame deck stopped at 45.0162 us with 999 Mohm naming node d_selen8. On 3a4fbdb, with the pixel of
+68eed67, the 1 Gohm frame stopped at 143.016 us and the 100 Mohm frame in the supply ramp at 1.49597
+us, naming the inner node of the kit buffer XSB_selen8 (frame_1g and frame benches, tt, on 3a4fbdb).
+The stops came back exactly in short copies of the deck run to 3 or 4, 46 and 62 us (scratch copies
+of the frame deck on 3a4fbdb, the 46 and 62 us ones with the pixel of c6fe951). Up to the ramp's stop
+the steps were at the 10 ns limit, and ngspice then spent 1414 Newton iterations on one point while it
+cut the step to 1.25e-20 s.
+  Cause: the Newton solution turns to NaN, so the node that ngspice names is only the first of its
+  list. A 1 Gohm copy with `set ngdebug` stopped at 43.0162 us after ten warnings that node clk is
+  NaN, clk being a node behind 50 Ohm and 1.5 pF in that copy. Every stop falls at a switching event
+  of the phase gating, in the ramp with both delay outputs flipping (RSTD at 0.52 V and PSD at 0.48 V,
+  VDD at 0.99 V) and otherwise 16.2 ns after a CLK fall, as RSTD has fallen and PSD and a SEL rise.
+  The device whose load turns NaN was not found, since the batch output does not name it. Sparse 1.3
+  in place of KLU and a start with uic each passed the ramp's stop in the short deck, which points
+  to the solution of a nearly singular matrix at nodes with almost no capacitance of their own, such
+  as the shifters' gates and the kit buffers' inner nodes. A change anywhere (the pixel's new VPIX
+  inverters, the shunt, a 20 ns shift of the ramp, the truncation tolerance) moves the stop from one
+  edge to another.
+  Tried first: a 1.5 pF pad on each of the tester's inputs and on V_BUS, with 30 fF of wire on each of
+  the 30 enables between the sequencer's buffers and the shifters. The frame with them stopped at
+  71.0162 us and the 1 Gohm copy at 43.0162 us (scratch copies on 3a4fbdb), so they were not kept.
   Fix: every node of the channel's benches carries 1 fF to ground (cshunt in the [spice] options of
-  signoff/kaimir.toml). The same three short decks then ran through, and so did the 62 us deck with
-  990 Mohm, 999 Mohm and 1.01 Gohm shunts and with 100 Mohm and the ramp 20 ns longer, each at tt with
-  the pixel of 68eed67 (scratch copies of the frame deck on 3a4fbdb). The 62 us run took 319 s against
-  327 s without it. With the truncation tolerance at 7 the 1 Gohm deck still stopped at 37.018 us with
-  1 fF, at 45.021 us with 5 fF, and at 2.87 us with 20 fF on every buffer output, 5 fF on every bridge
-  output and 1 pF on each of the tester's inputs (scratch copies), so the frame deck keeps xtrtol 3.
+  signoff/kaimir.toml), which a drawn node exceeds in wire alone. The short decks of the three stops
+  then ran through, and so did the 62 us deck with 990 Mohm, 999 Mohm and 1.01 Gohm shunts and with
+  100 Mohm and the ramp 20 ns longer, each at tt with the pixel of 68eed67 (scratch copies on
+  3a4fbdb). The 62 us deck took 319 s against 327 s without it. The whole frames at tt then ran
+  through with 100 Mohm and 1 Gohm shunts (frame and frame_1g benches, tt, on
+  fbf9b82). With the truncation tolerance at 7 the 1 Gohm deck still stopped, at 37.018 us
+  with 1 fF, at 45.021 us with 5 fF, and at 2.87 us with 20 fF on every buffer output, 5 fF on every
+  bridge output and 1 pF on each tester input (scratch copies), so the frame deck keeps xtrtol 3.
 
 1.8 Noise
 ---------
