@@ -36,43 +36,21 @@ XDH  H    SELN H    VPIX sg13_hv_pmos w=1.8u l=0.45u
 * ---- Clamp state ---------------------------------------------------------------
 * SEL high with HOLD low happens only in the clamp state. There G is held at the
 * 2 nA gate reference and IN at DCOM, so that every loop leaves the clamp at
-* its 2 nA point whatever charge G had to gain.
+* its 2 nA point whatever charge G had to gain. The devices on G and IN are
+* gated by SEL, the full-swing signal.
 XIHP HOLDN HOLD VPIX VPIX sg13_hv_pmos w=0.6u l=0.45u
 XIHN HOLDN HOLD VSS  VSS  sg13_hv_nmos w=0.6u l=0.45u
+XCG1 G     SEL  GX   VSS  sg13_hv_nmos w=0.6u l=0.45u
+XCI1 IN    SEL  IX   VSS  sg13_hv_nmos w=0.6u l=0.45u
 
-* Select copies on VPIX
-* The switches on G and IN and their dummies are gated from VPIX, not by SEL.
-* A switch on SEL leaves charge in proportion to VDD - V - V_T, which its
-* dummy on SELN cannot follow at the test pixel's GREFT, so G8 stepped by
-* -3.7 mV at tt and IN8 by -1.7 mV at ff_hot as the clamp ended (startup
-* bench). With every gate on VPIX the switch's charge and its dummy's track
-* at any level and corner. SELD comes one inverter after SELB, so that each
-* dummy closes after its switch opens.
-XIBP SELB  SELN VPIX VPIX sg13_hv_pmos w=0.6u l=0.45u
-XIBN SELB  SELN VSS  VSS  sg13_hv_nmos w=0.6u l=0.45u
-XIDP SELD  SELB VPIX VPIX sg13_hv_pmos w=0.6u l=0.45u
-XIDN SELD  SELB VSS  VSS  sg13_hv_nmos w=0.6u l=0.45u
-
-* Clamp switches on G and IN
-* NMOS for GREF and DCOM near VSS. SELB's VPIX swing passes neither GREFT nor
-* VTC far above 1 V, so G has a PMOS on SELN, its well on VPIX, for GREFT.
-XCG1 G     SELB GX   VSS  sg13_hv_nmos w=0.6u  l=0.45u
-XCG1P G    SELN GX   VPIX sg13_hv_pmos w=0.6u  l=0.45u
-XCI1 IN    SELB IX   VSS  sg13_hv_nmos w=0.6u  l=0.45u
-
-* Dummies on G and IN
-* Each takes back the charge that its switch leaves on G or IN at the
-* clamp's end, where the 2 nA loop would carry it into the first valid frame.
-* More than half of a switch's charge reaches G or IN, so the NMOS dummies are
-* wider than half the switch. At 0.30 um, G stepped by -0.7 to -1.0 mV and IN8
-* by -1.1 to -2.4 mV (scratch copy of the startup deck, three corners). IN8
-* sets XDI's width because the test pixel's input is only about 50 fF. At
-* these widths no node steps by more than 0.24 mV (startup bench, tt,
-* ss_cold and ff_hot).
-* PMOS dummy at the minimum width, half of XCG1P
-XDG  G     SELD G    VSS  sg13_hv_nmos w=0.36u l=0.45u
-XDGP G     SELB G    VPIX sg13_hv_pmos w=0.3u  l=0.45u
-XDI  IN    SELD IN   VSS  sg13_hv_nmos w=0.34u l=0.45u
+* Dummies on G and IN, driven by the inverse select
+* As SEL falls at clamp exit, XCG1 and XCI1 leave their channel charge on G and
+* IN, about -9 mV and -3 mV at ff_hot, and the 2 nA loop carries that error
+* into the first valid frame. Each dummy takes the charge back as SELN rises.
+* At the switch's own size, SELN's lower swing on the dummy's whole channel
+* leaves under 0.2 mV on either node.
+XDG  G     SELN G    VSS  sg13_hv_nmos w=0.6u l=0.45u
+XDI  IN    SELN IN   VSS  sg13_hv_nmos w=0.6u l=0.45u
 
 * HOLD-side transmission gates
 * HOLDN swings only to VPIX, so an NMOS alone passes the test pixel's GREFT

@@ -419,29 +419,46 @@ The stops came back exactly in short copies of the deck run to 3 or 4, 46 and 62
 of the frame deck on 3a4fbdb, the 46 and 62 us ones with the pixel of c6fe951). Up to the ramp's stop
 the steps were at the 10 ns limit, and ngspice then spent 1414 Newton iterations on one point while it
 cut the step to 1.25e-20 s.
-  Cause: the Newton solution turns to NaN, so the node that ngspice names is only the first of its
-  list. A 1 Gohm copy with `set ngdebug` stopped at 43.0162 us after ten warnings that node clk is
-  NaN, clk being a node behind 50 Ohm and 1.5 pF in that copy. Every stop falls at a switching event
-  of the phase gating, in the ramp with both delay outputs flipping (RSTD at 0.52 V and PSD at 0.48 V,
-  VDD at 0.99 V) and otherwise 16.2 ns after a CLK fall, as RSTD has fallen and PSD and a SEL rise.
-  The device whose load turns NaN was not found, since the batch output does not name it. Sparse 1.3
-  in place of KLU and a start with uic each passed the ramp's stop in the short deck, which points
-  to the solution of a nearly singular matrix at nodes with almost no capacitance of their own, such
-  as the shifters' gates and the kit buffers' inner nodes. A change anywhere (the pixel's new VPIX
-  inverters, the shunt, a 20 ns shift of the ramp, the truncation tolerance) moves the stop from one
-  edge to another.
-  Tried first: a 1.5 pF pad on each of the tester's inputs and on V_BUS, with 30 fF of wire on each of
+  Cause: a Newton iterate runs away, and the kit's PSP103 model (OSDI) then returns NaN, so the
+  node that ngspice names is only the first of its list. A 1 Gohm copy with `set ngdebug` stopped at
+  43.0162 us after ten warnings that node clk is NaN, clk being behind 50 Ohm and 1.5 pF in that copy.
+  With the first invalid floating-point operation trapped (a preloaded library that unmasks it, run
+  under gdb), the powerup bench's stop at ff_hot (2.16691 us, on 1eaa2a2) came from a square root of a
+  negative number inside PSP103's eval, for the instance XM2 of the clock level shifter (drain N2,
+  gate VDDD, source CLK), at the power-up detector's release. In the Newton iterate that it was given,
+  N2 stood at 1.1e7 V, CLK at -2.7e8 V and the device's inner nodes at up to 1.5e10 V, from an
+  accepted point where every node was within its rails. The 100 Mohm frame's short deck, trapped the same
+  way from its 18th second of CPU time, met a logarithm of -12.7 inside PSP103's eval before its stop. Every stop falls at a switching event of the level
+  shifters or the phase gating: at the ramp with both delay outputs flipping (RSTD at 0.52 V and PSD
+  at 0.48 V, VDD at 0.99 V), at the power-up detector's release where every shifter resolves, and
+  otherwise 16.2 ns after a CLK fall, as RSTD has fallen and PSD and a SEL rise. The model carries no
+  limiting of its own per-iteration changes, as the simulator's built-in MOS models do, so nothing
+  holds such an iterate back. Which iterate runs away depends on the whole matrix, so a change
+  anywhere (the pixel's VPIX inverters, the shunt, a 20 ns shift of the ramp, the truncation
+  tolerance, Sparse 1.3 in place of KLU, a start with uic) moves the stop from one edge to another.
+  Attempt 1: a 1.5 pF pad on each of the tester's inputs and on V_BUS, with 30 fF of wire on each of
   the 30 enables between the sequencer's buffers and the shifters. The frame with them stopped at
-  71.0162 us and the 1 Gohm copy at 43.0162 us (scratch copies on 3a4fbdb), so they were not kept.
-  Fix: every node of the channel's benches carries 1 fF to ground (cshunt in the [spice] options of
-  signoff/kaimir.toml), which a drawn node exceeds in wire alone. The short decks of the three stops
-  then ran through, and so did the 62 us deck with 990 Mohm, 999 Mohm and 1.01 Gohm shunts and with
-  100 Mohm and the ramp 20 ns longer, each at tt with the pixel of 68eed67 (scratch copies on
-  3a4fbdb). The 62 us deck took 319 s against 327 s without it. The whole frames at tt then ran
-  through with 100 Mohm and 1 Gohm shunts (frame and frame_1g benches, tt, on
-  fbf9b82). With the truncation tolerance at 7 the 1 Gohm deck still stopped, at 37.018 us
-  with 1 fF, at 45.021 us with 5 fF, and at 2.87 us with 20 fF on every buffer output, 5 fF on every
-  bridge output and 1 pF on each tester input (scratch copies), so the frame deck keeps xtrtol 3.
+  71.0162 us and the 1 Gohm copy at 43.0162 us (scratch copies on 3a4fbdb).
+  Attempt 2: 1 fF to ground on every node (cshunt). The short decks of the three stops then ran
+  through, and so did the 62 us deck with 990 Mohm, 999 Mohm and 1.01 Gohm shunts and with 100 Mohm
+  and the ramp 20 ns longer, each at tt with the pixel of 68eed67 (scratch copies on 3a4fbdb), and
+  the whole frames at tt with 100 Mohm and 1 Gohm shunts (frame and frame_1g benches, tt, on
+  fbf9b82: frame_1g_drift 0.065 mV, frame_1g_inl 0.003% FS). In the CI run on 1eaa2a2 the 1 Gohm
+  frame then met its rows at every corner (0.065, 0.243 and 0.222 mV at tt, ss_cold and ff_hot), but
+  the 100 Mohm frame at ff_hot stopped at 91.0157 us and the powerup bench at ff_hot at 2.16691 us,
+  both of which ran through without it. With the truncation tolerance at 7 the 1 Gohm deck stopped at
+  37.018 us with 1 fF, at 45.021 us with 5 fF, and at 2.87 us with 20 fF on every buffer output, 5 fF
+  on every bridge output and 1 pF on each tester input (scratch copies).
+  Attempt 3: the powerup stop at ff_hot was rerun with 40 and 100 Newton iterations a time point in
+  place of 10, where it stopped at the same 2.16691 us, and the 100 Mohm frame's ramp stop with 40,
+  where it stopped at the same 1.49597 us. reltol 1e-5, vntol 1e-7, abstol 1e-14, first-order Gear
+  and a truncation tolerance of 3 each passed the powerup stop (scratch copies on 1eaa2a2), which
+  moves the stop rather than removing it.
+  Not removed. Neither the pads nor the 1 fF were kept, and the whole-channel decks are as before
+  (xtrtol 3 with a 10 ns step limit in the frame deck). The 1 Gohm frame at tt stops at 61.016 us, so
+  its two rows stand open there (signoff/pending frame_stop). The trim bench, whose decks hold the
+  same shifters, retries a stopped run at tighter settings. Removing the cause needs limiting in
+  the model's Newton updates or level shifters whose input devices never see such an iterate.
 
 1.8 Noise
 ---------
@@ -627,7 +644,7 @@ mV (startup bench, clamp_step_mv, on bab066e).
   only to VPIX. A switch leaves charge in proportion to VDD - V - V_T and its dummy takes back charge
   in proportion to VPIX - V - V_T, so the two cancel near GREF and DCOM but not at the test pixel's
   GREFT (1.14 to 1.51 V) and VTC.
-  Fix: the switches on G and IN and their dummies are gated from VPIX. An inverter on VPIX makes SELB
+  Tried: the switches on G and IN and their dummies gated from VPIX. An inverter on VPIX makes SELB
   from SELN, and a second one makes SELD, so that each dummy closes after its switch opens. SELB's
   swing passes neither GREFT nor VTC far above 1 V, so G has a PMOS on SELN beside XCG1 (its well on
   VPIX) with a half-width PMOS dummy on SELB. More than half of a switch's charge reaches G or IN, so
@@ -635,7 +652,12 @@ mV (startup bench, clamp_step_mv, on bab066e).
   stepped by -0.7 to -1.0 mV and IN8 by -1.1 to -2.4 mV (scratch copy of the startup deck, three
   corners). clamp_step_mv then reads -0.237, -0.215 and -0.175 mV at tt, ss_cold and ff_hot, and the
   startup, pixel, injection and injection_low rows stay met at the three corners (benches on
-  68eed67). detector_bias_sigma reads 1.134 mV over 30 samples at tt (detbias bench on 68eed67).
+  68eed67). detector_bias_sigma reads 1.134 mV over 30 samples at tt (detbias bench on 68eed67). In
+  the CI run on 1eaa2a2, with 1 fF on every node as well, clamp_step read -0.418, -0.342 and -0.298 mV
+  in the 5 us start-up bench at tt, ss_cold and ff_hot, and every start-up row was met.
+  Not kept: with this pixel the 100 Mohm frame at tt stopped in the supply ramp at 1.49597 us, a stop
+  of the kind in 1.7 that no setting tried removes without opening another, so the pixel is as before
+  and clamp_step stands open (signoff/pending).
 
 A dead GREFT start-up path passed every start-up row. With XMBS's gate on VSS, GREFT reached the
 clamp's end 304 mV short of its level at ff_hot, and startup, clamp_exit and startup_mismatch stayed

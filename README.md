@@ -361,7 +361,8 @@ The following commands do all the set-up and checking on a fresh machine.
 
 | Command | Effect |
 |---|---|
-| `make` | compiles the sequencer, draws and extracts the core, and runs the whole channel at typical, printing the eight readings (signal0_v to signal7_v) |
+| `make` | compiles the sequencer, draws and extracts the core, runs the whole channel at typical with the specification's 100 Mohm shunts, and prints the eight readings beside their ideal values as a table (benches/frame_table.py), exiting non-zero when the run stops or a reading is missing |
+| `make shunts` | runs the frame at the three corners with 10 Mohm shunts, outside CI |
 | `make test` | runs the trim procedure's tests and `signoff run` on each configuration in signoff/, after printing signoff/pending |
 | `make logic` | runs the sequencer's self-checking bench in Icarus |
 | `make flow` | places and routes the sequencer into build/flow and prints violations, setup_slack_ns and hold_slack_ns |
