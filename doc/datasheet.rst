@@ -13,12 +13,12 @@ amplifier with a 5-bit trimmed feedback capacitor C_FB converts it to VOUT = V_B
 with T_INT = 20 us and C_FB = 1 pF, which is 1.0 V at 50 nA. A ninth pixel takes a 4-bit test current
 for production trim, and a SystemVerilog sequencer times select, hold, reset and test injection.
 
-The channel's features are listed below, with the figures of the CI run on 35f565e (section 4).
+The channel's features are listed below, with the figures of the CI run on 8f820e2 (section 4).
 
 - Detector held at zero bias, injection efficiency 99.96% or more at 10 nA and 100 Mohm, and 99.85%
   or more at 10 and 50 nA with a 10 Mohm shunt
 - Gain set by C_FB alone, since C_INT, the bus and the parasitics drop out in periodic steady state
-- Trimmed gain within 0.35% over 3.0 to 3.6 V and 0 to 70 C at every process corner
+- Trimmed gain within 0.36% over 3.0 to 3.6 V and 0 to 70 C at every process corner
 - Integral nonlinearity 0.025% of full scale or less from 2 to 50 nA
 - 0.47 mW at 3.3 V, 500 kHz pixel clock, 10 slots of 2 us a frame
 - Core (amplifier, reset switch and C_FB bank) drawn with the kit's PCells, DRC and LVS clean
@@ -150,9 +150,8 @@ with bcs passives at 3.6 V and 70 C (ff_hot), beside tt at 3.3 V and 27 C.
 =============================
 
 The figures in the following table come from the spec check of the CI run of `bash .ci/run` on a clean
-clone of commit 35f565e (2026-12-24, empty HOME, 66 min 48 s for the spec check on 8 cores), unless the
-row names another run. The core's own rows are from the CI run on d413cc0, and the core has not
-changed since. The source
+clone of commit 8f820e2 (2026-12-24, empty HOME, 49 min 7 s for the spec check on 8 cores), unless the
+row names another run. The core's own rows are from the same run. The source
 column states whether a figure comes from the model, from the schematic, or from the extracted layout.
 A row marked "extracted core" simulates the amplifier, the reset switch and the C_FB bank from their
 extracted layouts (capacitance only) with every other block from its schematic, which the sign-off tool
@@ -177,11 +176,11 @@ core in its bench (bias, gate reference, injector, drivers and power-up benches)
      - 1.136
      - tt, 30 samples
      - extracted core, mismatch in the schematic pixel
-   * - gain_error_trimmed (%)
+   * - gain_error_trimmed_3v0_0c, 3v0_70c, 3v6_0c, 3v6_70c (%)
      - within 1
-     - -0.341
-     - ss_cold, 70 C, 3.6 V
-     - extracted core, 12 points
+     - 0.349, -0.216, 0.359, 0.217
+     - tt, ss_cold, tt, tt
+     - extracted core, one fit a corner, slope between two injected charges
    * - inl, 2 to 50 nA (% FS)
      - at most 0.5
      - 0.025
@@ -287,10 +286,20 @@ core in its bench (bias, gate reference, injector, drivers and power-up benches)
      - 0.0013, 0.0000004
      - ss_cold, tt
      - schematic
-   * - clamp_exit, G against its reference at the clamp's end (own, mV)
+   * - clamp_exit, G against its reference just before the clamp's end (own, mV)
      - within 5
      - 0.0061
      - ss_cold
+     - extracted core
+   * - clamp_step, step of G and IN across the clamp's end, pixels 0, 1, 7 and 8 (own, mV)
+     - within 1
+     - -3.691 (missed by the test pixel's G at every corner)
+     - tt
+     - extracted core
+   * - gref_exit, greft_exit, 5, 1 and 50 us ramps (own, mV)
+     - within 2
+     - 0.160, -0.206; 0.104, -0.198; 0.141, -0.212
+     - ff_hot; ff_hot; ff_hot, ss_cold
      - extracted core
    * - cint_leakage_h, cint_leakage_l (own, pA)
      - at most 10
@@ -335,7 +344,7 @@ core in its bench (bias, gate reference, injector, drivers and power-up benches)
    * - frame_1g_drift, frame_1g_inl, 1 Gohm shunts (own, mV, % FS)
      - at most 0.3, at most 0.5
      - 0.206, 0.018
-     - ff_hot (no figure at tt, where the run stopped)
+     - ff_hot (no figure at tt, where the run stops at 61.016 us)
      - extracted core
 
 
@@ -383,16 +392,18 @@ are 0.038157, 0.097304, 0.196265, 0.334815, 0.493168, 0.651516, 0.829665 and 0.9
 17, 25, 33, 42 and 50 nA. The error is a gain error of about -1.2%, of which 0.76% is the untrimmed
 C_FB of 1.0076 pF at code 16 with the open reset switch in parallel (model bench).
 
-The clamp_exit row compares each pixel's G with the reference that its clamp switch passes. A start-up
-path in kaimir_gref charges the test replica until GREFT nears its level, so GREFT is up when the clamp
-frame ends, within 0.20, 0.20 and 0.21 mV of its level at tt, ss_cold and ff_hot (startup bench on
-eef8a42). In the CI run on d413cc0, before that path, GREFT was still 578 to 1074 mV short.
+The clamp_exit row compares each pixel's G with the reference that its clamp switch passes, just before
+the clamp ends, and the clamp_step row the step of G and IN as the switches open. The imaging pixels
+step by 0.12 to 0.61 mV, while the test pixel's G steps by -3.691, -1.107 and -2.717 mV at tt, ss_cold
+and ff_hot, because its dummy, gated from VPIX, cannot take back the charge of a switch gated by SEL at
+GREFT (doc/failures.rst 1.12). GREF and GREFT reach the clamp's end within 0.21 mV of their settled
+levels at every corner and ramp.
 
 5. Typical performance curves
 =============================
 
 The curves below are drawn by doc/plots.py (`make plots RUN=... LABEL=...`) from the logs of the CI
-run on 35f565e and from the model's parameter files of the same run, and each names that run in its
+run on 8f820e2 and from the model's parameter files of the same run, and each names that run in its
 footer.
 
 .. figure:: plot_output.png
@@ -484,7 +495,7 @@ netlists as the channel's benches, as listed in the following table.
      - 339
 
 The model is compared with the transistors on one pixel at 30 nA read through the amplifier at code
-16 (the row model_agreement). In the CI run on 35f565e it read 0.593061 V against 0.592182 V at tt
+16 (the row model_agreement). In the CI run on 8f820e2 it read 0.593061 V against 0.592182 V at tt
 (0.149%), 0.541249 V against 0.540401 V at ss_cold (0.157%) and 0.655861 V against 0.654944 V at
 ff_hot (0.140%).
 
@@ -528,10 +539,12 @@ the select phase.
 =======
 
 The trim bench fits C_FB at 27 C and 3.3 V from the test pixel's samples at injector codes 4 and 12,
-picks the code ratiometrically, and holds it at the four points. C_FB is the least-squares slope of
-sample against injected charge with an offset term, and a part is rejected only where the residuals
-exceed the tester's 5 mV rms. The results of the CI run on 35f565e, all on the extracted core, are
-given in the following table.
+picks the code ratiometrically, and holds it at the four points in the same run, one run a process
+corner. C_FB is the least-squares slope of sample against injected charge with an offset term, and a
+part is rejected only where the residuals exceed the tester's 5 mV rms. At each hold point the gain
+error is the slope between the two codes' samples against their injected charges, with the offset
+printed beside it. The results of the CI run on 8f820e2, all on the extracted core, are given in the
+following table.
 
 .. list-table::
    :header-rows: 1
@@ -540,22 +553,26 @@ given in the following table.
      - C_FB fitted at code 16 (pF)
      - Fitted offset (mV)
      - Code held
-     - Gain error at 0 C, 3.0 V / 0 C, 3.6 V / 70 C, 3.0 V / 70 C, 3.6 V (%)
+     - Gain error at 0 C, 3.0 V / 70 C, 3.0 V / 0 C, 3.6 V / 70 C, 3.6 V (%)
+     - Offset at the same points (mV)
    * - tt
      - 1.01250
      - -1.070
      - 14
-     - 0.263 / 0.196 / 0.102 / 0.044
+     - 0.349 / 0.203 / 0.359 / 0.217
+     - -0.70 / -0.72 / -1.45 / -1.44
    * - ss_cold
      - 1.11075
      - -0.721
      - 3
-     - -0.103 / -0.165 / -0.289 / -0.341
+     - -0.051 / -0.216 / -0.040 / -0.200
+     - -0.39 / -0.47 / -1.09 / -1.14
    * - ff_hot
      - 0.91426
      - -1.518
      - 28
-     - 0.016 / -0.055 / -0.126 / -0.188
+     - 0.134 / 0.008 / 0.142 / 0.019
+     - -1.00 / -1.02 / -1.78 / -1.76
 
 8. Layout
 =========

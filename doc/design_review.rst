@@ -245,3 +245,55 @@ following table. A test named here that is not built yet stands in signoff/pendi
      - powerup, powerup_fast and powerup_slow benches, rows power_up_hold, power_up_hold_fast and
        power_up_hold_slow (0.083 to 0.168 V, release at VDDD of 0.53 to 0.80 V, CI run on d413cc0);
        doc/failures.rst 1.3
+   * - DR30 Clamp exit read before its edge
+     - medium
+     - clamp_exit reads G at t_clamp_end, the instant SEL starts to fall, so the switches are still on.
+       With the dummies XDG and XDI deleted, G steps by about -8.5 mV at ff_hot and the row still
+       reads 0.0015 mV.
+     - The start-up benches print clamp_step_mv, the step of G and IN of pixels 0, 1, 7 and 8 across
+       the clamp's end, from their trend 100 to 300 ns after the edge extrapolated back to it, and the
+       row clamp_step holds it within 1 mV at every corner. clamp_exit keeps the pre-edge figure.
+     - startup bench, row clamp_step: the imaging pixels' G and IN step by 0.12 to 0.61 mV at every corner, the test pixel's G by -3.691, -1.107 and -2.717 mV at tt, ss_cold and ff_hot (CI run on 8f820e2). A copy of 4dfcc83 without the dummies reads -34.9 mV at
+       ff_hot (doc/failures.rst 1.12). The test pixel's G misses the row (open, signoff/pending
+       clamp_step): a pixel with its switches and dummies gated from VPIX met it at every corner
+       (-0.418 mV worst, CI run on 1eaa2a2) but let the frame deck stop (doc/failures.rst 1.7)
+   * - DR31 Dead GREFT start-up path passes every row
+     - high
+     - With XMBS's gate on VSS, GREFT reaches the clamp's end 304 mV short at ff_hot, while startup,
+       clamp_exit and startup_mismatch stay met, since time_us reads only IN0, IN1 and IN7 and no row
+       reads greft_exit_mv.
+     - Rows gref_exit and greft_exit, within 2 mV, in the 5, 1 and 50 us start-up benches, and IN8 in
+       the settling comparison.
+     - startup, startup_fast and startup_slow benches, rows gref_exit, greft_exit, gref_exit_fast_ramp,
+       greft_exit_fast_ramp, gref_exit_slow_ramp and greft_exit_slow_ramp: 0.067 to 0.160 mV and -0.193 to -0.212 mV at every corner (CI run on 8f820e2); planted fault
+       tests/faults/gref_xmbs_vss.patch, caught by greft_exit_fast_ramp (-450, -551 and -312 mV at tt, ss_cold and ff_hot, CI run on 8f820e2)
+   * - DR32 Trim hold judged on one sample
+     - high
+     - The hold divided one code-12 sample by I x T_INT / 1 pF, so a part trimmed right with a +10 mV
+       reset offset read +1.04% and failed, and the fitted offsets of -0.7 to -1.5 mV moved every
+       trim figure by -0.08 to -0.16%.
+     - The hold takes the gain as the slope between injector codes 4 and 12, with ITEST read at both
+       at the hold's own supply and temperature, and prints the offset beside it. README 2.1 carries
+       the offset term in the trim budget.
+     - trim bench tests (tests/test_trim_bench.py): a part with a +10 mV offset reads 0% and its
+       offset, and a +1.1% slope with -2 mV reads +1.1%; trim bench, the four locked rows at every
+       corner: -0.216 to 0.359%, offsets -0.39 to -1.78 mV (CI run on 8f820e2, README 2.1)
+   * - DR33 CI over its time
+     - medium
+     - CI took 64 min on e0969f6, the trim taking 246 of about 463 core-minutes because each of its
+       twelve points repeated the fit, and the 1 Gohm frames started last.
+     - One trim run a corner fits once at 27 C and 3.3 V and holds at the four points side by side
+       (the four locked rows). signoff starts runs in the order of the rows, the locked limits' first,
+       so the project's rows on the longest benches come first, and the 1 Gohm frame is a bench of its
+       own rather than an at point.
+     - trim 188 core-minutes in place of 246; CI run on 8f820e2 green in 64 min 35 s (spec 49 min 7 s, faults 14 min 45 s), over the 45 minutes: open (README 2.4, signoff/pending ci_time)
+   * - DR34 1 Gohm frame stop
+     - medium
+     - The 1 Gohm frame at tt stops at exactly 61.0162 us in every run, and other shunts stop at other
+       edges, each 16 ns after a CLK fall.
+     - Reproduced in short decks and traced: a Newton iterate runs to 1e7 V and more, and the kit's
+       PSP103 model returns NaN (in the powerup bench at ff_hot, for XM2 of the clock level shifter).
+       Pad and wire loads, 1 fF on every node and iteration and tolerance settings each moved a stop
+       without removing the kind, so none was kept.
+     - doc/failures.rst 1.7 with the three attempts; frame_1g bench, rows frame_1g_drift and
+       frame_1g_inl: 0.205 and 0.206 mV, 0.011 and 0.018% FS at ss_cold and ff_hot (CI run on 8f820e2); open at tt (signoff/pending frame_stop)

@@ -40,9 +40,9 @@ is drawn, and every bench simulates it from its extracted layout.
 ## 2. Results
 
 Every figure below comes from the spec check of one run of `bash .ci/run` on a clean clone of commit
-35f565e (`signoff run` on signoff/core.toml and signoff/kaimir.toml, 2026-12-24, with an empty HOME, the
-spec check of signoff/kaimir.toml taking 66 min 48 s on 8 cores), unless a section names another run.
-That run was stopped during its planted faults, and section 3 gives the CI run that followed. The datasheet (doc/datasheet.rst) states every figure with its
+8f820e2 (`signoff run` on signoff/core.toml and signoff/kaimir.toml, 2026-12-24, with an empty HOME, the
+spec check of signoff/kaimir.toml taking 49 min 7 s on 8 cores), unless a section names another run.
+The datasheet (doc/datasheet.rst) states every figure with its
 source and carries the main curves. The amplifier, the reset switch and the C_FB bank are simulated from
 their extracted layouts (capacitance only, parallel fingers merged by `make extract`), and every other
 block from its schematic. The sign-off tool labels a row "met on the schematic" whenever its bench holds
@@ -79,7 +79,7 @@ core, schematic where it holds none (bias, gate reference, injector, drivers and
 | frame_typical, error_pct | at most 2% FS | 1.197 | tt | extracted core | met |
 | inl, inl_pct | at most 0.5% FS | 0.025 | ff_hot | extracted core | met |
 | power, power_mw | at most 1.3 mW | 0.467 | tt | extracted core | met |
-| gain_error_trimmed, gain_error_pct | within 1% | -0.341 | ss_cold, 70 C, 3.6 V | extracted core | met at all 12 points |
+| gain_error_trimmed_3v0_0c, 3v0_70c, 3v6_0c, 3v6_70c (gain_error_<point>_pct) | within 1% | 0.3489, -0.2157, 0.3585, 0.2173 | tt, ss_cold, tt, tt | extracted core | met at every corner, one fit a corner |
 | injection_efficiency, eta_pct | at least 95% | 99.969 | ss_cold | extracted core | met |
 | detector_bias_sigma, vdet_mv | at most 2 mV | 1.136 | 30 samples, tt | extracted core | met |
 | settling, error_pct | at most 0.1% | 0.0024 | ff_hot | extracted core | met |
@@ -97,7 +97,9 @@ core, schematic where it holds none (bias, gate reference, injector, drivers and
 | vpix_phase_margin, vpix_gain_margin (own) | at least 60 deg, 10 dB | 82.5, 22.9 | tt, ss_cold | schematic | met |
 | gref_phase_margin, gref_gain_margin (own) | at least 60 deg, 10 dB | 81.4, 39.4 | ss_cold, ff_hot | schematic | met |
 | gref_error (own) | within 5 mV | -0.64 | ss_cold | schematic | met |
-| clamp_exit (own, G against GREF or GREFT at the clamp's end) | within 5 mV | 0.0061 | ss_cold | extracted core | met, with GREFT up at the clamp's end |
+| clamp_exit (own, G against GREF or GREFT just before the clamp's end) | within 5 mV | 0.0061 | ss_cold | extracted core | met |
+| clamp_step (own, step of G and IN of pixels 0, 1, 7 and 8 across the clamp's end) | within 1 mV | -3.691 | tt, test pixel's G | extracted core | missed by the test pixel at every corner (-1.107 at ss_cold, -2.717 at ff_hot); imaging pixels 0.12 to 0.61 (signoff/pending) |
+| gref_exit, greft_exit and their fast_ramp and slow_ramp rows (own, 5, 1 and 50 us ramps) | within 2 mV | 0.160, -0.206, 0.104, -0.198, 0.141, -0.212 | ff_hot, ff_hot, ff_hot, ff_hot, ff_hot, ss_cold | extracted core | met |
 | vpix_error (own) | at most 20 mV | 4.28 | ff_hot | schematic | met |
 | vtc_level (own) | 0.6 to 0.8 V | 0.794 | ss_cold | schematic | met |
 | detector_bias_2na, detector_bias_50na (own) | within 1 mV | 0.68, 0.45 | ss_cold, ff_hot | extracted core | met |
@@ -113,7 +115,7 @@ core, schematic where it holds none (bias, gate reference, injector, drivers and
 | startup_fast_ramp, startup_slow_ramp (own, 1 and 50 us) | at most 100 us | 63, 63 | ff_hot | extracted core | met |
 | startup_detcom (own, DETCOM 100 mV above VSS) | at most 100 us | 63 | ff_hot | extracted core | met (59 at tt, 55 at ss_cold) |
 | injection_10na, injection_50na (own, 10 Mohm) | at least 99.5% | 99.854, 99.982 | ff_hot, tt | extracted core | met |
-| frame_1g_drift (own, 1 Gohm shunts) | at most 0.3 mV | 0.206 | ff_hot | extracted core | met at ss_cold (0.205) and ff_hot; no figure at tt, where the run stopped (signoff/pending) |
+| frame_1g_drift (own, 1 Gohm shunts) | at most 0.3 mV | 0.206 | ff_hot | extracted core | met at ss_cold (0.205) and ff_hot; no figure at tt, where the run stops at 61.016 us (signoff/pending) |
 | frame_1g_inl (own, 1 Gohm shunts) | at most 0.5% FS | 0.018 | ff_hot | extracted core | met at ss_cold (0.011) and ff_hot; no figure at tt (signoff/pending) |
 
 
@@ -130,26 +132,40 @@ integrating pixel, with the C_FB and C_INT reset terms added.
 ### 2.1 Trim
 
 The trim bench runs the production test on a reduced deck (amplifier, reset switch, C_FB, test pixel,
-injector, bias, gate reference, level shifters, phase gating and the sequencer, with no imaging pixels).
-At 27 C and 3.3 V the injector's current is read at the ITEST pad at codes 4 and 12 with MEAS set, and
-the test pixel's slot-8 samples at both codes are fitted by trim/. The fit takes C_FB from the
-least-squares slope of sample against injected charge with an offset term, so the amplifier's reset
-offset does not enter the gain, and it rejects a part only where the residuals exceed the tester's
-5 mV rms. The code is picked ratiometrically from the slope and held. At each of the row's four supply
-and temperature points a new power-up reads ITEST and the slot-8 sample at code 12, and gain_error_pct
-compares that sample with the injected charge on 1 pF. The results, all on the extracted core, are
-given in the following table.
+injector, bias, gate reference, level shifters, phase gating and the sequencer, with no imaging pixels),
+once for each process corner. At 27 C and 3.3 V the injector's current is read at the ITEST pad at codes
+4 and 12 with MEAS set, and the test pixel's slot-8 samples at both codes are fitted by trim/. The fit
+takes C_FB from the least-squares slope of sample against injected charge with an offset term, so the
+amplifier's reset offset does not enter the gain, and it rejects a part only where the residuals exceed
+the tester's 5 mV rms. The code is picked ratiometrically from the slope. The same run then powers the
+part up again at each of the four supply and temperature points of the locked rows, four decks side by
+side at the corner's own VDDD, holds the picked code, reads ITEST and the slot-8 sample at codes 4 and
+12, and takes gain_error_pct from the slope between the two samples against the two injected charges on
+1 pF. The offset of that line is printed beside each gain error (offset_<point>_mv). The results of the
+CI run on 8f820e2, all on the extracted core, are given in the following table.
 
-| Corner | C_FB fitted at code 16 (pF) | Fitted offset (mV) | Code held | Gain error at 0 C, 3.0 V / 0 C, 3.6 V / 70 C, 3.0 V / 70 C, 3.6 V (%) |
-|---|---|---|---|---|
-| tt | 1.01250 | -1.070 | 14 | 0.263 / 0.196 / 0.102 / 0.044 |
-| ss_cold | 1.11075 | -0.721 | 3 | -0.103 / -0.165 / -0.289 / -0.341 |
-| ff_hot | 0.91426 | -1.518 | 28 | 0.016 / -0.055 / -0.126 / -0.188 |
+| Corner | C_FB fitted at code 16 (pF) | Fitted offset (mV) | Code held | Gain error at 0 C, 3.0 V / 70 C, 3.0 V / 0 C, 3.6 V / 70 C, 3.6 V (%) | Offset at the same points (mV) |
+|---|---|---|---|---|---|
+| tt | 1.01250 | -1.070 | 14 | 0.3489 / 0.2028 / 0.3585 / 0.2173 | -0.701 / -0.724 / -1.447 / -1.442 |
+| ss_cold | 1.11075 | -0.721 | 3 | -0.0508 / -0.2157 / -0.0400 / -0.1998 | -0.392 / -0.472 / -1.091 / -1.142 |
+| ff_hot | 0.91426 | -1.518 | 28 | 0.1344 / 0.0076 / 0.1421 / 0.0190 | -1.003 / -1.018 / -1.782 / -1.759 |
 
-The codes held are those that the earlier fit through the origin, with its verify frame, held in the CI
-run on d413cc0. The largest slot-8 swing in any run is 1.024 V (ff_hot, code 12 before trim), the largest
-settle_step_uv is 5 uV, and every one of the 24 runs went through at the bench's first time-step setting
-(10 ns, xtrtol 2).
+The largest slot-8 swing in any run is 1.024 (ff_hot) V, the largest settle_step_uv is 13 uV, and every
+run went through at the bench's first time-step setting (10 ns, xtrtol 2) (CI run on 8f820e2).
+
+The trimmed gain error is budgeted as in the following table against the 1% of the locked rows. The
+offset term is the reset offset, which a single sample would carry and the slope does not.
+
+| Term | Budget (%) | Note |
+|---|---|---|
+| Half a trim step | 0.44 | DR8 |
+| Amplifier gain drift | 0.15 | row amp_gain_loss |
+| Test-pixel efficiency drift | 0.05 | |
+| C_FB tempco | 0.03 | |
+| Injector measurement | 0.10 | ITEST read at both codes at every point |
+| Settling and switch charge | 0.10 | settle_step_uv, at most 0.5 mV |
+| Reset offset | 0 on the slope | -0.39 to -1.78 mV at the hold points, which on one code-12 sample of about 1 V would read 0.04 to 0.18% |
+| Total | 0.87 | |
 
 The fit run ends at the code-12 sample, with no frame at the picked code. Such a frame can step the
 code only for a part that lies within the bank's ratio error of a half-way point between two codes, and
@@ -219,32 +235,34 @@ at 0 C (-0.84 mV), so no miss is carried into signoff/kaimir.toml.
 
 ### 2.4 Bench times
 
-The spec check of signoff/kaimir.toml took 66 min 48 s on 8 cores in the CI run on 35f565e, against
-the 45 minutes planned for the whole of CI (signoff/pending ci_time). The wall time of each run, one
-ngspice thread a run with every core busy, from the start and end times of its files in that run, is
-given in the following table.
+The spec check of signoff/kaimir.toml took 49 min 7 s on 8 cores in the CI run on 8f820e2, and the whole
+of CI 64 min 35 s, against the 45 minutes planned (signoff/pending ci_time). signoff starts runs eight at a
+time in the order of the rows, the locked limits' rows first and then the project's, so the project's
+rows on the longest benches come first in signoff/kaimir.toml (file times of the CI run on 1eaa2a2).
+The trim's figure is the CPU time that the bench reads for each ngspice process. Every other figure is
+the wall time of each run from its files' times, one ngspice thread a run, with more runs than cores
+while the trim's holds run four at a time, so those core-minutes are upper bounds. They are given in
+the following table, from the CI run on 8f820e2.
 
 | Bench | Runs | Time a run | Core-minutes |
 |---|---|---|---|
-| trim | 12 points | 19.6 to 22.2 min (fit 11.4 to 13.1 min, hold 8.1 to 9.1 min) | 246 |
-| frame | 3 corners at 100 Mohm, 3 at 1 Gohm | 19.9 to 22.4 min (6.4 min to the stop at tt, 1 Gohm) | 112 |
-| startup, startup_detcom, startup_fast, startup_slow | 3 corners each, 10 samples of startup | 1.6 to 3.1 min | 48 |
-| drivers | 3 corners | 4.9 to 6.4 min | 16 |
-| detbias, injector | 30 samples each | 0.3 to 0.5 min, 0.1 min | 13 |
-| pixel, injection, injection_low, model | 3 corners each | 0.9 to 2.3 min | 18 |
+| trim | 3 corners, each one fit and four holds | fit 11.7 to 11.9 min, hold 12.3 to 13.1 min of CPU, 39 min wall | 188 |
+| frame | 3 corners at 100 Mohm | 27.6 to 28.4 min | 84 |
+| frame_1g | 3 corners at 1 Gohm | 35.1 min at ss_cold and ff_hot, 9.0 min to the stop at tt | 74 |
+| drivers | 3 corners | 10.6 to 11.9 min | 33 |
+| startup, startup_detcom, startup_fast, startup_slow | 3 corners each, 10 samples of startup | 1.5 to 2.6 min | 39 |
+| detbias, injector | 30 samples each | 0.3 to 0.5 min, 0.1 to 0.2 min | 14 |
+| injection, injection_low, pixel, model | 3 corners each | 0.9 to 2.0 min | 17 |
 | powerup, powerup_fast, powerup_slow | 3 corners each | 0.3 to 1.0 min | 5 |
-| flow | once, two threads | 1.5 min | 2 |
-| loop, noise, gref, settle, bias | 3 corners each | under 0.5 min | 2 |
+| flow | once | 1.4 min | 1 |
+| loop, noise, gref, settle, bias, logic | 3 corners each, logic once | under 0.5 min | 2 |
 
-The runs add up to about 463 core-minutes, so the check is bound by the cores, and no order of the
-runs brings it under 58 minutes on 8 cores. The twelve trim points take 246 core-minutes, because each
-point repeats the fit at 27 C and 3.3 V (11.4 to 13.1 min) before its own hold, and the benches share no
-results. The 1 Gohm frames add 44 core-minutes and started last. Both benches are long for reasons of
-the design's own (doc/failures.rst 1.7): the clamp of one frame puts one more frame read into each run,
-a CLK edge of a frame read costs about 250 accepted time points against 70 to 85 in a clamp frame, and
-the pixel's clamp-state devices, the select-charge dummy, the gate reference and the core added 99
-MOSFETs. A truncation tolerance of 7, with bridge delays of 100 ps and a 1 mOhm clock source, saved only
-15% of the time points of the first 60 us of the frame, and at 7 the frame stopped more often (doc/failures.rst 1.7), so it was not adopted.
+The runs add up to at most 459 core-minutes, so the check is bound by the cores. The trim takes 188 of
+them against 246 when each of its twelve points repeated the fit, and its three runs end at 41 min. The
+whole-channel decks cost what they do because of the design's sequencer machinery, as doc/failures.rst
+1.7 shows: a CLK edge of a frame read costs about 250 accepted time points, and the frame deck needs
+xtrtol 3 with a 10 ns step limit. The 1 Gohm frames start after the locked rows' benches, ten minutes
+in, and with every core shared they end last, at 49 min.
 
 ### 2.5 Sequencer flow
 
@@ -299,10 +317,10 @@ its slot count, clamp frames, start frames and test slot to the constants of rtl
 
 ### 2.8 Detector shunt range
 
-The frame bench's detectors carry a 100 Mohm shunt unless a row sets r_shunt, and the detector model
-spans 10 Mohm to 1 Gohm. The 1 Gohm frame is judged in CI by the rows frame_1g_drift and frame_1g_inl,
-and the 10 Mohm frame is recorded outside CI (`make shunts`). The frame bench's figures at both ends of
-the range are given in the following table, for 1 Gohm from the CI run on 35f565e and for 10 Mohm from
+The frame bench's detectors carry the specification's 100 Mohm shunts, and the detector model spans 10
+Mohm to 1 Gohm. The 1 Gohm frame is the bench frame_1g, judged in CI by the rows frame_1g_drift and
+frame_1g_inl, and the 10 Mohm frame is recorded outside CI (`make shunts`). The figures at both ends of
+the range are given in the following table, for 1 Gohm from the CI run on 8f820e2 and for 10 Mohm from
 `signoff sim` runs on commit 8c17222, which came before the pixel's clamp dummies and the gate
 reference's correction and have not been repeated since.
 
@@ -311,49 +329,54 @@ reference's correction and have not been repeated since.
 | 10 Mohm | tt | 8c17222 | 1.168 | 0.104 | 0.0095 (0) |
 | 10 Mohm | ss_cold | 8c17222 | 9.871 | 0.097 | 0.0086 (3) |
 | 10 Mohm | ff_hot | 8c17222 | 9.380 | 0.123 | 0.0097 (0) |
-| 1 Gohm | tt | 35f565e | stopped at 61.016 us | | |
-| 1 Gohm | ss_cold | 35f565e | 9.897 | 0.011 | 0.205 (0) |
-| 1 Gohm | ff_hot | 35f565e | 9.349 | 0.018 | 0.206 (0) |
+| 1 Gohm | tt | 8f820e2 | stopped at 61.016 us | | |
+| 1 Gohm | ss_cold | 8f820e2 | 9.897 | 0.011 | 0.205 (0) |
+| 1 Gohm | ff_hot | 8f820e2 | 9.349 | 0.018 | 0.206 (0) |
 
 The error at ss_cold and ff_hot is the untrimmed C_FB at code 16, which the trim removes, and only the
 error at tt is a row. With 10 Mohm the shunt current that each pixel's detector bias sets (0.1 nA a
 mV) enters the reading, which bends the line to 0.12% FS at most, and the fast loops settle within
-0.01 mV by the first valid frame. With 1 Gohm the 2 nA loop is least damped. On 8c17222 its detector
-node still moved 0.419 mV over the first valid frame at ff_hot, from the clamp switches' charge at the
-clamp's end, and the dummies that take it back bring that to 0.206 mV (doc/failures.rst 1.12). The 1
-Gohm run at tt stopped with 'timestep too small' 16 ns after a CLK fall, a Newton failure at a sharp
-edge whose cause is isolated in doc/failures.rst 1.7 and not removed, so both 1 Gohm rows stand in
-signoff/pending at tt (frame_stop). On 8c17222 the same deck ran through at tt with 0.117 mV.
+0.01 mV by the first valid frame. With 1 Gohm the 2 nA loop is least damped, and the clamp dummies
+bring its drift over the first valid frame from 0.419 to 0.206 mV at ff_hot (doc/failures.rst 1.12).
+The 1 Gohm run at tt stops with 'timestep too small' at 61.016 us in every run: a Newton iterate runs
+away at a switching event and the kit's PSP103 model returns NaN (doc/failures.rst 1.7), so both rows
+stand open at tt (signoff/pending frame_stop). With 1 fF on every node and the VPIX-gated pixel the same
+frame ran through at tt with 0.065 mV and 0.003% FS (frame_1g bench, tt, on fbf9b82), but the 100 Mohm frame at ff_hot then
+stopped instead (CI run on 1eaa2a2).
 
 ## 3. Sign-off
 
 The project needs the tool `signoff` (installed on the project's machines), which judges every row of
 the specification's locked limits (signoff/kaimir.limits.toml, an unchanged copy) and the project's own
 rows in signoff/kaimir.toml against the benches. Only its last line SIGNOFF PASS is signed off.
-SIGNOFF OPEN means that everything that failed is listed in signoff/pending, which CI prints. In the CI
-run on 35f565e the core check passed, and the spec check of signoff/kaimir.toml ended "ERROR spec 45 of
-47 items passed", because the 1 Gohm frame at tt stopped with 'timestep too small' at 61.016 us and
-left frame_1g_drift and frame_1g_inl without a figure there. That run was stopped during its planted
-faults. The two rows stand in signoff/pending at tt since 009c949 (frame_stop). In the CI run on a clean clone of
-009c949, the same design and benches with an empty HOME, the spec check ended "OPEN spec 45 of 47
-items passed" in 65 min 23 s, the two rows stopping the same way and standing in signoff/pending.
-The CI run on d413cc0 ended with "SIGNOFF PASS core: 6 passed; not applicable: lef, rebuilt, goals" and
-"SIGNOFF PASS kaimir: 3 passed; not applicable: logic, liberty, arcs, reference, rebuilt, goals", and
-in it all five planted faults were caught: one C_FB
-unit left open in the layout script fails the core's LVS, the pixel's M_P1 drawn twice as wide fails
-detector_bias_2na, XMPCT of the amplifier drawn at l = 1 um fails amp_gain_loss through the model's
-A_OL parameter, HOLD released one slot early fails the sequencer's bench, and SELEN[4] set one slot
-late fails the drivers bench's drivers_sequence (seq_runs 0 at every corner).
+SIGNOFF OPEN means that everything that failed is listed in signoff/pending, which CI prints.
 
-`signoff run --release` was run once on a clean clone of 05f46d1 (2026-12-23, 50 min 38 s
-for both configurations on 8 cores), before the changes of the CI run above, and not since. Its last lines were "SIGNOFF PASS core: 6 passed; not applicable:
-lef, rebuilt, goals" and "SIGNOFF PASS kaimir: 3 passed; not applicable: logic, liberty, arcs,
-reference, rebuilt, goals", with no open item of the tool's. Of the project's own items of
-signoff/pending then, pixel_push is replaced by the rows injection_10na and injection_50na and
-greft_startup is closed by the start-up path of doc/failures.rst 1.12. The items open now are
-input_noise (the stretch row), ci_time (CI over the 45 minutes planned), frame_stop (the frame deck
-can stop at a sharp edge, doc/failures.rst 1.7) and the two 1 Gohm rows at tt that it leaves without
-a figure.
+The CI run on a clean clone of 8f820e2 with an empty HOME (2026-12-24) went green in 64 min 35 s on 8
+cores: 43 s for the set-up, the core's layout and extraction, the tests and the core check, 49 min 7 s for the spec
+check of signoff/kaimir.toml and 14 min 45 s for its planted faults, of which the drivers bench's runs
+under the SELEN fault take the most. It ended "SIGNOFF PASS core: 6 passed; not applicable: lef,
+rebuilt, goals" and "SIGNOFF OPEN kaimir (not signed off): 2 passed; open: spec", with "OPEN spec 54
+of 57 items passed". Every binding row of the locked limits was met at every corner, and the stretch row input_noise
+was missed as before (2543 e- rms at ss_cold). The three items open
+are the project's own rows clamp_step, missed by the test pixel's G at every corner (-3.691 mV at tt),
+and frame_1g_drift and frame_1g_inl at tt, where the 1 Gohm frame stops at 61.016 us. All six planted
+faults were caught: one C_FB unit left open in the layout script fails the core's LVS, the pixel's
+M_P1 drawn twice as wide fails detector_bias_2na (17.4 to 20.6 mV), XMPCT of the amplifier drawn at l
+= 1 um fails amp_gain_loss through the model's A_OL parameter (0.198 to 0.280%), HOLD released one
+slot early fails the sequencer's bench (340 failures), SELEN[4] set one slot late fails the drivers
+bench's drivers_sequence (seq_runs 0 at every corner), and XMBS's gate on VSS fails
+greft_exit_fast_ramp (-450, -551 and -312 mV at tt, ss_cold and ff_hot).
+
+The CI run on 1eaa2a2, with the VPIX-gated pixel and 1 fF on every node, met clamp_step and the 1 Gohm
+rows at every corner but stopped in the 100 Mohm frame and the powerup bench at ff_hot, and ended
+"ERROR spec 53 of 57 items passed"; it was stopped during its faults. Neither change was kept
+(doc/failures.rst 1.7 and 1.12).
+
+`signoff run --release` was run once on a clean clone of 05f46d1 (2026-12-23), and not since. The items
+open now, each with its reason and best figure in signoff/pending, are input_noise (the stretch row),
+ci_time (CI over the 45 minutes planned), frame_stop (the whole-channel decks can stop at a switching
+event, doc/failures.rst 1.7), the two 1 Gohm rows at tt that it leaves without a figure, and
+clamp_step.
 
 ## 4. Use
 
