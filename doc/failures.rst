@@ -454,6 +454,15 @@ cut the step to 1.25e-20 s.
   where it stopped at the same 1.49597 us. reltol 1e-5, vntol 1e-7, abstol 1e-14, first-order Gear
   and a truncation tolerance of 3 each passed the powerup stop (scratch copies on 1eaa2a2), which
   moves the stop rather than removing it.
+  Lead found after the CI run on 8f820e2: every level shifter's XM2 (kaimir_ls and the clock shifter
+  in kaimir_nov) takes its input on its source with its gate on VDDD, the device that the trap named.
+  With XM2's gate driven instead from an inverter of the input on VDDD (core devices, 0.5/0.13 and
+  1/0.13 um) and its source on VSS, all five stops above ran through: the 100 Mohm frame's ramp stop
+  at 1.49597 us, the 999 Mohm and 1 Gohm stops at 45.0162 and 61.0162 us, the 100 Mohm frame at ff_hot
+  past 91.0157 us with 1 fF on every node, and the powerup stop at ff_hot (scratch copies of the
+  decks). The drivers and powerup rows stayed met at tt (drivers_gap 15.38 ns, power_up_hold 0.136 V,
+  drivers and powerup benches, tt, scratch copy of 8f820e2 with the change). The change is not in the
+  design yet, because the whole of CI has not been run on it.
   Not removed. Neither the pads nor the 1 fF were kept, and the whole-channel decks are as before
   (xtrtol 3 with a 10 ns step limit in the frame deck). The 1 Gohm frame at tt stops at 61.016 us, so
   its two rows stand open there (signoff/pending frame_stop). The trim bench, whose decks hold the
