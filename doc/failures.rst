@@ -461,7 +461,7 @@ cut the step to 1.25e-20 s.
   at 1.49597 us, the 999 Mohm and 1 Gohm stops at 45.0162 and 61.0162 us, the 100 Mohm frame at ff_hot
   past 91.0157 us with 1 fF on every node, and the powerup stop at ff_hot (scratch copies of the
   decks). The drivers and powerup rows stayed met at tt (drivers_gap 15.38 ns, power_up_hold 0.136 V,
-  drivers and powerup benches, tt, scratch copy of 8f820e2 with the change). The change is not in the
+  drivers and powerup benches, tt, scratch copy of bb4baf3 with the change). The change is not in the
   design yet, because the whole of CI has not been run on it.
   Not removed. Neither the pads nor the 1 fF were kept, and the whole-channel decks are as before
   (xtrtol 3 with a 10 ns step limit in the frame deck). The 1 Gohm frame at tt stops at 61.016 us, so
