@@ -396,6 +396,9 @@ The following commands do all the set-up and checking on a fresh machine.
 | `make crossings` | runs crossings/kaimir_cross.toml, outside CI |
 | `bash .ci/run` | the CI entry point, which installs what it needs and calls `make test` |
 
+`make` on a fresh clone of bb4baf3 with an empty HOME printed the table of the eight readings and exited 0,
+in about 20 minutes with other runs on the machine.
+
 The sequencer runs in ngspice's d_cosim under Icarus Verilog and reaches the level shifters through
 the kit's sg13g2_buf_1 cells at VDDD. The datasheet is doc/datasheet.rst. Failures met in design are
 noted in doc/failures.rst, and the design review's findings with the runs that cover them are in
