@@ -461,8 +461,12 @@ cut the step to 1.25e-20 s.
   at 1.49597 us, the 999 Mohm and 1 Gohm stops at 45.0162 and 61.0162 us, the 100 Mohm frame at ff_hot
   past 91.0157 us with 1 fF on every node, and the powerup stop at ff_hot (scratch copies of the
   decks). The drivers and powerup rows stayed met at tt (drivers_gap 15.38 ns, power_up_hold 0.136 V,
-  drivers and powerup benches, tt, scratch copy of bb4baf3 with the change). The change is not in the
-  design yet, because the whole of CI has not been run on it.
+  drivers and powerup benches, tt, scratch copy of bb4baf3 with the change). In a clean-clone CI trial
+  of the change together with the VPIX-gated pixel (scratch commit 19c30b0), clamp_step read -0.237,
+  -0.215 and -0.175 mV, but the 1 Gohm frame at ss_cold stopped in the supply ramp at 1.79274 us,
+  naming xsb_hold8.net1. Trapped the same way, that NaN came from PSP103's eval for XI2P, the output
+  PMOS of the HOLD8 shifter (drain HOLD8, gate NB, source VDD), an ordinary inverter device. So the
+  gate-driven input moves the stops as the other attempts do, and it is not in the design.
   Not removed. Neither the pads nor the 1 fF were kept, and the whole-channel decks are as before
   (xtrtol 3 with a 10 ns step limit in the frame deck). The 1 Gohm frame at tt stops at 61.016 us, so
   its two rows stand open there (signoff/pending frame_stop). The trim bench, whose decks hold the
