@@ -47,8 +47,9 @@ XCI1 IN    SEL  IX   VSS  sg13_hv_nmos w=0.6u l=0.45u
 * As SEL falls at clamp exit, XCG1 and XCI1 leave their channel charge on G and
 * IN, about -9 mV and -3 mV at ff_hot, and the 2 nA loop carries that error
 * into the first valid frame. Each dummy takes the charge back as SELN rises.
-* At the switch's own size, SELN's lower swing on the dummy's whole channel
-* leaves under 0.2 mV on either node.
+* At the switch's own size the imaging pixels' G and IN step by 0.12 to 0.61 mV
+* (startup bench, clamp_step_mv). At the test pixel's GREFT, SELN's VPIX swing
+* takes back too little, and G8 steps by up to -3.7 mV (signoff/pending).
 XDG  G     SELN G    VSS  sg13_hv_nmos w=0.6u l=0.45u
 XDI  IN    SELN IN   VSS  sg13_hv_nmos w=0.6u l=0.45u
 

@@ -637,8 +637,8 @@ follower (frame bench, ff_hot, 1 Gohm, scratch copy of 8c17222). With the 100 Mo
   kept, because start-up is the tighter budget (DR18).
 
 The clamp_exit row could not see the clamp switches' charge. With XDG and XDI deleted, G stepped by
-about -8.5 mV at ff_hot as the clamp ended, and clamp_exit still read 0.0015 mV (startup bench,
-ff_hot, scratch copy of e0969f6).
+about -8.5 mV at ff_hot as the clamp ended, and clamp_exit still read 0.0015 mV (the design review's
+run of the startup bench at ff_hot on a scratch copy of e0969f6, not repeated here).
   Cause: clamp_exit reads G at t_clamp_end, the instant SEL starts to fall, while the switches are
   still on.
   Fix: clamp_exit keeps the pre-edge figure for the test pixel's level, and the startup benches print
@@ -674,7 +674,8 @@ mV (startup bench, clamp_step_mv, on bab066e).
 
 A dead GREFT start-up path passed every start-up row. With XMBS's gate on VSS, GREFT reached the
 clamp's end 304 mV short of its level at ff_hot, and startup, clamp_exit and startup_mismatch stayed
-met (startup bench, scratch copy of e0969f6).
+met (the design review's run of the startup bench at ff_hot on a scratch copy of e0969f6, not repeated
+here; the planted fault below repeats the case).
   Cause: time_us compared only IN0, IN1 and IN7 with their settled levels, and no row read
   greft_exit_mv or gref_exit_mv.
   Fix: rows gref_exit and greft_exit hold GREF and GREFT within 2 mV of their settled levels at the

@@ -150,11 +150,12 @@ CI run on 8f820e2, all on the extracted core, are given in the following table.
 | ss_cold | 1.11075 | -0.721 | 3 | -0.0508 / -0.2157 / -0.0400 / -0.1998 | -0.392 / -0.472 / -1.091 / -1.142 |
 | ff_hot | 0.91426 | -1.518 | 28 | 0.1344 / 0.0076 / 0.1421 / 0.0190 | -1.003 / -1.018 / -1.782 / -1.759 |
 
-The largest slot-8 swing in any run is 1.024 (ff_hot) V, the largest settle_step_uv is 13 uV, and every
+The largest slot-8 swing in any run is 1.024 V (ff_hot), the largest settle_step_uv is 13 uV, and every
 run went through at the bench's first time-step setting (10 ns, xtrtol 2) (CI run on 8f820e2).
 
 The trimmed gain error is budgeted as in the following table against the 1% of the locked rows. The
-offset term is the reset offset, which a single sample would carry and the slope does not.
+shares are planned allocations, not figures of a run, except the offset term, whose offsets are those
+of the table above. It is the reset offset, which a single sample would carry and the slope does not.
 
 | Term | Budget (%) | Note |
 |---|---|---|
