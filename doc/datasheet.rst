@@ -395,8 +395,8 @@ C_FB of 1.0076 pF at code 16 with the open reset switch in parallel (model bench
 The clamp_exit row compares each pixel's G with the reference that its clamp switch passes, just before
 the clamp ends, and the clamp_step row the step of G and IN as the switches open. The imaging pixels
 step by 0.12 to 0.61 mV, while the test pixel's G steps by -3.691, -1.107 and -2.717 mV at tt, ss_cold
-and ff_hot, because its dummy, gated from VPIX, cannot take back the charge of a switch gated by SEL at
-GREFT (doc/failures.rst 1.12). GREF and GREFT reach the clamp's end within 0.21 mV of their settled
+and ff_hot, because its dummy, gated by SELN, which swings only to VPIX, cannot take back the charge of a
+switch gated by SEL at GREFT (doc/failures.rst 1.12). GREF and GREFT reach the clamp's end within 0.21 mV of their settled
 levels at every corner and ramp.
 
 5. Typical performance curves
