@@ -188,7 +188,7 @@ core in its bench (bias, gate reference, injector, drivers and power-up benches)
      - extracted core
    * - settling, 1 us after select (%)
      - at most 0.1
-     - 0.0024
+     - 0.187, missed with the detector at 50 nA (tt 0.131, ff_hot); 0.0024 with the pixel dark
      - ff_hot
      - extracted core
    * - phase_margin (deg)
@@ -424,7 +424,8 @@ footer.
 
 .. figure:: plot_settling.png
 
-   Settling of a full-scale packet at codes 0 and 31, tt, extracted core (settle bench).
+   Settling of a full-scale packet from a dark pixel at codes 0 and 31, tt, extracted core (settle
+   bench). With the detector at 50 nA the output misses 0.1% at 1 us at tt and ff_hot.
 
 .. figure:: plot_loop.png
 

@@ -312,7 +312,7 @@ def plot_settling(run, path):
     folder = run.corner("settle", "tt")
     if folder is None:
         raise PlotError(f"{run.folder}: no settle run at tt")
-    figures = run.figures(folder, ["error_pct", "step_code0_v", "step_code31_v"])
+    figures = run.figures(folder, ["error_dark_pct", "step_code0_v", "step_code31_v"])
     wave = run.table(folder / "settle_wave.txt", ["time", "settle_code0_v", "settle_code31_v"])
     time = wave["time"]
     if time[0] > SETTLE_BEFORE or time[-1] < SETTLE_FINAL:
@@ -350,7 +350,7 @@ def plot_settling(run, path):
     band.set_ylim(-5 * SETTLE_BAND, 5 * SETTLE_BAND)
     band.set_xlabel("Time after SEL closes (us)")
     band.set_ylabel("Error from final value (% of step)")
-    band.set_title(f"Settling error {figures['error_pct']:.3g}% at 1 us", fontsize=10)
+    band.set_title(f"Settling error {figures['error_dark_pct']:.3g}% at 1 us", fontsize=10)
     band.legend(fontsize=7)
     band.grid(alpha=0.3)
     finish(fig, run, path)

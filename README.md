@@ -82,7 +82,7 @@ core, schematic where it holds none (bias, gate reference, injector, drivers and
 | gain_error_trimmed_3v0_0c, 3v0_70c, 3v6_0c, 3v6_70c (gain_error_<point>_pct) | within 1% | 0.3489, -0.2157, 0.3585, 0.2173 | tt, ss_cold, tt, tt | extracted core | met at every corner, one fit a corner |
 | injection_efficiency, eta_pct | at least 95% | 99.969 | ss_cold | extracted core | met |
 | detector_bias_sigma, vdet_mv | at most 2 mV | 1.136 | 30 samples, tt | extracted core | met |
-| settling, error_pct | at most 0.1% | 0.0024 | ff_hot | extracted core | met |
+| settling, error_pct | at most 0.1% | 0.187 | ff_hot | extracted core | missed with the detector at 50 nA at tt (0.131) and ff_hot, met at ss_cold (0.053); 0.0024 with the pixel dark (signoff/pending, settle bench run with `signoff sim`) |
 | phase_margin, pm_deg | at least 60 deg | 67.48 | ff_hot (reset loop) | extracted core | met |
 | startup, time_us | at most 100 us | 63 | ff_hot | extracted core | met (59 at tt, 55 at ss_cold) |
 | logic_bench, logic_reset | 0 | 0 | Icarus | logic | met |
@@ -119,8 +119,10 @@ core, schematic where it holds none (bias, gate reference, injector, drivers and
 | frame_1g_inl (own, 1 Gohm shunts) | at most 0.5% FS | 0.018 | ff_hot | extracted core | met at ss_cold (0.011) and ff_hot; no figure at tt (signoff/pending) |
 
 
-The settle bench also prints the time from SEL closing until the output stays within 0.1% of its step,
-which is 406 to 414 ns at code 0 and 319 to 328 ns at code 31 over the three corners. The loop bench's
+The settle bench also prints, for its dark pixel, the time from SEL closing until the output stays within
+0.1% of its step, which is 406 to 414 ns at code 0 and 319 to 328 ns at code 31 over the three corners.
+With the detector at 50 nA the output stays within 0.1% of the line that it settles onto only after
+1170 ns at tt and 1415 ns at ff_hot. The loop bench's
 readout copies read 83.1 degrees or more, and 86.6 degrees or more with the selected pixel's C_INT on
 SUM, so the reset loop sets pm_deg. The drivers bench prints the VDDD at the power-up detector's
 release as por_vddd_v, and the powerup benches print it for each ramp, 0.53 to 0.80 V over the corners
@@ -215,7 +217,7 @@ benches changed.
 | Row | Limit | ss, bcs, 3.0 V, 70 C | ff, wcs, 3.6 V, 0 C |
 |---|---|---|---|
 | phase_margin (deg) | at least 60 | 64.98 | 69.48 |
-| settling (%) | at most 0.1 | 0.00023 | 0.00023 |
+| settling, pixel dark (%) | at most 0.1 | 0.00023 | 0.00023 |
 | vpix_phase_margin, vpix_gain_margin | at least 60 deg, 10 dB | 82.7, 23.3 | 82.4, 22.7 |
 | vpix_error (mV) | at most 20 | 3.00 | 3.32 |
 | vtc_level (V) | 0.6 to 0.8 | 0.746 | 0.699 |
