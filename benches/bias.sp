@@ -13,7 +13,7 @@ RBS   VDD   IBIAS 10meg
 
 * ---- Device under test ---------------------------------------------------------
 * The VPIX regulator's feedback input is reached through the loop probe below
-XB    IBIAS VBUS VPIX FB VTC IBAMP IBINJ VDD 0 kaimir_bias
+XB    IBIAS VBUS VPIX FB VTC VCN IBAMP IBINJ VDD 0 kaimir_bias
 
 * Amplifier and injector input diodes
 VIA   IBAMP IBAMPL 0
@@ -43,11 +43,13 @@ set num_threads=1
 op
 let power = -i(vdd) * v(vdd) * 1e3
 let vtcv  = v(vtc)
+let vcnv  = v(vcn)
 let iamp  = i(via) * 1e6
 let iinj  = i(vii) * 1e9
 let err   = (v(vpix) - v(vr)) * 1e3
 set power = "$&power"
 set vtcv  = "$&vtcv"
+set vcnv  = "$&vcnv"
 set iamp  = "$&iamp"
 set iinj  = "$&iinj"
 set err0  = "$&err"
@@ -140,6 +142,7 @@ let a2 = db2[0]
 
 echo "vpix_err_mv = $errw"
 echo "vtc_v = $vtcv"
+echo "vcn_v = $vcnv"
 echo "ibamp_ua = $iamp"
 echo "vpix_pm_deg = $&pm"
 echo "vpix_gm_db = $&gm"

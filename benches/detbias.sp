@@ -10,7 +10,7 @@ VBSRC  vbsrc  0      {vdd/2}
 RBUS   vbsrc  vbus   50
 IBIAS  vdd    ibias  5u
 RIBIAS vdd    ibias  10meg
-XBIAS  ibias  vbus   vpix vpix vtc ibamp ibinj vdd 0 kaimir_bias
+XBIAS  ibias  vbus   vpix vpix vtc vcn ibamp ibinj vdd 0 kaimir_bias
 XGREF  ibias  vtc    0      gref greft gref greft vdd 0 kaimir_gref
 XWVB   vbus   0      cparasitic c=0.5p
 XWVP   vpix   0      cparasitic c=0.5p
@@ -21,7 +21,7 @@ RSH    in     0      100meg
 XCDET  in     0      cparasitic c=1p
 
 * ---- Pixel, bus and charge amplifier at trim code 16 ---------------------------
-XPIX   in     0      vpix bus vbus sel hold gref 0 kaimir_pixel
+XPIX   in     0      vpix bus vbus sel hold gref vcn 0 kaimir_pixel
 XBUS   bus    0      cparasitic c=5p
 XAMP   vbus   bus    out ibamp vdd 0 kaimir_amp
 XRST   bus    out    rst vdd 0 kaimir_rst

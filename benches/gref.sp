@@ -10,7 +10,7 @@ VBSRC  vbsrc  0      {vdd/2}
 RBUS   vbsrc  vbus   50
 IBIAS  vdd    ibias  5u
 RIBIAS vdd    ibias  10meg
-XBIAS  ibias  vbus   vpix vpix vtc ibamp ibinj vdd 0 kaimir_bias
+XBIAS  ibias  vbus   vpix vpix vtc vcn ibamp ibinj vdd 0 kaimir_bias
 XWVB   vbus   0      cparasitic c=0.5p
 XWVP   vpix   0      cparasitic c=0.5p
 
@@ -56,15 +56,15 @@ XCD6   in6    0      cparasitic c=1p
 XCD7   in7    0      cparasitic c=1p
 XCD8   in8    0      cparasitic c=1p
 
-XPIX0  in0    0      vpix vbus vbus sel hold gref  0 kaimir_pixel
-XPIX1  in1    0      vpix vbus vbus sel hold gref  0 kaimir_pixel
-XPIX2  in2    0      vpix vbus vbus sel hold gref  0 kaimir_pixel
-XPIX3  in3    0      vpix vbus vbus sel hold gref  0 kaimir_pixel
-XPIX4  in4    0      vpix vbus vbus sel hold gref  0 kaimir_pixel
-XPIX5  in5    0      vpix vbus vbus sel hold gref  0 kaimir_pixel
-XPIX6  in6    0      vpix vbus vbus sel hold gref  0 kaimir_pixel
-XPIX7  in7    0      vpix vbus vbus sel hold gref  0 kaimir_pixel
-XPIX8  in8    vtc    vpix vbus vbus sel hold greft 0 kaimir_pixel
+XPIX0  in0    0      vpix vbus vbus sel hold gref  vcn 0 kaimir_pixel
+XPIX1  in1    0      vpix vbus vbus sel hold gref  vcn 0 kaimir_pixel
+XPIX2  in2    0      vpix vbus vbus sel hold gref  vcn 0 kaimir_pixel
+XPIX3  in3    0      vpix vbus vbus sel hold gref  vcn 0 kaimir_pixel
+XPIX4  in4    0      vpix vbus vbus sel hold gref  vcn 0 kaimir_pixel
+XPIX5  in5    0      vpix vbus vbus sel hold gref  vcn 0 kaimir_pixel
+XPIX6  in6    0      vpix vbus vbus sel hold gref  vcn 0 kaimir_pixel
+XPIX7  in7    0      vpix vbus vbus sel hold gref  vcn 0 kaimir_pixel
+XPIX8  in8    vtc    vpix vbus vbus sel hold greft vpix 0 kaimir_pixel
 
 * ---- Pixel-size M_N1 replicas on an exact 2 nA ---------------------------------
 IRG    vddl   rg     2n

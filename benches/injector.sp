@@ -24,7 +24,7 @@ VCP   OUTS  OUTC  0
 VOT   OUTC  OUT   0
 
 * ---- Device under test ---------------------------------------------------------
-XB    IBIAS VBUS VPIX VPIX VTC IBAMP IBINJ VDD 0 kaimir_bias
+XB    IBIAS VBUS VPIX VPIX VTC VCN IBAMP IBINJ VDD 0 kaimir_bias
 XI    OUT ITEST EN MEAS B0 B1 B2 B3 IBINJ VDD 0 kaimir_inj
 XLA   IBAMP IBAMP 0 0 sg13_hv_nmos w=10u l=2u
 

@@ -45,14 +45,15 @@ XRI   VDD VBS 0  0  0  0  0  HI SRI  BRI  loopfix va=0 ia=1
 * The pixel's few nanoamperes reach SUM and move the output by under 20 mV.
 VPX   VPX   0     {vdd/2+0.5}
 VGR   VGR   0     0.4
+VCN   VCN   0     0.7
 X0PV  VDD VBS 0  0  0  0  0  0  S0PV  B0PV  loopfix va=1 ia=0
 X0PI  VDD VBS 0  0  0  0  0  0  S0PI  B0PI  loopfix va=0 ia=1
 X31PV VDD VBS HI HI HI HI HI 0  S31PV B31PV loopfix va=1 ia=0
 X31PI VDD VBS HI HI HI HI HI 0  S31PI B31PI loopfix va=0 ia=1
-XP0V  D0PV  0 VPX S0PV  B0PV  HI 0 VGR 0 kaimir_pixel
-XP0I  D0PI  0 VPX S0PI  B0PI  HI 0 VGR 0 kaimir_pixel
-XP31V D31PV 0 VPX S31PV B31PV HI 0 VGR 0 kaimir_pixel
-XP31I D31PI 0 VPX S31PI B31PI HI 0 VGR 0 kaimir_pixel
+XP0V  D0PV  0 VPX S0PV  B0PV  HI 0 VGR VCN 0 kaimir_pixel
+XP0I  D0PI  0 VPX S0PI  B0PI  HI 0 VGR VCN 0 kaimir_pixel
+XP31V D31PV 0 VPX S31PV B31PV HI 0 VGR VCN 0 kaimir_pixel
+XP31I D31PI 0 VPX S31PI B31PI HI 0 VGR VCN 0 kaimir_pixel
 
 * Detectors at 2 nA
 ID0PV   D0PV  0 2n

@@ -174,7 +174,7 @@ def bias_lines():
             "RBUS   vbsrc  vbus   50",
             "IBIAS  vdd    ibias  5u",
             "RIBIAS vdd    ibias  10meg",
-            "XBIAS  ibias  vbus   vpix vpix vtc ibamp ibinj vdd 0 kaimir_bias",
+            "XBIAS  ibias  vbus   vpix vpix vtc vcn ibamp ibinj vdd 0 kaimir_bias",
             "XGREF  ibias  vtc    0      gref greft gref greft vdd 0 kaimir_gref",
             "XWVB   vbus   0      cparasitic c=0.5p",
             "XWVP   vpix   0      cparasitic c=0.5p",
@@ -215,7 +215,7 @@ def pixel_static_deck(header, netlist):
     lines += ["VSEL   sel    0      0",
               "VHOLD  hold   0      0",
               "IDET   in     0      dc 10n ac 1",
-              "XPIX   in     0      vpix vbus vbus sel hold gref 0 kaimir_pixel",
+              "XPIX   in     0      vpix vbus vbus sel hold gref vcn 0 kaimir_pixel",
               "* The mirror current closes through the shorted C_INT",
               "VHL    xpix.h xpix.l 0",
               ""]
@@ -245,7 +245,7 @@ def pixel_readout_deck(header, netlist):
                   f"IDET{index}  det{index}   0      {current:.4g}",
                   f"RSH{index}   det{index}   0      100meg",
                   f"XCD{index}   det{index}   0      cparasitic c=1p",
-                  f"XPIX{index}  in{index}    0      vpix bus{index} vbus sel hold gref 0 kaimir_pixel",
+                  f"XPIX{index}  in{index}    0      vpix bus{index} vbus sel hold gref vcn 0 kaimir_pixel",
                   f"EQ{index}    qo{index}    0      bush bus{index} 1e6",
                   f"CQ{index}    bus{index}   qo{index}    {Q_CAP}",
                   f"SQ{index}    bus{index}   qo{index}    rst 0 swq"]
@@ -305,7 +305,7 @@ def readout_deck(header, netlist, current):
               f"IDET   det    0      {current:.4g}",
               "RSH    det    0      100meg",
               "XCDET  det    0      cparasitic c=1p",
-              "XPIX   in     0      vpix bus vbus sel hold gref 0 kaimir_pixel"]
+              "XPIX   in     0      vpix bus vbus sel hold gref vcn 0 kaimir_pixel"]
     lines += core_lines() + [""] + phase_lines(True)
     start, _, sample, stop = frame_times(READOUT_FRAME)
     body = ["save v(out) v(vbus) i(vsns)",

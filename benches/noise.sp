@@ -12,6 +12,11 @@ VDD    vdd    0      {vdd}
 VBS    vbsrc  0      dc {vdd/2} ac 0
 VHI    hi     0      {vdd}
 VPX    vpix   0      {vdd/2+0.5}
+VCN    vcn    0      0.7
+
+* Gate reference near its 2 nA level, so that the open clamp switches leak
+* nothing from G
+VGR    vgr    0      0.4
 BTK    tk     0      V = temper + 273.15
 
 * ---- Readout during select ---------------------------------------------------
@@ -23,7 +28,7 @@ XF     sum    out    vbus 0 0 0 0 hi vdd 0 kaimir_cfb
 XR     sum    out    0 vdd 0 kaimir_rst
 XBUS   sum    0      cparasitic c=5p
 XLOAD  out    0      cparasitic c=2p
-XPIX   in     0      vpix sum vbus hi hi 0 0 kaimir_pixel
+XPIX   in     0      vpix sum vbus hi hi vgr vcn 0 kaimir_pixel
 IDET   in     0      10n
 RSH    in     0      100meg
 XCDET  in     0      cparasitic c=1p
@@ -48,7 +53,7 @@ XLOADR rout   0      cparasitic c=2p
 * Select open and S_P closed. LINT shorts C_INT for DC only, so the mirror
 * finds its 10 nA point while H and L float above about 11 Hz.
 VBI    ibus   0      {vdd/2}
-XINT   iin    0      vpix ibus ibus 0 0 0 0 kaimir_pixel
+XINT   iin    0      vpix ibus ibus 0 0 vgr vcn 0 kaimir_pixel
 IDI    iin    0      10n
 RSI    iin    0      100meg
 XCDI   iin    0      cparasitic c=1p
@@ -64,7 +69,7 @@ XCFB   cfbs   cfbo   vbsrc 0 0 0 0 hi vdd 0 kaimir_cfb
 VCIH   xci.h  0      dc {vdd/2} ac 1
 VCIL   xci.l  0      {vdd/2}
 VCIP   civp   0      {vdd/2}
-XCI    0      0      civp ibus ibus 0 0 0 0 kaimir_pixel
+XCI    0      0      civp ibus ibus 0 0 vgr vcn 0 kaimir_pixel
 
 * Bus side of SUM, with OUT held and the reset switch open
 IBC    0      ibc    5u

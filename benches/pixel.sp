@@ -10,7 +10,7 @@ VBSRC  vbsrc  0      {vdd/2}
 RBUS   vbsrc  vbus   50
 IBIAS  vdd    ibias  5u
 RIBIAS vdd    ibias  10meg
-XBIAS  ibias  vbus   vpix vpix vtc ibamp ibinj vdd 0 kaimir_bias
+XBIAS  ibias  vbus   vpix vpix vtc vcn ibamp ibinj vdd 0 kaimir_bias
 XGREF  ibias  vtc    0      gref greft gref greft vdd 0 kaimir_gref
 XWVB   vbus   0      cparasitic c=0.5p
 XWVP   vpix   0      cparasitic c=0.5p
@@ -27,9 +27,9 @@ RSHC   inc    0      100meg
 XCDC   inc    0      cparasitic c=1p
 
 * ---- Pixels, bus and charge amplifier at trim code 16 --------------------------
-XPA    ina    0      vpix bus vbus sela holda gref 0 kaimir_pixel
-XPB    inb    0      vpix bus vbus selb holdb gref 0 kaimir_pixel
-XPC    inc    0      vpix bus vbus selc holdc gref 0 kaimir_pixel
+XPA    ina    0      vpix bus vbus sela holda gref vcn 0 kaimir_pixel
+XPB    inb    0      vpix bus vbus selb holdb gref vcn 0 kaimir_pixel
+XPC    inc    0      vpix bus vbus selc holdc gref vcn 0 kaimir_pixel
 XBUS   bus    0      cparasitic c=5p
 XAMP   vbus   bus    out ibamp vdd 0 kaimir_amp
 XRST   bus    out    rst vdd 0 kaimir_rst
@@ -67,14 +67,14 @@ XWHC   holdc  0      cparasitic c=40f
 * ---- Leakage pixel -------------------------------------------------------------
 * Mirror off (P at VPIX), select open, L held 0.5 V below H as after a
 * full-scale frame. The sources on H and L carry what leaks off C_INT.
-XLK    0      0      vpix vbus vbus 0 vdd gref 0 kaimir_pixel
+XLK    0      0      vpix vbus vbus 0 vdd gref vcn 0 kaimir_pixel
 VLKH   xlk.h  0      {vdd/2}
 VLKL   xlk.l  0      {vdd/2-0.5}
 VLKP   xlk.p  vpix   0
 
 * ---- Switch resistance pixel ---------------------------------------------------
 * Select closed with H and L held at V_BUS, 10 uA through each switch.
-XRN    0      0      vpix rnbus rnvb vdd 0 gref 0 kaimir_pixel
+XRN    0      0      vpix rnbus rnvb vdd 0 gref vcn 0 kaimir_pixel
 VRNH   xrn.h  0      {vdd/2}
 VRNL   xrn.l  0      {vdd/2}
 IRNH   0      rnvb   10u

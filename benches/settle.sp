@@ -12,9 +12,9 @@ Kaimir core: settling of a full-scale packet from lit and dark pixels
 IBI   VDD   IBIAS {5u}
 RIBI  VDD   IBIAS 10meg
 RB    VBS   VB    50
-XBIAS IBIAS VB    VPIX VPIX VTC IBAMP IBINJ VDD 0 kaimir_bias
+XBIAS IBIAS VB    VPIX VPIX VTC VCN IBAMP IBINJ VDD 0 kaimir_bias
 XGREF IBIAS VTC   0    GREF GREFT GREF GREFT VDD 0 kaimir_gref
-XPIX  IN    0     VPIX BUS VB SEL HOLD GREF 0 kaimir_pixel
+XPIX  IN    0     VPIX BUS VB SEL HOLD GREF VCN 0 kaimir_pixel
 XA    VB    BUS   OUT  IBAMP VDD 0 kaimir_amp
 XR    BUS   OUT   RST  VDD 0 kaimir_rst
 XF    BUS   OUT   VB   T0 T1 T2 T3 T4 VDD 0 kaimir_cfb
@@ -29,6 +29,7 @@ XBUS  BUS   0     cparasitic c=5p
 XWVB  VB    0     cparasitic c=0.5p
 XWVP  VPIX  0     cparasitic c=0.5p
 XWGR  GREF  0     cparasitic c=0.3p
+XWCN  VCN   0     cparasitic c=0.3p
 XWRS  RST   0     cparasitic c=30f
 XWSL  SEL   0     cparasitic c=40f
 XWHD  HOLD  0     cparasitic c=40f
@@ -40,7 +41,7 @@ XCL   OUT   0     cparasitic c=2p
 * Amplifier, reset switch, C_FB bank, 5 pF bus and one pixel whose C_INT
 * starts with 1 pC (.ic below). HOLD stays high and there is no detector
 * current, so the mirror is quiet and only the amplifier settles.
-.subckt darkslice VDD VBS VPX RST SEL HOLD T0 T1 T2 T3 T4
+.subckt darkslice VDD VBS VPX VCN RST SEL HOLD T0 T1 T2 T3 T4
 RB    VBS   VB    50
 IBI   0     IB    5u
 XA    VB    SUM   OUT IB  VDD 0 kaimir_amp
@@ -48,7 +49,7 @@ CL    OUT   0     2p
 XF    SUM   OUT   VB  T0 T1 T2 T3 T4 VDD 0 kaimir_cfb
 XR    SUM   OUT   RST VDD 0 kaimir_rst
 XBUS  SUM   0     cparasitic c=5p
-XPIX  IN    0     VPX SUM VB SEL HOLD 0 0 kaimir_pixel
+XPIX  IN    0     VPX SUM VB SEL HOLD 0 VCN 0 kaimir_pixel
 RD    IN    0     100meg
 CD    IN    0     1p
 .ends darkslice
@@ -109,6 +110,7 @@ X25   vddr vbsr rst25 sel25 hold25 tr0 tr1 tr2 tr3 tr4 out25 in25 litslice idet=
 VDD   VDD   0     {vdd}
 VBS   VBS   0     {vdd/2}
 VPX   VPX   0     {vdd/2+0.5}
+VCN   VCN   0     0.7
 VHI   HI    0     {vdd}
 VRST  RSTS  0     pulse({vdd} 0 1u 2n 2n 20u 40u)
 RRST  RSTS  RST   50
@@ -117,8 +119,8 @@ RSEL  SELS  SEL   50
 VHLD  HOLDS 0     {vdd}
 RHLD  HOLDS HOLD  50
 
-X0    VDD VBS VPX RST SEL HOLD 0  0  0  0  0  darkslice
-X31   VDD VBS VPX RST SEL HOLD HI HI HI HI HI darkslice
+X0    VDD VBS VPX VCN RST SEL HOLD 0  0  0  0  0  darkslice
+X31   VDD VBS VPX VCN RST SEL HOLD HI HI HI HI HI darkslice
 
 * H above L by 0.5 V on 2 pF, so the output steps up. P starts at VPIX to
 * keep the mirror off, as it is with no detector current.
@@ -133,10 +135,12 @@ XRT   RSUM  ROUT  HI  VDD 0 kaimir_rst
 .control
 set num_threads=1
 save v(x0.out) v(x31.out) v(rout) v(rsum) v(vbs) v(out50) v(out25) v(in50) v(in25) v(vbsr)
++ v(x50.xpix.d)
 tran 1n $&t_end 0 10n
 
 * Uniform 1 ns grid for the fits and the settling times
 linearize v(x0.out) v(x31.out) v(rout) v(rsum) v(vbs) v(out50) v(out25) v(in50) v(in25) v(vbsr)
++ v(x50.xpix.d)
 
 * ---- Lit pixels ----------------------------------------------------------------
 let tsel = $&t_sel
@@ -152,6 +156,7 @@ meas tran top50  max  v(out50) from=$&tsel to=$&tend
 meas tran insmp  find v(in50)  at=$&tsample
 meas tran inend  find v(in50)  at=$&tend
 meas tran vbl    find v(vbsr)  at=$&tsample
+meas tran vd     find v(x50.xpix.d) at=$&tpre
 
 if length(inend) > 0
   * Line over the last 2 us of the select
@@ -213,6 +218,7 @@ if length(inend) > 0
   echo "vin_tail_mv = $&intail"
   echo "vout_top_v = $&top"
   echo "trim_code = $&codenow"
+  echo "cascode_source_v = $&vd"
 
   * Waveform for the datasheet
   set wr_singlescale

@@ -17,7 +17,7 @@ VBSRC  vbsrc  0      pwl(0 0 {ramp} {vdd/2})
 RBUS   vbsrc  vbus   50
 IBIAS  vdd    ibias  5u
 RIBIAS vdd    ibias  10meg
-XBIAS  ibias  vbus   vpix vpix vtc ibamp ibinj vdd 0 kaimir_bias
+XBIAS  ibias  vbus   vpix vpix vtc vcn ibamp ibinj vdd 0 kaimir_bias
 XGREF  ibias  vtc    detcom gref greft gref greft vdd 0 kaimir_gref
 XWVB   vbus   0      cparasitic c=0.5p
 XWVP   vpix   0      cparasitic c=0.5p
@@ -38,10 +38,10 @@ IINJ8  in8    0      4n
 XCD8   in8    0      cparasitic c=50f
 
 * ---- Pixels, bus and charge amplifier at trim code 16 --------------------------
-XPIX0  in0    detcom vpix bus vbus sel0 hold0 gref 0 kaimir_pixel
-XPIX1  in1    detcom vpix bus vbus sel1 hold1 gref 0 kaimir_pixel
-XPIX7  in7    detcom vpix bus vbus sel7 hold7 gref 0 kaimir_pixel
-XPIX8  in8    vtc    vpix bus vbus sel8 hold8 greft 0 kaimir_pixel
+XPIX0  in0    detcom vpix bus vbus sel0 hold0 gref vcn 0 kaimir_pixel
+XPIX1  in1    detcom vpix bus vbus sel1 hold1 gref vcn 0 kaimir_pixel
+XPIX7  in7    detcom vpix bus vbus sel7 hold7 gref vcn 0 kaimir_pixel
+XPIX8  in8    vtc    vpix bus vbus sel8 hold8 greft vpix 0 kaimir_pixel
 XBUS   bus    0      cparasitic c=5p
 XAMP   vbus   bus    out ibamp vdd 0 kaimir_amp
 XRST   bus    out    rst vdd 0 kaimir_rst

@@ -48,7 +48,7 @@ XCD  OUT  VSS cap_cmim w=36.5u l=36.5u
 .ends kaimir_bias_vpix
 
 * ---- Bias cell -----------------------------------------------------------------
-.subckt kaimir_bias IBIAS VBUS VPIX FB VTC IBAMP IBINJ VDD VSS
+.subckt kaimir_bias IBIAS VBUS VPIX FB VTC VCN IBAMP IBINJ VDD VSS
 
 * Input diode, 200 nA a finger
 XMN0 IBIAS IBIAS VSS VSS sg13_hv_nmos w=50u l=10u ng=25
@@ -57,10 +57,11 @@ XMN0 IBIAS IBIAS VSS VSS sg13_hv_nmos w=50u l=10u ng=25
 XMN1 PA    IBIAS VSS VSS sg13_hv_nmos w=50u l=10u ng=25
 XMN2 PC    IBIAS VSS VSS sg13_hv_nmos w=2u  l=10u
 
-* PMOS diode at 5 uA, outputs to the amplifier and VTC
+* PMOS diode at 5 uA, outputs to the amplifier, VTC and VCN
 XMPA PA    PA    VDD VDD sg13_hv_pmos w=10u l=8u ng=5
 XMPB IBAMP PA    VDD VDD sg13_hv_pmos w=10u l=8u ng=5
 XMPH VTC   PA    VDD VDD sg13_hv_pmos w=4u  l=8u ng=2
+XMPN VCN   PA    VDD VDD sg13_hv_pmos w=4u  l=8u ng=2
 
 * PMOS diode at 200 nA, 2 nA a finger
 * IBINJ takes 18 fingers, not 20, because the injector units run at a higher
@@ -71,6 +72,12 @@ XMPE VREF  PC    VDD VDD sg13_hv_pmos w=4u   l=10u ng=4
 
 * Test-pixel DCOM diode at 2 uA
 XMNT VTC   VTC   VSS VSS sg13_hv_nmos w=4u l=2u
+
+* Pixel cascode gate, a diode at 2 uA
+* It follows the NMOS threshold, so the pixels' D node stays near 0.25 V at
+* every corner. At VTC's W/L of 2, D fell to 0.11 V at 50 nA and ss_cold,
+* where M_N2 has little left to saturate.
+XMNC VCN   VCN   VSS VSS sg13_hv_nmos w=2u l=4u
 
 * VPIX regulator, fed back from FB outside the cell
 XREG VREF VBUS FB VPIX IBIAS VDD VSS kaimir_bias_vpix

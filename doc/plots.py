@@ -30,10 +30,13 @@ MARKERS = {"tt": "o", "ss_cold": "v", "ff_hot": "^"}
 FRAME_CURRENTS = np.array([2, 5, 10, 17, 25, 33, 42, 50]) * 1e-9
 FULL_SCALE     = 1.0
 
-# Settle bench phases
+# Settle bench phases, lit pixel and dark pixels
+LIT_BEFORE    = 34.999e-6
+LIT_SELECT    = 35e-6
+LIT_SAMPLE    = 35.98e-6
+LIT_SPAN      = 3.5e-6
 SETTLE_BEFORE = 1.19e-6
 SETTLE_SELECT = 1.2e-6
-SETTLE_SAMPLE = 2.2e-6
 SETTLE_FINAL  = 6.2e-6
 SETTLE_BAND   = 0.1
 
@@ -312,45 +315,61 @@ def plot_settling(run, path):
     folder = run.corner("settle", "tt")
     if folder is None:
         raise PlotError(f"{run.folder}: no settle run at tt")
-    figures = run.figures(folder, ["error_dark_pct", "step_code0_v", "step_code31_v"])
-    wave = run.table(folder / "settle_wave.txt", ["time", "settle_code0_v", "settle_code31_v"])
-    time = wave["time"]
-    if time[0] > SETTLE_BEFORE or time[-1] < SETTLE_FINAL:
+    figures = run.figures(folder, ["error_pct", "step_v", "error_dark_pct", "step_code0_v",
+                                   "step_code31_v"])
+    lit = run.table(folder / "settle_lit_wave.txt", ["time", "lit_50na_v", "lit_line_v"])
+    dark = run.table(folder / "settle_wave.txt", ["time", "settle_code0_v", "settle_code31_v"])
+    if lit["time"][0] > LIT_BEFORE or lit["time"][-1] < LIT_SELECT + LIT_SPAN:
+        raise PlotError(f"{folder / 'settle_lit_wave.txt'}: does not span the select phase")
+    if dark["time"][0] > SETTLE_BEFORE or dark["time"][-1] < SETTLE_FINAL:
         raise PlotError(f"{folder / 'settle_wave.txt'}: does not span the select phase")
 
+    # A waveform from another run would not match the log's step
+    time = lit["time"]
+    before = np.interp(LIT_BEFORE, time, lit["lit_50na_v"])
+    step = np.interp(LIT_SAMPLE, time, lit["lit_line_v"]) - before
+    if abs(step - figures["step_v"]) > 1e-3:
+        raise PlotError(f"{folder}: settle_lit_wave.txt disagrees with step_v in the log")
+
     fig, (full, band) = figure(1, 2)
-    for code, colour in ((0, "tab:blue"), (31, "tab:red")):
-        signal = wave[f"settle_code{code}_v"]
-        before = np.interp(SETTLE_BEFORE, time, signal)
-        final = np.interp(SETTLE_FINAL, time, signal)
-        step = final - before
-
-        # A waveform from another run would not match the log's step
-        if abs(step - figures[f"step_code{code}_v"]) > 1e-3:
-            raise PlotError(f"{folder}: settle_wave.txt disagrees with step_code{code}_v in the log")
-
-        full.plot(time * 1e6, signal, color=colour, label=f"code {code}")
-        window = (time >= SETTLE_SELECT) & (time <= SETTLE_FINAL)
-        deviation = 100 * (signal[window] - final) / step
-        band.plot((time[window] - SETTLE_SELECT) * 1e6, deviation, color=colour, label=f"code {code}")
-        sample = 100 * (np.interp(SETTLE_SAMPLE, time, signal) - final) / step
-        band.plot((SETTLE_SAMPLE - SETTLE_SELECT) * 1e6, sample, "o", color=colour,
-                  markerfacecolor="none")
-
-    full.axvline(SETTLE_SELECT * 1e6, color="0.5", linestyle=":", linewidth=1)
-    full.axvline(SETTLE_SAMPLE * 1e6, color="black", linestyle="--", linewidth=1, label="sample, 1 us")
+    window = (time >= LIT_BEFORE - 0.2e-6) & (time <= LIT_SELECT + LIT_SPAN)
+    full.plot(time[window] * 1e6, lit["lit_50na_v"][window], color="tab:blue", label="50 nA pixel")
+    full.plot(time[window] * 1e6, lit["lit_line_v"][window], color="black", linestyle=":",
+              linewidth=1, label="fitted line")
+    full.axvline(LIT_SAMPLE * 1e6, color="black", linestyle="--", linewidth=1, label="sample, 0.98 us")
     full.set_xlabel("Time (us)")
     full.set_ylabel("VOUT - V_BUS (V)")
-    full.set_title("Full-scale packet", fontsize=10)
+    full.set_title("Full-scale packet, detector at 50 nA", fontsize=10)
     full.legend(fontsize=7)
     full.grid(alpha=0.3)
+
+    select = (time >= LIT_SELECT) & (time <= LIT_SELECT + LIT_SPAN)
+    deviation = 100 * (lit["lit_50na_v"][select] - lit["lit_line_v"][select]) / step
+    band.plot((time[select] - LIT_SELECT) * 1e6, deviation, color="tab:blue", label="50 nA pixel")
+    sample = 100 * (np.interp(LIT_SAMPLE, time, lit["lit_50na_v"])
+                    - np.interp(LIT_SAMPLE, time, lit["lit_line_v"])) / step
+    band.plot((LIT_SAMPLE - LIT_SELECT) * 1e6, sample, "o", color="tab:blue", markerfacecolor="none")
+
+    # Dark pixel, amplifier alone
+    for code, colour in ((0, "0.5"), (31, "0.75")):
+        signal = dark[f"settle_code{code}_v"]
+        start = np.interp(SETTLE_BEFORE, dark["time"], signal)
+        final = np.interp(SETTLE_FINAL, dark["time"], signal)
+        if abs(final - start - figures[f"step_code{code}_v"]) > 1e-3:
+            raise PlotError(f"{folder}: settle_wave.txt disagrees with step_code{code}_v in the log")
+        inside = (dark["time"] >= SETTLE_SELECT) & (dark["time"] <= SETTLE_FINAL)
+        band.plot((dark["time"][inside] - SETTLE_SELECT) * 1e6,
+                  100 * (signal[inside] - final) / (final - start), color=colour, linewidth=1,
+                  label=f"dark pixel, code {code}")
+
     band.axhspan(-SETTLE_BAND, SETTLE_BAND, color="tab:green", alpha=0.15, label="0.1% band")
-    band.axvline((SETTLE_SAMPLE - SETTLE_SELECT) * 1e6, color="black", linestyle="--", linewidth=1,
-                 label="sample, 1 us")
+    band.axvline((LIT_SAMPLE - LIT_SELECT) * 1e6, color="black", linestyle="--", linewidth=1)
+    band.set_xlim(0, LIT_SPAN * 1e6)
     band.set_ylim(-5 * SETTLE_BAND, 5 * SETTLE_BAND)
     band.set_xlabel("Time after SEL closes (us)")
-    band.set_ylabel("Error from final value (% of step)")
-    band.set_title(f"Settling error {figures['error_dark_pct']:.3g}% at 1 us", fontsize=10)
+    band.set_ylabel("Error from the settled output (% of step)")
+    band.set_title(f"Error {figures['error_pct']:.2g}% at the sample "
+                   f"(dark {figures['error_dark_pct']:.2g}%)", fontsize=10)
     band.legend(fontsize=7)
     band.grid(alpha=0.3)
     finish(fig, run, path)

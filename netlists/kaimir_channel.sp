@@ -7,7 +7,7 @@
 + D_INJCODE1 D_INJCODE2 D_INJCODE3 D_TRIM0 D_TRIM1 D_TRIM2 D_TRIM3 D_TRIM4 VDD VDDD VSS
 
 * ---- Bias ----------------------------------------------------------------------
-XBIAS IBIAS VBUS VPIX VPIX VTC IBAMP IBINJ VDD VSS kaimir_bias
+XBIAS IBIAS VBUS VPIX VPIX VTC VCN IBAMP IBINJ VDD VSS kaimir_bias
 XGREF IBIAS VTC DETCOM GREF GREFT GREF GREFT VDD VSS kaimir_gref
 
 * ---- Level shifters ---------------------------------------------------------------
@@ -49,17 +49,17 @@ XNOV CLK CLAMPH SELENH0 SELENH1 SELENH2 SELENH3 SELENH4 SELENH5 SELENH6 SELENH7 
 +    RST SEL0 SEL1 SEL2 SEL3 SEL4 SEL5 SEL6 SEL7 SEL8 POR VDDD VDD VSS kaimir_nov
 
 * ---- Imaging pixels ------------------------------------------------------------------
-XPIX0 IN0 DETCOM VPIX BUS VBUS SEL0 HOLD0 GREF VSS kaimir_pixel
-XPIX1 IN1 DETCOM VPIX BUS VBUS SEL1 HOLD1 GREF VSS kaimir_pixel
-XPIX2 IN2 DETCOM VPIX BUS VBUS SEL2 HOLD2 GREF VSS kaimir_pixel
-XPIX3 IN3 DETCOM VPIX BUS VBUS SEL3 HOLD3 GREF VSS kaimir_pixel
-XPIX4 IN4 DETCOM VPIX BUS VBUS SEL4 HOLD4 GREF VSS kaimir_pixel
-XPIX5 IN5 DETCOM VPIX BUS VBUS SEL5 HOLD5 GREF VSS kaimir_pixel
-XPIX6 IN6 DETCOM VPIX BUS VBUS SEL6 HOLD6 GREF VSS kaimir_pixel
-XPIX7 IN7 DETCOM VPIX BUS VBUS SEL7 HOLD7 GREF VSS kaimir_pixel
+XPIX0 IN0 DETCOM VPIX BUS VBUS SEL0 HOLD0 GREF VCN VSS kaimir_pixel
+XPIX1 IN1 DETCOM VPIX BUS VBUS SEL1 HOLD1 GREF VCN VSS kaimir_pixel
+XPIX2 IN2 DETCOM VPIX BUS VBUS SEL2 HOLD2 GREF VCN VSS kaimir_pixel
+XPIX3 IN3 DETCOM VPIX BUS VBUS SEL3 HOLD3 GREF VCN VSS kaimir_pixel
+XPIX4 IN4 DETCOM VPIX BUS VBUS SEL4 HOLD4 GREF VCN VSS kaimir_pixel
+XPIX5 IN5 DETCOM VPIX BUS VBUS SEL5 HOLD5 GREF VCN VSS kaimir_pixel
+XPIX6 IN6 DETCOM VPIX BUS VBUS SEL6 HOLD6 GREF VCN VSS kaimir_pixel
+XPIX7 IN7 DETCOM VPIX BUS VBUS SEL7 HOLD7 GREF VCN VSS kaimir_pixel
 
 * ---- Test pixel and injector ---------------------------------------------------------
-XPIX8 IN8 VTC VPIX BUS VBUS SEL8 HOLD8 GREFT VSS kaimir_pixel
+XPIX8 IN8 VTC VPIX BUS VBUS SEL8 HOLD8 GREFT VPIX VSS kaimir_pixel
 XINJ  IN8 ITEST INJENH MEASENH INJCH0 INJCH1 INJCH2 INJCH3 IBINJ VDD VSS kaimir_inj
 
 * ---- Charge amplifier --------------------------------------------------------------
@@ -73,6 +73,7 @@ XCBUS BUS  VSS cparasitic c=5p
 XCVB  VBUS VSS cparasitic c=0.5p
 XCVP  VPIX VSS cparasitic c=0.5p
 XCGR  GREF VSS cparasitic c=0.3p
+XCVC  VCN  VSS cparasitic c=0.3p
 XCRST RST  VSS cparasitic c=30f
 XCS0  SEL0  VSS cparasitic c=40f
 XCS1  SEL1  VSS cparasitic c=40f

@@ -8,7 +8,7 @@
 + VDD VDDD VSS
 
 * ---- Bias ----------------------------------------------------------------------
-XBIAS IBIAS VBUS VPIX VPIX VTC IBAMP IBINJ VDD VSS kaimir_bias
+XBIAS IBIAS VBUS VPIX VPIX VTC VCN IBAMP IBINJ VDD VSS kaimir_bias
 * GREF drives no pixel here, so its replica's detector common is VSS.
 XGREF IBIAS VTC VSS GREF GREFT GREF GREFT VDD VSS kaimir_gref
 
@@ -36,7 +36,7 @@ XNOV CLK CLAMPH VSS VSS VSS VSS VSS VSS VSS VSS SELENH8
 +    RST SEL0 SEL1 SEL2 SEL3 SEL4 SEL5 SEL6 SEL7 SEL8 POR VDDD VDD VSS kaimir_nov
 
 * ---- Test pixel and injector ---------------------------------------------------------
-XPIX8 IN8 VTC VPIX BUS VBUS SEL8 HOLD8 GREFT VSS kaimir_pixel
+XPIX8 IN8 VTC VPIX BUS VBUS SEL8 HOLD8 GREFT VPIX VSS kaimir_pixel
 XINJ  IN8 ITEST INJENH MEASENH INJCH0 INJCH1 INJCH2 INJCH3 IBINJ VDD VSS kaimir_inj
 
 * ---- Charge amplifier --------------------------------------------------------------

@@ -73,6 +73,15 @@ def test_stale_settle_wave_fails(tmp_path):
     assert "disagrees with step_code31_v" in result.stderr
 
 
+def test_stale_lit_wave_fails(tmp_path):
+    run = copy_case(tmp_path)
+    log = run / "spec" / "settle" / "tt" / "run.log"
+    log.write_text(log.read_text().replace("step_v = 0.995", "step_v = 0.498"))
+    result = plots(run, tmp_path / "doc")
+    assert result.returncode != 0
+    assert "disagrees with step_v" in result.stderr
+
+
 # Layout of signoff sim
 def test_sim_layout(tmp_path):
     run = copy_case(tmp_path)
