@@ -18,7 +18,8 @@ The channel's features are listed below, with the figures of the CI run on 8f820
 - Detector held at zero bias, injection efficiency 99.96% or more at 10 nA and 100 Mohm, and 99.85%
   or more at 10 and 50 nA with a 10 Mohm shunt
 - Gain set by C_FB alone, since C_INT, the bus and the parasitics drop out in periodic steady state
-- Trimmed gain within 0.36% over 3.0 to 3.6 V and 0 to 70 C at every process corner
+- Trimmed gain against the test pixel's injected charge within 0.36% over 3.0 to 3.6 V and 0 to 70 C
+  at every process corner
 - Integral nonlinearity 0.025% of full scale or less from 2 to 50 nA
 - 0.47 mW at 3.3 V, 500 kHz pixel clock, 10 slots of 2 us a frame
 - Core (amplifier, reset switch and C_FB bank) drawn with the kit's PCells, DRC and LVS clean
@@ -388,7 +389,7 @@ the following table.
      - ff_hot
 
 The eight readings of the judged frame at tt (trim code 16, VOUT - V_BUS at the end of each select)
-are 0.038157, 0.097304, 0.196265, 0.334815, 0.493168, 0.651516, 0.829665 and 0.988028 V for 2, 5, 10,
+are 0.037965, 0.097138, 0.196111, 0.334646, 0.492981, 0.651313, 0.829455 and 0.987800 V for 2, 5, 10,
 17, 25, 33, 42 and 50 nA. The error is a gain error of about -1.2%, of which 0.76% is the untrimmed
 C_FB of 1.0076 pF at code 16 with the open reset switch in parallel (model bench).
 

@@ -701,3 +701,67 @@ against 0.1 LSB, with the worst step at code 7 to 8.
   7.74 fF step. The DNL is now 0.011 LSB at tt, 0.011 at ss_cold and 0.013 at ff_hot, and the bank
   reads 0.8794, 1.0031 and 1.1189 pF at codes 0, 16 and 31 at tt (core bench). The cell grew from
   5952 to 9252 um2 (core sign-off), and the strips add about 77 fF from OUT to VSS.
+
+1.14 Held pixel input at the select
+-----------------------------------
+
+The output missed 0.1% at 1 us after select once the selected pixel's detector carried its current:
+0.131% at tt and 0.187% at ff_hot with 50 nA (settle bench on bd1be30), and the output stayed within
+0.1% of the line that it settles onto only after 1170 and 1415 ns. With the pixel dark the same bench
+read 0.0024%, which was all the settling row had measured.
+  Cause: the held pixel's IN was still moving at the sample, and each millivolt that it had yet to
+  move was 1 fC drawn from the bus afterwards. S_P's opening at HOLD's rise lifted P by 3.7 mV, so
+  that with P held the loop moved IN by about 2 mV through the select. At SEL's rise L stepped about
+  0.6 V up to V_BUS and kicked G by 6.6 mV at tt, about 5 mV of it through M_N2's gate-drain overlap
+  and the rest from the SEL-gated clamp switches and their dummies, which also kicked IN by 1.2 mV.
+  IN recovers only through the detector's 1 pF with C_det / g_m of M_N2, 0.7 us at 50 nA and longer
+  as the current falls (scratch copies of the settle deck at tt, which took the three apart).
+  Fix: a 1/2 um cascode between L and M_N2's drain on a new bias line VCN, a 0.3/0.6 um PMOS dummy on
+  P gated by HOLDN, and a clamp decode on VPIX (CL = SEL and not HOLD) that gates the clamp switches,
+  so that no readout edge reaches G or IN. The settling error is now 0.0095, 0.0057 and 0.0124% at
+  tt, ss_cold and ff_hot, and 0.012, 0.0001 and 0.037% FS at 25 nA (settle bench on c95b427), and
+  0.0058 and 0.0123% at the two crossings.
+  Tried and not kept: M_N1 and M_N2 at 2/50 um in place of the cascode, which cut the overlap by five
+  but moved the pair into moderate inversion, so the loop was still settling from the clamp at the
+  select and the error read 0.163% at tt (3.3/30 um read 0.104%).
+
+The 2 nA detector bias rose to 1.05 mV at ss_cold with the dummy on P (pixel bench), against 1 mV.
+  Cause: at 2 nA the loop's bias is set by the charge that each frame's edges leave on P, about
+  0.4 fC for 1% of the current, and the dummy takes charge back at HOLD's rise but returns it at
+  HOLD's fall, when S_P shares it with the H-L island.
+  Fix: the select-charge dummy XDH went from 1.8 to 2.2 um. The 2 nA bias is 0.14, 0.65 and -0.58 mV
+  at tt, ss_cold and ff_hot, and injection_2na 96.87% at ss_cold (pixel and injection_low benches on
+  c95b427).
+
+The cascode's source D sat at 0.11 to 0.13 V at 50 nA with VCN from a diode of VTC's 4/2 um, where
+M_N2 has about 5 U_T left to saturate (scratch copies of the settle deck at the three corners).
+  Cause: both the diode and the cascode run in or near weak inversion, so D is only their
+  gate-source difference.
+  Fix: VCN's diode is 2/4 um, which lifts VCN to 0.82 to 0.95 V and D to 0.24 to 0.26 V at 50 nA
+  (bias and settle benches on c95b427).
+
+The noise bench's operating point failed at tt once the clamp switch on G reached GREF directly.
+  Cause: the bench ties the pixels' GREF to VSS, so the open NMOS clamp switch leaked from G, and
+  Newton, gmin and source stepping and the transient fallback failed.
+  Fix: the bench's pixels take GREF from a 0.4 V source near the 2 nA gate reference, as the loop
+  bench's do. input_noise reads 2520 to 2535 e- rms as before (noise bench on c95b427).
+
+IN8 stepped by +1.14 mV at ff_hot as the clamp ended with XDI at 0.34 um, and by -1.11 mV with 0.30 um
+(startup bench).
+  Cause: the test pixel's input is only about 50 fF, and with the clamp switch now on IN itself the
+  dummy's charge reaches it undivided.
+  Fix: XDI is 0.32 um. The largest step of G or IN is now 0.654 mV at ff_hot, on the imaging pixels'
+  G, and the test pixel's G and IN stay within 0.26 mV (startup bench on c95b427).
+
+The model bench's static pixel read V_IN of -267 and -277 mV and g_in of 0.009 and 0.013 uS at 2 and
+10 nA at tt (CI run on c95b427), against 0.1 mV and some 300 uS at the other corners.
+  Cause: the clamp decode was a NOR whose stacked PMOS left its middle node floating, and the
+  operating point of the static deck failed by Newton, gmin and source stepping. ngspice's transient
+  fallback then stopped with VPIX at 1.58 V and M_P1 still charging G, which it reported as a
+  solution. The model agreement row stayed met (0.176% at tt), because the 30 nA reading takes the
+  clocked parameters.
+  Fix: CL is SELB passed by a transmission gate while HOLD is low and pulled down while HOLD is high,
+  which leaves no floating node in any state. The static deck then converges by Newton, with g_in at
+  10 nA of 249, 195 and 327 uS at tt, ss_cold and ff_hot (model bench), and the pixel rows move by
+  under 0.09 mV and 0.11% (settle, pixel, injection, injection_low and startup benches at the three
+  corners).

@@ -315,8 +315,7 @@ def plot_settling(run, path):
     folder = run.corner("settle", "tt")
     if folder is None:
         raise PlotError(f"{run.folder}: no settle run at tt")
-    figures = run.figures(folder, ["error_pct", "step_v", "error_dark_pct", "step_code0_v",
-                                   "step_code31_v"])
+    figures = run.figures(folder, ["error_pct", "step_v", "step_code0_v", "step_code31_v"])
     lit = run.table(folder / "settle_lit_wave.txt", ["time", "lit_50na_v", "lit_line_v"])
     dark = run.table(folder / "settle_wave.txt", ["time", "settle_code0_v", "settle_code31_v"])
     if lit["time"][0] > LIT_BEFORE or lit["time"][-1] < LIT_SELECT + LIT_SPAN:
@@ -368,8 +367,7 @@ def plot_settling(run, path):
     band.set_ylim(-5 * SETTLE_BAND, 5 * SETTLE_BAND)
     band.set_xlabel("Time after SEL closes (us)")
     band.set_ylabel("Error from the settled output (% of step)")
-    band.set_title(f"Error {figures['error_pct']:.2g}% at the sample "
-                   f"(dark {figures['error_dark_pct']:.2g}%)", fontsize=10)
+    band.set_title(f"Error {figures['error_pct']:.2g}% at the sample", fontsize=10)
     band.legend(fontsize=7)
     band.grid(alpha=0.3)
     finish(fig, run, path)

@@ -15,7 +15,7 @@ The channel is arranged as in the following diagram.
 ```
  det0..det7 -> IN0..IN7 [pixel 0..7] --SEL_L--> BUS (5 pF) --> (-)[folded-cascode amp]--+-- VOUT (2 pF)
                            |  SEL_H --> V_BUS line              V_BUS --> (+)   | C_FB 5-bit, reset |
- injector -> IN8 [test pixel, DCOM = VTC]            [bias: IBIAS, VPIX, VTC, amplifier current]
+ injector -> IN8 [test pixel, DCOM = VTC]            [bias: IBIAS, VPIX, VTC, VCN, amplifier current]
  [sequencer, 1.2 V, d_cosim] -> [kit buffers] -> [level shifters, power-up detector, phase gating, 3.3 V]
                                                    -> SEL0..8, HOLD0..8, RST, TRIM, INJ
 ```
@@ -26,12 +26,12 @@ is drawn, and every bench simulates it from its extracted layout.
 
 | Cell | Function |
 |---|---|
-| kaimir_pixel | CMDI pixel: NMOS pair 100 um2, PMOS mirror 50 um2, hold switch S_P, 2 pF C_INT, select switches with a select-charge dummy, clamp switches to GREF and DCOM with dummies that take back their charge at the clamp's end |
+| kaimir_pixel | CMDI pixel: NMOS pair 100 um2 with a cascode on VCN, PMOS mirror 50 um2, hold switch S_P with a dummy, 2 pF C_INT, select switches with a select-charge dummy, and clamp switches to GREF and DCOM, gated by a local decode of SEL and not HOLD, with dummies that take back their charge at the clamp's end |
 | kaimir_amp | folded-cascode charge amplifier with its cascode bias |
 | kaimir_rst | reset switch |
 | kaimir_cfb | C_FB = 0.88 pF + code x 7.74 fF, binary cap_cmim bank |
 | kaimir_inj | 4-bit binary test-current sink, 4 nA LSB, with the MEAS route to ITEST |
-| kaimir_bias | IBIAS mirrors, VPIX regulator at the 2 nA point with its FB input, VTC |
+| kaimir_bias | IBIAS mirrors, VPIX regulator at the 2 nA point with its FB input, VTC, and VCN for the pixels' cascodes |
 | kaimir_gref | buffered M_N1 replicas at 2 nA, the clamp state's gate references GREF (against DCOM, the detector common) and GREFT (against VTC, with a start-up path) |
 | kaimir_ls, kaimir_por | 1.2 V to 3.3 V level shifter and the shared VDDD power-up detector |
 | kaimir_nov | reset and select phases with break-before-make |
@@ -55,14 +55,14 @@ following table, with the ideal I x T_INT / 1 pF.
 
 | Pixel | Detector current (nA) | Reading (V) | Ideal (V) |
 |---|---|---|---|
-| 0 | 2  | 0.038157 | 0.04 |
-| 1 | 5  | 0.097304 | 0.10 |
-| 2 | 10 | 0.196265 | 0.20 |
-| 3 | 17 | 0.334815 | 0.34 |
-| 4 | 25 | 0.493168 | 0.50 |
-| 5 | 33 | 0.651516 | 0.66 |
-| 6 | 42 | 0.829665 | 0.84 |
-| 7 | 50 | 0.988028 | 1.00 |
+| 0 | 2  | 0.037965 | 0.04 |
+| 1 | 5  | 0.097138 | 0.10 |
+| 2 | 10 | 0.196111 | 0.20 |
+| 3 | 17 | 0.334646 | 0.34 |
+| 4 | 25 | 0.492981 | 0.50 |
+| 5 | 33 | 0.651313 | 0.66 |
+| 6 | 42 | 0.829455 | 0.84 |
+| 7 | 50 | 0.987800 | 1.00 |
 
 The worst error is 1.19% of full scale (pixel 7) and the readings lie within 0.016% of full scale of a
 straight line, so the error is a gain error, of which 0.76% is the untrimmed C_FB of 1.0076 pF at code
@@ -211,13 +211,13 @@ code 31 1.0108 pF at least (ff_hot).
 crossings/kaimir_cross.toml runs the shortest bench of each block at the two crossings of devices and
 passives that the locked corners leave out, on the extracted core. `make crossings` runs it and CI never
 does. The results of one run (2026-12-23, on commit 32e0e70, SIGNOFF PASS) are given in the following
-table. It has not been run again since the clamp switches, the C_FB bank's wiring and the power-up
-benches changed.
+table. Apart from its settling row, it has not been run again since the clamp switches, the C_FB bank's
+wiring, the power-up benches and the pixel's input cascode changed.
 
 | Row | Limit | ss, bcs, 3.0 V, 70 C | ff, wcs, 3.6 V, 0 C |
 |---|---|---|---|
 | phase_margin (deg) | at least 60 | 64.98 | 69.48 |
-| settling, pixel dark (%) | at most 0.1 | 0.00023 | 0.00023 |
+| settling, detector at 50 nA (%) | at most 0.1 | 0.0058 | 0.0123 |
 | vpix_phase_margin, vpix_gain_margin | at least 60 deg, 10 dB | 82.7, 23.3 | 82.4, 22.7 |
 | vpix_error (mV) | at most 20 | 3.00 | 3.32 |
 | vtc_level (V) | 0.6 to 0.8 | 0.746 | 0.699 |
@@ -232,7 +232,9 @@ benches changed.
 | injection_efficiency (%) | at least 95 | 99.987 | 99.980 |
 | injection_2na (%) | at least 95 | 97.02 | 97.48 |
 
-Every row is met at both crossings. The readout loop's margin is lowest with slow devices and small
+The settling row was run again at both crossings on c95b427 with the settle bench's lit pixel
+(`signoff sim crossings/kaimir_cross.toml settle`), which reads 0.0058% and 0.0123%, and 0.00034% and
+0.00023% with the pixel dark. Every row is met at both crossings. The readout loop's margin is lowest with slow devices and small
 capacitors (64.98 degrees in the reset loop), and the 2 nA detector bias is largest with fast devices
 at 0 C (-0.84 mV), so no miss is carried into signoff/kaimir.toml.
 
