@@ -24,6 +24,7 @@ CHECK_CURRENT  = 30e-9
 FIT_POINT      = (3.3, 27.0)
 HOLD_POINTS    = ((3.0, 0.0), (3.6, 0.0), (3.0, 70.0), (3.6, 70.0))
 CODE           = model.CODE_FRAME
+STATIC_LIMIT   = 0.02
 
 # Held outputs for A_OL, as V_BUS plus these; the last is VDD - 0.35 V
 AOL_LEVELS = (-0.05, 0.1, 0.3, 0.5, 0.7, 0.9, 1.1)
@@ -212,7 +213,11 @@ def pixel_static_deck(header, netlist):
     """V_IN and g_in of the pixel at its static point, C_INT shorted for DC."""
     lines = top("Kaimir model: pixel static bias and input conductance", header, netlist)
     lines += bias_lines()
-    lines += ["VSEL   sel    0      0",
+    lines += ["* The clamp decode's stacked PMOS leaves a node floating in this state. With",
+              "* the default gmin Newton fails at tt, and ngspice's transient fallback stops",
+              "* before VPIX has settled, so gmin is raised to 10 pS.",
+              ".options gmin=1e-11",
+              "VSEL   sel    0      0",
               "VHOLD  hold   0      0",
               "IDET   in     0      dc 10n ac 1",
               "XPIX   in     0      vpix vbus vbus sel hold gref vcn 0 kaimir_pixel",
@@ -382,6 +387,16 @@ def bank(capacitance):
     return [fixed + sum(bits[b] for b in range(5) if (code >> b) & 1) for code in range(32)]
 
 
+def static_point(static):
+    """The static pixel's figures, refused where the operating point is off."""
+    for k, current in enumerate(PIXEL_CURRENTS):
+        v_in = static[f"static_vdet_{k}"]
+        if abs(v_in) > STATIC_LIMIT:
+            raise BenchError(f"static pixel at {current * 1e9:g} nA: V_IN of {v_in * 1e3:.1f} mV, "
+                             "the operating point is off")
+    return static
+
+
 def pair_areas(pixel_text):
     """Gate areas of M_N1 and M_P1 in um2, from the pixel's netlist."""
     areas = {}
@@ -409,9 +424,9 @@ def measure(folder, header_path, netlist, corner, vdd, temp):
             own = (amplifier, capacitance, c_fb)
 
     amplifier, capacitance, c_fb = own
-    static = simulate(folder, "pixel_static", pixel_static_deck(header_path, netlist),
-                      [f"g_in_{k}" for k in range(len(PIXEL_CURRENTS))]
-                      + [f"static_vdet_{k}" for k in range(len(PIXEL_CURRENTS))])
+    static = static_point(simulate(folder, "pixel_static", pixel_static_deck(header_path, netlist),
+                                   [f"g_in_{k}" for k in range(len(PIXEL_CURRENTS))]
+                                   + [f"static_vdet_{k}" for k in range(len(PIXEL_CURRENTS))]))
     held = simulate(folder, "pixel_charge", pixel_readout_deck(header_path, netlist),
                     [f"{name}_{k}" for k in range(len(PIXEL_CURRENTS))
                      for name in ("iin", "vdet", "qbus")])

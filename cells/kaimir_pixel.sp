@@ -54,16 +54,12 @@ XDH  H    SELN H    VPIX sg13_hv_pmos w=2.2u l=0.45u
 
 * Clamp decode on VPIX, CL = SEL and not HOLD
 * The clamp devices are gated by CL alone, so that no edge of a readout
-* reaches G or IN. CL is SELB passed by a transmission gate while HOLD is
-* low and pulled down while it is high, which leaves no floating node in
-* any state. A NOR's stacked PMOS did, and the static pixel's operating
-* point then failed at tt. CLD follows CLN by one inverter, so that every
-* dummy closes after its switch opens.
-XLBP SELB SELN VPIX VPIX sg13_hv_pmos w=0.6u l=0.45u
-XLBN SELB SELN VSS  VSS  sg13_hv_nmos w=0.6u l=0.45u
-XLTN CL   HOLDN SELB VSS sg13_hv_nmos w=0.6u l=0.45u
-XLTP CL   HOLD SELB VPIX sg13_hv_pmos w=0.6u l=0.45u
-XLPD CL   HOLD VSS  VSS  sg13_hv_nmos w=0.6u l=0.45u
+* reaches G or IN. CLD follows CLN by one inverter, so that every dummy
+* closes after its switch opens.
+XLP1 CLX  SELN VPIX VPIX sg13_hv_pmos w=0.6u l=0.45u
+XLP2 CL   HOLD CLX  VPIX sg13_hv_pmos w=0.6u l=0.45u
+XLN1 CL   SELN VSS  VSS  sg13_hv_nmos w=0.6u l=0.45u
+XLN2 CL   HOLD VSS  VSS  sg13_hv_nmos w=0.6u l=0.45u
 XLIP CLN  CL   VPIX VPIX sg13_hv_pmos w=0.6u l=0.45u
 XLIN CLN  CL   VSS  VSS  sg13_hv_nmos w=0.6u l=0.45u
 XLDP CLD  CLN  VPIX VPIX sg13_hv_pmos w=0.6u l=0.45u

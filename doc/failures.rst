@@ -754,14 +754,16 @@ IN8 stepped by +1.14 mV at ff_hot as the clamp ended with XDI at 0.34 um, and by
   G, and the test pixel's G and IN stay within 0.26 mV (startup bench on c95b427).
 
 The model bench's static pixel read V_IN of -267 and -277 mV and g_in of 0.009 and 0.013 uS at 2 and
-10 nA at tt (CI run on c95b427), against 0.1 mV and some 300 uS at the other corners.
-  Cause: the clamp decode was a NOR whose stacked PMOS left its middle node floating, and the
-  operating point of the static deck failed by Newton, gmin and source stepping. ngspice's transient
-  fallback then stopped with VPIX at 1.58 V and M_P1 still charging G, which it reported as a
-  solution. The model agreement row stayed met (0.176% at tt), because the 30 nA reading takes the
-  clocked parameters.
-  Fix: CL is SELB passed by a transmission gate while HOLD is low and pulled down while HOLD is high,
-  which leaves no floating node in any state. The static deck then converges by Newton, with g_in at
-  10 nA of 249, 195 and 327 uS at tt, ss_cold and ff_hot (model bench), and the pixel rows move by
-  under 0.09 mV and 0.11% (settle, pixel, injection, injection_low and startup benches at the three
-  corners).
+10 nA at tt (CI run on c95b427), against 0.1 mV and some 200 to 300 uS at the other corners.
+  Cause: the clamp decode is a NOR whose stacked PMOS leaves its middle node floating in the
+  integrating state, and the operating point of the static deck failed by Newton, gmin and source
+  stepping. ngspice's transient fallback then stopped with VPIX at 1.58 V and M_P1 still charging G,
+  which it reported as a solution. The model agreement row stayed met (0.176% at tt), because the
+  30 nA reading takes the clocked parameters.
+  Fix: the static deck raises gmin to 10 pS, with which it converges by Newton at every corner (g_in
+  at 10 nA of 249 uS at tt), and the model bench refuses a static V_IN beyond 20 mV. Nodesets on IN,
+  G, VPIX and the decode's nodes did not help.
+  Tried and not kept: CL as SELB passed by a transmission gate while HOLD is low, which leaves no node
+  floating and converged with the default gmin. With it the 100 Mohm frame at tt stopped at 57.016 us
+  at node d_selen8 (CI run on acac868, stopped there), where the NOR's pixel had run every 100 Mohm
+  frame through (frame_stop in signoff/pending).

@@ -48,6 +48,16 @@ def test_pair_areas():
         model_bench.pair_areas(text.replace("XMN2", "XMNX"))
 
 
+def test_static_point():
+    good = {"static_vdet_0": 1.2e-4, "static_vdet_1": -3e-5, "static_vdet_2": 1.1e-4}
+    assert model_bench.static_point(good) == good
+    # An operating point left by the transient fallback, in either order
+    for k in range(3):
+        bad = dict(good, **{f"static_vdet_{k}": -0.267})
+        with pytest.raises(model_bench.BenchError, match="operating point is off"):
+            model_bench.static_point(bad)
+
+
 def test_pixel_netlist_areas():
     text = (ROOT / "cells" / "kaimir_pixel.sp").read_text()
     assert model_bench.pair_areas(text) == (100.0, 50.0)

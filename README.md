@@ -210,33 +210,32 @@ code 31 1.0108 pF at least (ff_hot).
 
 crossings/kaimir_cross.toml runs the shortest bench of each block at the two crossings of devices and
 passives that the locked corners leave out, on the extracted core. `make crossings` runs it and CI never
-does. The results of one run (2026-12-23, on commit 32e0e70, SIGNOFF PASS) are given in the following
-table. Apart from its settling row, it has not been run again since the clamp switches, the C_FB bank's
-wiring, the power-up benches and the pixel's input cascode changed.
+does. The loop, settle, bias, gref, pixel, startup, injection and injection_low benches were run at both
+crossings on commit acac868 (`signoff sim crossings/kaimir_cross.toml BENCH`, 2026-12-25), and the
+injector, drivers and power-up rows come from the last whole run (2026-12-23, on commit 32e0e70, SIGNOFF
+PASS), which came before the pixel's input cascode. The results are given in the following table.
 
 | Row | Limit | ss, bcs, 3.0 V, 70 C | ff, wcs, 3.6 V, 0 C |
 |---|---|---|---|
-| phase_margin (deg) | at least 60 | 64.98 | 69.48 |
-| settling, detector at 50 nA (%) | at most 0.1 | 0.0058 | 0.0123 |
+| phase_margin (deg) | at least 60 | 65.04 | 69.56 |
+| settling, detector at 50 nA (%) | at most 0.1 | 0.0058 | 0.0120 |
 | vpix_phase_margin, vpix_gain_margin | at least 60 deg, 10 dB | 82.7, 23.3 | 82.4, 22.7 |
 | vpix_error (mV) | at most 20 | 3.00 | 3.32 |
 | vtc_level (V) | 0.6 to 0.8 | 0.746 | 0.699 |
-| gref_phase_margin, gref_gain_margin | at least 60 deg, 10 dB | 81.9, 39.3 | 81.4, 40.2 |
-| gref_error (mV) | within 5 | 3.34 | 3.43 |
-| injector_dnl, no mismatch (LSB) | at most 0.5 | 0.00005 | 0.00002 |
-| drivers_gap (ns) | at least 5 | 20.0 | 12.6 |
-| power_up_hold (V) | at most 0.3 | 0.169 | 0.134 |
-| detector_bias_2na, detector_bias_50na (mV) | within 1 | 0.48, 0.24 | -0.84, 0.57 |
-| cint_leakage_h, cint_leakage_l (pA) | at most 10 | 0.18, 0.56 | 0.01, 0.48 |
-| startup (us) | at most 100 | 61 | 57 |
-| injection_efficiency (%) | at least 95 | 99.987 | 99.980 |
-| injection_2na (%) | at least 95 | 97.02 | 97.48 |
+| gref_phase_margin, gref_gain_margin | at least 60 deg, 10 dB | 82.4, 39.6 | 81.5, 40.2 |
+| gref_error (mV) | within 5 | -0.71 | -0.14 |
+| injector_dnl, no mismatch (LSB), 32e0e70 | at most 0.5 | 0.00005 | 0.00002 |
+| drivers_gap (ns), 32e0e70 | at least 5 | 20.0 | 12.6 |
+| power_up_hold (V), 32e0e70 | at most 0.3 | 0.169 | 0.134 |
+| detector_bias_2na, detector_bias_50na (mV) | within 1 | 0.77, -0.11 | -0.50, -0.11 |
+| cint_leakage_h, cint_leakage_l (pA) | at most 10 | 0.19, 0.61 | 0.01, 0.53 |
+| startup (us) | at most 100 | 63 | 57 |
+| injection_efficiency (%) | at least 95 | 99.999 | 99.980 |
+| injection_2na (%) | at least 95 | 96.42 | 97.79 |
 
-The settling row was run again at both crossings on c95b427 with the settle bench's lit pixel
-(`signoff sim crossings/kaimir_cross.toml settle`), which reads 0.0058% and 0.0123%, and 0.00034% and
-0.00023% with the pixel dark. Every row is met at both crossings. The readout loop's margin is lowest with slow devices and small
-capacitors (64.98 degrees in the reset loop), and the 2 nA detector bias is largest with fast devices
-at 0 C (-0.84 mV), so no miss is carried into signoff/kaimir.toml.
+Every row is met at both crossings. The readout loop's margin is lowest with slow devices and small
+capacitors (65.04 degrees in the reset loop), and the 2 nA detector bias is largest with slow devices
+at 70 C (0.77 mV), so no miss is carried into signoff/kaimir.toml.
 
 ### 2.4 Bench times
 
