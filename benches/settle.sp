@@ -55,9 +55,9 @@ CD    IN    0     1p
 .ends darkslice
 
 * ---- Trim code -----------------------------------------------------------------
-* The codes that the trim bench picked at each corner (CI run on 8f820e2):
-* 14 at tt, 3 at ss_cold and 28 at ff_hot. The MIM corner sets the pick, so
-* the code follows the kit's cap_carea.
+* The codes that the trim bench picked at each corner (CI runs on 8f820e2
+* and c95b427): 14 at tt, 3 at ss_cold and 28 at ff_hot. The MIM corner sets
+* the pick, so the code follows the kit's cap_carea.
 .param code = {cap_carea > 1.6e-15 ? 3 : (cap_carea < 1.4e-15 ? 28 : 14)}
 .param b0   = {code - 2 * floor(code / 2)}
 .param b1   = {floor(code / 2) - 2 * floor(code / 4)}

@@ -13,17 +13,18 @@ amplifier with a 5-bit trimmed feedback capacitor C_FB converts it to VOUT = V_B
 with T_INT = 20 us and C_FB = 1 pF, which is 1.0 V at 50 nA. A ninth pixel takes a 4-bit test current
 for production trim, and a SystemVerilog sequencer times select, hold, reset and test injection.
 
-The channel's features are listed below, with the figures of the CI run on 8f820e2 (section 4).
+The channel's features are listed below, with the figures of the CI run on c95b427 (section 4).
 
-- Detector held at zero bias, injection efficiency 99.96% or more at 10 nA and 100 Mohm, and 99.85%
+- Detector held at zero bias, injection efficiency 99.97% or more at 10 nA and 100 Mohm, and 99.75%
   or more at 10 and 50 nA with a 10 Mohm shunt
+- Output settled within 0.013% of full scale 0.98 us after select, with the detector's 50 nA flowing
 - Gain set by C_FB alone, since C_INT, the bus and the parasitics drop out in periodic steady state
 - Trimmed gain against the test pixel's injected charge within 0.36% over 3.0 to 3.6 V and 0 to 70 C
   at every process corner
-- Integral nonlinearity 0.025% of full scale or less from 2 to 50 nA
+- Integral nonlinearity 0.014% of full scale or less from 2 to 50 nA
 - 0.47 mW at 3.3 V, 500 kHz pixel clock, 10 slots of 2 us a frame
 - Core (amplifier, reset switch and C_FB bank) drawn with the kit's PCells, DRC and LVS clean
-- Behavioural model in Python that matches the transistors within 0.16% at 30 nA
+- Behavioural model in Python that matches the transistors within 0.19% at 30 nA
 
 2. Pins
 =======
@@ -151,7 +152,7 @@ with bcs passives at 3.6 V and 70 C (ff_hot), beside tt at 3.3 V and 27 C.
 =============================
 
 The figures in the following table come from the spec check of the CI run of `bash .ci/run` on a clean
-clone of commit 8f820e2 (2026-12-24, empty HOME, 49 min 7 s for the spec check on 8 cores), unless the
+clone of commit c95b427 (2026-12-25, empty HOME, 52 min 51 s for the spec check on 8 cores), unless the
 row names another run. The core's own rows are from the same run. The source
 column states whether a figure comes from the model, from the schematic, or from the extracted layout.
 A row marked "extracted core" simulates the amplifier, the reset switch and the C_FB bank from their
@@ -169,27 +170,27 @@ core in its bench (bias, gate reference, injector, drivers and power-up benches)
      - Source
    * - injection_efficiency, 10 nA, 100 Mohm (%)
      - at least 95
-     - 99.969
-     - ss_cold
+     - 99.976
+     - ff_hot
      - extracted core
    * - detector_bias_sigma, 10 nA (mV)
      - at most 2
-     - 1.136
+     - 0.997
      - tt, 30 samples
      - extracted core, mismatch in the schematic pixel
    * - gain_error_trimmed_3v0_0c, 3v0_70c, 3v6_0c, 3v6_70c (%)
      - within 1
-     - 0.349, -0.216, 0.359, 0.217
+     - 0.347, -0.215, 0.360, 0.218
      - tt, ss_cold, tt, tt
      - extracted core, one fit a corner, slope between two injected charges
    * - inl, 2 to 50 nA (% FS)
      - at most 0.5
-     - 0.025
-     - ff_hot
+     - 0.014
+     - tt
      - extracted core
-   * - settling, 1 us after select (%)
+   * - settling, 0.98 us after select, detector at 50 nA (%)
      - at most 0.1
-     - 0.187, missed with the detector at 50 nA (tt 0.131, ff_hot); 0.0024 with the pixel dark
+     - 0.0124
      - ff_hot
      - extracted core
    * - phase_margin (deg)
@@ -199,12 +200,12 @@ core in its bench (bias, gate reference, injector, drivers and power-up benches)
      - extracted core
    * - power (mW)
      - at most 1.3
-     - 0.467
+     - 0.474
      - tt
      - extracted core
    * - frame_typical (% FS)
      - at most 2
-     - 1.197
+     - 1.22
      - tt
      - extracted core
    * - startup (us)
@@ -214,7 +215,7 @@ core in its bench (bias, gate reference, injector, drivers and power-up benches)
      - extracted core
    * - model_agreement, 30 nA (%)
      - at most 1.5
-     - 0.157
+     - 0.181
      - ss_cold
      - model against extracted core
    * - logic_bench, logic_reset
@@ -234,12 +235,12 @@ core in its bench (bias, gate reference, injector, drivers and power-up benches)
      - OpenROAD
    * - input_noise, stretch (e- rms)
      - at most 1500
-     - 2543 (missed)
-     - ss_cold
+     - 2535 (missed)
+     - ff_hot
      - estimate from .noise and kT/C, extracted core
    * - injector_dnl, stretch (LSB)
      - at most 0.5
-     - 0.279
+     - 0.281
      - tt, 30 samples
      - schematic
    * - amp_gain_loss (own, %)
@@ -249,22 +250,22 @@ core in its bench (bias, gate reference, injector, drivers and power-up benches)
      - model parameter from the extracted amplifier
    * - detector_bias_mean (own, mV)
      - within 5
-     - 0.172
+     - -0.393
      - tt, 30 samples
      - extracted core
    * - detector_bias_2na, detector_bias_50na (own, mV)
      - within 1
-     - 0.68, 0.45
-     - ss_cold, ff_hot
+     - 0.65, -0.20
+     - ss_cold, ss_cold
      - extracted core
    * - injection_2na, 2 nA, 10 Mohm (own, %)
      - at least 95
-     - 96.70
+     - 96.87
      - ss_cold
      - extracted core
    * - frame_drift (own, mV)
      - at most 0.3
-     - 0.139
+     - 0.107
      - ss_cold
      - extracted core
    * - rst_sel_gap, drivers_gap (own, ns)
@@ -289,22 +290,22 @@ core in its bench (bias, gate reference, injector, drivers and power-up benches)
      - schematic
    * - clamp_exit, G against its reference just before the clamp's end (own, mV)
      - within 5
-     - 0.0061
-     - ss_cold
+     - 0.0062
+     - tt
      - extracted core
    * - clamp_step, step of G and IN across the clamp's end, pixels 0, 1, 7 and 8 (own, mV)
      - within 1
-     - -3.691 (missed by the test pixel's G at every corner)
-     - tt
+     - 0.654
+     - ff_hot
      - extracted core
    * - gref_exit, greft_exit, 5, 1 and 50 us ramps (own, mV)
      - within 2
-     - 0.160, -0.206; 0.104, -0.198; 0.141, -0.212
+     - 0.075, -0.201; 0.086, -0.199; 0.075, -0.204
      - ff_hot; ff_hot; ff_hot, ss_cold
      - extracted core
    * - cint_leakage_h, cint_leakage_l (own, pA)
      - at most 10
-     - 0.40, 5.20
+     - 0.42, 5.31
      - ff_hot
      - extracted core
    * - vpix_phase_margin, vpix_gain_margin (own)
@@ -330,7 +331,7 @@ core in its bench (bias, gate reference, injector, drivers and power-up benches)
    * - startup_mismatch, startup_fast_ramp, startup_slow_ramp (own, us)
      - at most 100
      - 61, 63, 63
-     - tt samples 2 and 7, ff_hot, ff_hot
+     - tt sample 10, ff_hot, ff_hot
      - extracted core
    * - startup_detcom, DETCOM 100 mV above VSS (own, us)
      - at most 100
@@ -339,13 +340,13 @@ core in its bench (bias, gate reference, injector, drivers and power-up benches)
      - extracted core
    * - injection_10na, injection_50na, 10 Mohm (own, %)
      - at least 99.5
-     - 99.854, 99.982
-     - ff_hot, tt
+     - 99.756, 99.951
+     - ff_hot, ss_cold
      - extracted core
    * - frame_1g_drift, frame_1g_inl, 1 Gohm shunts (own, mV, % FS)
      - at most 0.3, at most 0.5
-     - 0.206, 0.018
-     - ff_hot (no figure at tt, where the run stops at 61.016 us)
+     - 0.159, 0.008
+     - ss_cold (no figure at tt, where the run stops at 151.016 us)
      - extracted core
 
 
@@ -394,17 +395,17 @@ are 0.037965, 0.097138, 0.196111, 0.334646, 0.492981, 0.651313, 0.829455 and 0.9
 C_FB of 1.0076 pF at code 16 with the open reset switch in parallel (model bench).
 
 The clamp_exit row compares each pixel's G with the reference that its clamp switch passes, just before
-the clamp ends, and the clamp_step row the step of G and IN as the switches open. The imaging pixels
-step by 0.12 to 0.61 mV, while the test pixel's G steps by -3.691, -1.107 and -2.717 mV at tt, ss_cold
-and ff_hot, because its dummy, gated by SELN, which swings only to VPIX, cannot take back the charge of a
-switch gated by SEL at GREFT (doc/failures.rst 1.12). GREF and GREFT reach the clamp's end within 0.21 mV of their settled
-levels at every corner and ramp.
+the clamp ends, and the clamp_step row the step of G and IN as the switches open. The clamp switches
+and their dummies are gated from VPIX by the pixel's own decode of SEL and not HOLD, so they switch only
+at the clamp's ends. The imaging pixels' G steps by 0.33 to 0.65 mV and their IN by 0.14 mV or less,
+and the test pixel's G and IN by 0.26 mV or less (startup bench). GREF and GREFT reach the clamp's end
+within 0.21 mV of their settled levels at every corner and ramp.
 
 5. Typical performance curves
 =============================
 
 The curves below are drawn by doc/plots.py (`make plots RUN=... LABEL=...`) from the logs of the CI
-run on 8f820e2 and from the model's parameter files of the same run, and each names that run in its
+run on 49dc702 and from the model's parameter files of the same run, and each names that run in its
 footer.
 
 .. figure:: plot_output.png
@@ -425,8 +426,9 @@ footer.
 
 .. figure:: plot_settling.png
 
-   Settling of a full-scale packet from a dark pixel at codes 0 and 31, tt, extracted core (settle
-   bench). With the detector at 50 nA the output misses 0.1% at 1 us at tt and ff_hot.
+   Settling of a full-scale packet from a pixel whose detector carries 50 nA through the select, against
+   the line that the output settles onto, with a dark pixel at codes 0 and 31 for reference, tt,
+   extracted core (settle bench).
 
 .. figure:: plot_loop.png
 
@@ -436,9 +438,10 @@ footer.
 
    Input-referred noise terms at 10 nA and tt, noise bench estimate beside the model's terms.
 
-At 2 nA with a 10 Mohm shunt the model reads 99.57, 97.64 and 98.19% at tt, ss_cold and ff_hot,
-where the transistors read 99.54, 97.79 and 98.14% (injection_low bench). The loss there follows the
-clocked 2 nA detector bias of 0.09, 0.47 and -0.36 mV, and excess current counts as loss.
+At 2 nA with a 10 Mohm shunt the model reads 99.26, 96.84 and 97.00% at tt, ss_cold and ff_hot (model
+bench on 49dc702), where the transistors read 99.29, 96.87 and 97.03% (injection_low bench, CI run on
+c95b427). The loss there follows the clocked 2 nA detector bias of 0.15, 0.63 and -0.60 mV, and excess
+current counts as loss.
 
 6. Behavioural model
 ====================
@@ -482,27 +485,27 @@ netlists as the channel's benches, as listed in the following table.
      - 3.74
    * - Q_sel at 10 nA (fC)
      - clocked pixel into an ideal charge amplifier
-     - -4.97
-     - -3.69
-     - -6.45
+     - -5.21
+     - -4.04
+     - -6.48
    * - V_det at 2, 10, 50 nA (mV)
      - same, mean over the judged frame
-     - 0.15, -0.08, 0.10
-     - 0.51, 0.04, 0.10
-     - -0.28, -0.29, 0.08
+     - 0.15, -0.10, -0.21
+     - 0.63, -0.01, -0.25
+     - -0.60, -0.25, -0.18
    * - g_in at 10 nA (uS)
-     - static pixel, C_INT shorted for DC
-     - 308
-     - 331
-     - 339
+     - static pixel, C_INT shorted for DC, gmin 10 pS
+     - 249
+     - 195
+     - 327
 
 The model is compared with the transistors on one pixel at 30 nA read through the amplifier at code
-16 (the row model_agreement). In the CI run on 8f820e2 it read 0.593061 V against 0.592182 V at tt
-(0.149%), 0.541249 V against 0.540401 V at ss_cold (0.157%) and 0.655861 V against 0.654944 V at
-ff_hot (0.140%).
+16 (the row model_agreement). In the model bench on 49dc702 (`signoff sim` at the three corners) it
+read 0.592910 V against 0.591869 V at tt (0.176%), 0.540988 V against 0.540010 V at ss_cold (0.181%)
+and 0.655916 V against 0.654792 V at ff_hot (0.172%). The parameters above come from the same runs.
 
 The model's other figures at tt (same run, `python3 -m model table`) are given in the following table
-beside the transistors.
+beside the transistors of the CI run on c95b427.
 
 .. list-table::
    :header-rows: 1
@@ -511,23 +514,23 @@ beside the transistors.
      - Model
      - Transistors
    * - Injection efficiency, 10 nA, 100 Mohm (%)
-     - 99.992
-     - 99.987 (injection bench)
+     - 99.990
+     - 99.991 (injection bench)
    * - INL, 2 to 50 nA (% FS)
      - 0.0036
-     - 0.0194 (frame bench)
+     - 0.0136 (frame bench)
    * - Reading at 50 nA (V)
-     - 0.98978
-     - 0.98805 (frame bench)
+     - 0.98963
+     - 0.98780 (frame bench)
    * - Trimmed gain error, worst of four points (%)
      - -0.048 at code 15
-     - 0.263 at code 14 (trim bench)
+     - 0.360 at code 14 (trim bench)
    * - Detector bias sigma (mV)
      - 1.338 from the pairs' areas
-     - 0.935 (detbias bench, 30 samples)
+     - 0.997 (detbias bench, 30 samples)
    * - Input-referred noise at 10 nA (e- rms)
      - 2553
-     - 2521 (noise bench estimate)
+     - 2520 (noise bench estimate)
 
 The model's INL leaves out the switch charge's variation with the pixel's level and the loop's
 residue from frame to frame, which the transistors show at 2 and 5 nA. Its sigma takes each pair's
@@ -545,7 +548,7 @@ picks the code ratiometrically, and holds it at the four points in the same run,
 corner. C_FB is the least-squares slope of sample against injected charge with an offset term, and a
 part is rejected only where the residuals exceed the tester's 5 mV rms. At each hold point the gain
 error is the slope between the two codes' samples against their injected charges, with the offset
-printed beside it. The results of the CI run on 8f820e2, all on the extracted core, are given in the
+printed beside it. The results of the CI run on c95b427, all on the extracted core, are given in the
 following table.
 
 .. list-table::
@@ -558,23 +561,23 @@ following table.
      - Gain error at 0 C, 3.0 V / 70 C, 3.0 V / 0 C, 3.6 V / 70 C, 3.6 V (%)
      - Offset at the same points (mV)
    * - tt
-     - 1.01250
-     - -1.070
+     - 1.01252
+     - -1.850
      - 14
-     - 0.349 / 0.203 / 0.359 / 0.217
-     - -0.70 / -0.72 / -1.45 / -1.44
+     - 0.347 / 0.202 / 0.360 / 0.218
+     - -1.50 / -1.47 / -2.30 / -2.24
    * - ss_cold
-     - 1.11075
-     - -0.721
+     - 1.11077
+     - -1.463
      - 3
-     - -0.051 / -0.216 / -0.040 / -0.200
-     - -0.39 / -0.47 / -1.09 / -1.14
+     - -0.053 / -0.215 / -0.048 / -0.200
+     - -1.20 / -1.25 / -1.87 / -1.95
    * - ff_hot
-     - 0.91426
-     - -1.518
+     - 0.91425
+     - -2.357
      - 28
-     - 0.134 / 0.008 / 0.142 / 0.019
-     - -1.00 / -1.02 / -1.78 / -1.76
+     - 0.134 / 0.007 / 0.143 / 0.022
+     - -1.77 / -1.72 / -2.59 / -2.51
 
 8. Layout
 =========

@@ -296,7 +296,7 @@ following table. A test named here that is not built yet stands in signoff/pendi
        Pad and wire loads, 1 fF on every node and iteration and tolerance settings each moved a stop
        without removing the kind, so none was kept.
      - doc/failures.rst 1.7 with the three attempts; frame_1g bench, rows frame_1g_drift and
-       frame_1g_inl: 0.205 and 0.206 mV, 0.011 and 0.018% FS at ss_cold and ff_hot (CI run on 8f820e2); open at tt (signoff/pending frame_stop)
+       frame_1g_inl: 0.159 and 0.080 mV, 0.008 and 0.007% FS at ss_cold and ff_hot (CI run on c95b427); open at tt, where the run now stops at 151.016 us (signoff/pending frame_stop)
    * - Settling with the detector lit
      - high
      - At 50 nA the held input moved after the sample, 0.131% at tt and 0.187% at ff_hot.

@@ -468,8 +468,9 @@ cut the step to 1.25e-20 s.
   PMOS of the HOLD8 shifter (drain HOLD8, gate NB, source VDD), an ordinary inverter device. So the
   gate-driven input moves the stops as the other attempts do, and it is not in the design.
   Not removed. Neither the pads nor the 1 fF were kept, and the whole-channel decks are as before
-  (xtrtol 3 with a 10 ns step limit in the frame deck). The 1 Gohm frame at tt stops at 61.016 us, so
-  its two rows stand open there (signoff/pending frame_stop). The trim bench, whose decks hold the
+  (xtrtol 3 with a 10 ns step limit in the frame deck). The 1 Gohm frame at tt stopped at 61.016 us,
+  and at 151.016 us once the pixel had its input cascode (CI run on c95b427, doc/failures.rst 1.14),
+  so its two rows stand open there (signoff/pending frame_stop). The trim bench, whose decks hold the
   same shifters, retries a stopped run at tighter settings. Removing the cause needs limiting in
   the model's Newton updates or level shifters whose input devices never see such an iterate.
 
@@ -767,3 +768,13 @@ The model bench's static pixel read V_IN of -267 and -277 mV and g_in of 0.009 a
   floating and converged with the default gmin. With it the 100 Mohm frame at tt stopped at 57.016 us
   at node d_selen8 (CI run on acac868, stopped there), where the NOR's pixel had run every 100 Mohm
   frame through (frame_stop in signoff/pending).
+
+The pixel bench read cint_leakage_h and cint_leakage_l of 271 and 17.8 pA at the crossing of slow
+devices with bcs passives at 3.0 V and 70 C (`signoff sim crossings/kaimir_cross.toml pixel` on
+49dc702), against 10 pA.
+  Cause: the same floating node of the NOR, in the leakage pixel's held state. The bench's operating
+  point failed by Newton, gmin and source stepping, and the leakage came from ngspice's transient
+  fallback while the nodes still moved. The transmission-gate decode read 0.19 and 0.61 pA there
+  (acac868).
+  Not removed: the decode stays the NOR, for the frame stop above, and the case is listed in
+  signoff/pending (crossing_leakage). At the three locked corners the leakage converges and is met.
