@@ -398,7 +398,7 @@ The clamp_exit row compares each pixel's G with the reference that its clamp swi
 the clamp ends, and the clamp_step row the step of G and IN as the switches open. The clamp switches
 and their dummies are gated from VPIX by the pixel's own decode of SEL and not HOLD, so they switch only
 at the clamp's ends. The imaging pixels' G steps by 0.33 to 0.65 mV and their IN by 0.14 mV or less,
-and the test pixel's G and IN by 0.26 mV or less (startup bench). GREF and GREFT reach the clamp's end
+and the test pixel's G and IN by 0.27 mV or less (startup bench). GREF and GREFT reach the clamp's end
 within 0.21 mV of their settled levels at every corner and ramp.
 
 5. Typical performance curves

@@ -752,7 +752,7 @@ IN8 stepped by +1.14 mV at ff_hot as the clamp ended with XDI at 0.34 um, and by
   Cause: the test pixel's input is only about 50 fF, and with the clamp switch now on IN itself the
   dummy's charge reaches it undivided.
   Fix: XDI is 0.32 um. The largest step of G or IN is now 0.654 mV at ff_hot, on the imaging pixels'
-  G, and the test pixel's G and IN stay within 0.26 mV (startup bench on c95b427).
+  G, and the test pixel's G and IN stay within 0.27 mV (startup bench on c95b427).
 
 The model bench's static pixel read V_IN of -267 and -277 mV and g_in of 0.009 and 0.013 uS at 2 and
 10 nA at tt (CI run on c95b427), against 0.1 mV and some 200 to 300 uS at the other corners.

@@ -100,7 +100,7 @@ core, schematic where it holds none (bias, gate reference, injector, drivers and
 | gref_phase_margin, gref_gain_margin (own) | at least 60 deg, 10 dB | 81.4, 39.4 | ss_cold, ff_hot | schematic | met |
 | gref_error (own) | within 5 mV | -0.64 | ss_cold | schematic | met |
 | clamp_exit (own, G against GREF or GREFT just before the clamp's end) | within 5 mV | 0.0062 | tt | extracted core | met |
-| clamp_step (own, step of G and IN of pixels 0, 1, 7 and 8 across the clamp's end) | within 1 mV | 0.654 | ff_hot, pixel 7's G | extracted core | met (0.524 at tt, 0.364 at ss_cold); the test pixel's G and IN within 0.26 mV |
+| clamp_step (own, step of G and IN of pixels 0, 1, 7 and 8 across the clamp's end) | within 1 mV | 0.654 | ff_hot, pixel 7's G | extracted core | met (0.524 at tt, 0.364 at ss_cold); the test pixel's G and IN within 0.27 mV |
 | gref_exit, greft_exit and their fast_ramp and slow_ramp rows (own, 5, 1 and 50 us ramps) | within 2 mV | 0.075, -0.201, 0.086, -0.199, 0.075, -0.204 | ff_hot, ff_hot, ff_hot, ff_hot, ff_hot, ss_cold | extracted core | met |
 | vpix_error (own) | at most 20 mV | 4.28 | ff_hot | schematic | met |
 | vtc_level (own) | 0.6 to 0.8 V | 0.794 | ss_cold | schematic | met |
