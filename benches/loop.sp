@@ -45,7 +45,8 @@ XRI   VDD VBS 0  0  0  0  0  HI SRI  BRI  loopfix va=0 ia=1
 * The pixel's few nanoamperes reach SUM and move the output by under 20 mV.
 VPX   VPX   0     {vdd/2+0.5}
 VGR   VGR   0     0.4
-VCN   VCN   0     0.7
+* Cascode gate at the bias cell's VCN, 0.82 to 0.95 V (bias bench)
+VCN   VCN   0     0.9
 X0PV  VDD VBS 0  0  0  0  0  0  S0PV  B0PV  loopfix va=1 ia=0
 X0PI  VDD VBS 0  0  0  0  0  0  S0PI  B0PI  loopfix va=0 ia=1
 X31PV VDD VBS HI HI HI HI HI 0  S31PV B31PV loopfix va=1 ia=0

@@ -12,7 +12,8 @@ VDD    vdd    0      {vdd}
 VBS    vbsrc  0      dc {vdd/2} ac 0
 VHI    hi     0      {vdd}
 VPX    vpix   0      {vdd/2+0.5}
-VCN    vcn    0      0.7
+* Cascode gate at the bias cell's VCN, 0.82 to 0.95 V over the corners (bias bench)
+VCN    vcn    0      0.9
 
 * Gate reference near its 2 nA level, so that the open clamp switches leak
 * nothing from G

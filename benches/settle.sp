@@ -110,7 +110,8 @@ X25   vddr vbsr rst25 sel25 hold25 tr0 tr1 tr2 tr3 tr4 out25 in25 litslice idet=
 VDD   VDD   0     {vdd}
 VBS   VBS   0     {vdd/2}
 VPX   VPX   0     {vdd/2+0.5}
-VCN   VCN   0     0.7
+* Cascode gate at the bias cell's VCN, 0.82 to 0.95 V (bias bench)
+VCN   VCN   0     0.9
 VHI   HI    0     {vdd}
 VRST  RSTS  0     pulse({vdd} 0 1u 2n 2n 20u 40u)
 RRST  RSTS  RST   50

@@ -11,6 +11,8 @@ XMN2 D  G IN   VSS sg13_hv_nmos w=10u l=10u ng=2
 * L steps by about 0.6 V as SEL dumps C_INT, and through M_N2's gate-drain
 * overlap that step kicked G by 5 mV, which the held input loop took about a
 * microsecond to work off. VCN holds D near 0.25 V, so the step stays on L.
+* At 1/2 um the cascode's drain adds little to the H-L island, and D moved by
+* 2 mV while L stepped 0.66 V at ff_hot (scratch copy of the settle deck).
 * The test pixel's VCN is tied to VPIX, because IN8 sits at VTC and leaves
 * no room for a cascode.
 XMC  L  VCN D VSS sg13_hv_nmos w=1u l=2u
