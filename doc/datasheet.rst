@@ -190,7 +190,7 @@ core in its bench (bias, gate reference, injector, drivers and power-up benches)
      - extracted core
    * - settling, 0.98 us after select, detector at 50 nA (%)
      - at most 0.1
-     - 0.0124
+     - 0.0124 (0.0125 on 59d7440, settle bench with signoff sim)
      - ff_hot
      - extracted core
    * - phase_margin (deg)
@@ -235,7 +235,7 @@ core in its bench (bias, gate reference, injector, drivers and power-up benches)
      - OpenROAD
    * - input_noise, stretch (e- rms)
      - at most 1500
-     - 2535 (missed)
+     - 2535 (missed; 2545 at ss_cold on 59d7440, noise bench with signoff sim)
      - ff_hot
      - estimate from .noise and kT/C, extracted core
    * - injector_dnl, stretch (LSB)

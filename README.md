@@ -84,11 +84,11 @@ core, schematic where it holds none (bias, gate reference, injector, drivers and
 | gain_error_trimmed_3v0_0c, 3v0_70c, 3v6_0c, 3v6_70c (gain_error_<point>_pct) | within 1% | 0.3471, -0.2147, 0.3598, 0.2178 | tt, ss_cold, tt, tt | extracted core | met at every corner, one fit a corner |
 | injection_efficiency, eta_pct | at least 95% | 99.976 | ff_hot | extracted core | met |
 | detector_bias_sigma, vdet_mv | at most 2 mV | 0.997 | 30 samples, tt | extracted core | met |
-| settling, error_pct (detector at 50 nA) | at most 0.1% | 0.0124 | ff_hot | extracted core | met (0.0095 at tt, 0.0057 at ss_cold) |
+| settling, error_pct (detector at 50 nA) | at most 0.1% | 0.0124 | ff_hot | extracted core | met (0.0095 at tt, 0.0057 at ss_cold); 0.0125 at ff_hot with the dark decks' cascode gate at 0.9 V (settle bench, `signoff sim` on 59d7440) |
 | phase_margin, pm_deg | at least 60 deg | 67.48 | ff_hot (reset loop) | extracted core | met |
 | startup, time_us | at most 100 us | 63 | ff_hot | extracted core | met (59 at tt, 57 at ss_cold) |
 | logic_bench, logic_reset | 0 | 0 | Icarus | logic | met |
-| input_noise, electrons_rms (stretch) | at most 1500 e- | 2535 | ff_hot | extracted core | missed |
+| input_noise, electrons_rms (stretch) | at most 1500 e- | 2535 | ff_hot | extracted core | missed; 2545 at ss_cold with the bench's cascode gate at 0.9 V (noise bench, `signoff sim` on 59d7440) |
 | injector_dnl, dnl_lsb (stretch) | at most 0.5 LSB | 0.281 | 30 samples, tt | schematic | met |
 | model_agreement, error_pct | at most 1.5% | 0.181 | ss_cold | model against extracted core | met (0.176 at tt, 0.172 at ff_hot) |
 | flow_violations, violations | 0 | 0 | routed sequencer | ORFS | met |
