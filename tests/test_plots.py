@@ -6,6 +6,8 @@ import shutil
 import subprocess
 import sys
 
+import pytest
+
 ROOT = pathlib.Path(__file__).resolve().parent.parent
 SCRIPT = ROOT / "doc" / "plots.py"
 CASE = ROOT / "tests" / "cases" / "plots_run"
@@ -64,22 +66,18 @@ def test_garbled_parameters_fail(tmp_path):
     assert "params.json" in result.stderr
 
 
-def test_stale_settle_wave_fails(tmp_path):
+# A settle log whose step disagrees with its waveform, dark and lit
+@pytest.mark.parametrize("old, new, name", [
+    ("step_code31_v = ", "step_code31_v = 0.1\n# ", "step_code31_v"),
+    ("step_v = 0.995", "step_v = 0.498", "step_v"),
+])
+def test_stale_settle_wave_fails(tmp_path, old, new, name):
     run = copy_case(tmp_path)
     log = run / "spec" / "settle" / "tt" / "run.log"
-    log.write_text(log.read_text().replace("step_code31_v = ", "step_code31_v = 0.1\n# "))
+    log.write_text(log.read_text().replace(old, new))
     result = plots(run, tmp_path / "doc")
     assert result.returncode != 0
-    assert "disagrees with step_code31_v" in result.stderr
-
-
-def test_stale_lit_wave_fails(tmp_path):
-    run = copy_case(tmp_path)
-    log = run / "spec" / "settle" / "tt" / "run.log"
-    log.write_text(log.read_text().replace("step_v = 0.995", "step_v = 0.498"))
-    result = plots(run, tmp_path / "doc")
-    assert result.returncode != 0
-    assert "disagrees with step_v" in result.stderr
+    assert f"disagrees with {name}" in result.stderr
 
 
 # Layout of signoff sim
